@@ -1,0 +1,64 @@
+.subckt demtra_normalizer avdd avss power_on power_on_b wake wake_b g1 g2 g3 g4 itail inorm sum follower_drain follower_gate
+
+* HEADER AND POWER-DOWN CLAMP
+xhdr vint power_on_b avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=9.16 ps=18.32 $ carries about 9 uA during wake with a few mV drop
+xclp vint power_on_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* REFERENCE DIODE AND SINKS
+xnd inorm inorm avss avss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of 210 nA, long for matching of the copies
+xnfs follower_drain inorm avss avss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnvb vb inorm avss avss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnvp vcp inorm avss avss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* SA FOLLOWER
+xpvb vb vb vint vint sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ strong inversion, sets the drop of sa below avdd against xps
+xps follower_drain vb sa sa sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpp sa follower_gate vint vint sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow and long to hold its gm down for the loop margin
+
+* INPUT DEVICES
+xma1 g1 g1 sa sa sky130_fd_pr__pfet_01v8_hvt w=700 l=0.5 nf=14 ad=203 as=203 pd=708.12 ps=809.28 $ hvt keeps the sum term down at L 0.5, see the pair characterisation
+xma2 g2 g2 sa sa sky130_fd_pr__pfet_01v8_hvt w=700 l=0.5 nf=14 ad=203 as=203 pd=708.12 ps=809.28
+xma3 g3 g3 sa sa sky130_fd_pr__pfet_01v8_hvt w=700 l=0.5 nf=14 ad=203 as=203 pd=708.12 ps=809.28
+xma4 g4 g4 sa sa sky130_fd_pr__pfet_01v8_hvt w=700 l=0.5 nf=14 ad=203 as=203 pd=708.12 ps=809.28
+
+* OUTPUT DEVICES
+xmb1 d12 g1 itail itail sky130_fd_pr__pfet_01v8_hvt w=700 l=0.5 nf=14 ad=203 as=203 pd=708.12 ps=809.28
+xmb2 d12 g2 itail itail sky130_fd_pr__pfet_01v8_hvt w=700 l=0.5 nf=14 ad=203 as=203 pd=708.12 ps=809.28
+xmb3 d34 g3 itail itail sky130_fd_pr__pfet_01v8_hvt w=700 l=0.5 nf=14 ad=203 as=203 pd=708.12 ps=809.28
+xmb4 d34 g4 itail itail sky130_fd_pr__pfet_01v8_hvt w=700 l=0.5 nf=14 ad=203 as=203 pd=708.12 ps=809.28
+
+* WAKE TAIL SHORT AND GATE PULL-DOWNS
+xwsb itail wake_b sa vint sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ties sb to sa while wake is high
+xwp1 g1 wake wp1 avss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xwp2 g2 wake wp2 avss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xwp3 g3 wake wp3 avss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xwp4 g4 wake wp4 avss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xwn1 wp1 inorm avss avss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=5 ad=3.48 as=3.48 pd=15.48 ps=15.48 $ five units, about 1 uA
+xwn2 wp2 inorm avss avss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=5 ad=3.48 as=3.48 pd=15.48 ps=15.48
+xwn3 wp3 inorm avss avss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=5 ad=3.48 as=3.48 pd=15.48 ps=15.48
+xwn4 wp4 inorm avss avss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=5 ad=3.48 as=3.48 pd=15.48 ps=15.48
+
+* CASCODE BIASES
+xpcp vcp vcp vint vint sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpcn vcn vcp vint vint sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xncn vcn vcn avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=7 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* FOLD MIRROR 12
+xf1 f1 d12 avss avss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xf1c d12 vcn f1 avss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xf2 f2 d12 avss avss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xf2c sum vcn f2 avss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* FOLD MIRROR 34
+xf3 f3 d34 avss avss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xf3c d34 vcn f3 avss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xf4 f4 d34 avss avss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xf4c p34 vcn f4 avss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* I34 SOURCE MIRROR
+xq1 q1 p34 vint vint sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=6 ad=43.5 as=43.5 pd=153.48 ps=204.64
+xq1c p34 vcp q1 vint sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=6 ad=43.5 as=43.5 pd=153.48 ps=204.64
+xq2 q2 p34 vint vint sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=6 ad=43.5 as=43.5 pd=153.48 ps=204.64
+xq2c sum vcp q2 vint sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=6 ad=43.5 as=43.5 pd=153.48 ps=204.64
+
+.ends demtra_normalizer
