@@ -1,0 +1,16 @@
+.subckt demtra_core avdd avss power_on power_on_b wake wake_b in1 in2 in3 in4 ref out
+xbias avdd avss power_on power_on_b itail inorm itia vcasn demtra_bias
+
+* ATTENUATORS
+xatt1 in1 g1 vcasn avss demtra_mirror
+xatt2 in2 g2 vcasn avss demtra_mirror
+xatt3 in3 g3 vcasn avss demtra_mirror
+xatt4 in4 g4 vcasn avss demtra_mirror
+
+xnorm avdd avss power_on power_on_b wake wake_b g1 g2 g3 g4 itail inorm sum follower follower demtra_normalizer
+xtia avdd avss power_on power_on_b itia ref sum sum out demtra_tia
+
+* WIRE ESTIMATES
+cvcasn vcasn avss 100f $ vcasn runs past all four attenuators
+csum sum avss 30f
+.ends demtra_core
