@@ -1,0 +1,144 @@
+Demtra transimpedance loop gain and sa follower loop gain, by Tian probes
+.include ../cells/demtra_core.spice
+.include include/stimulus.spice
+.param va=0 ia=0 vf=0 if=0
+
+* CORE WITH THE TWO LOOPS OPENED
+* The same blocks and wiring as demtra_core, with a probe between sum and inn and one between
+* the follower's drain and gate.
+.subckt core_probed avdd avss power_on power_on_b wake wake_b in1 in2 in3 in4 ref out
+xbias avdd avss power_on power_on_b itail inorm itia vcasn demtra_bias
+xatt1 in1 g1 vcasn avss demtra_mirror
+xatt2 in2 g2 vcasn avss demtra_mirror
+xatt3 in3 g3 vcasn avss demtra_mirror
+xatt4 in4 g4 vcasn avss demtra_mirror
+xnorm avdd avss power_on power_on_b wake wake_b g1 g2 g3 g4 itail inorm sum fdrain fgate demtra_normalizer
+xtia avdd avss power_on power_on_b itia ref sum inn out demtra_tia
+cvcasn vcasn avss 100f
+csum sum avss 30f
+vprobe inn sum 0 ac {va}
+iprobe avss sum 0 ac {ia}
+vfprobe fgate fdrain 0 ac {vf}
+ifprobe avss fdrain 0 ac {if}
+.ends core_probed
+
+* SUPPLIES AND CONTROLS
+vavdd avdd 0 {vdd}
+vvpd vpd 0 {vdd}
+von on_source 0 {vdd}
+vwake wake_source 0 0
+xon on_source avdd 0 power_on power_on_b logic_input
+xwake wake_source avdd 0 wake wake_b logic_input
+xref ref 0 reference
+
+* INPUTS AT THE 42 UA SUM, X = -0.8, 0 AND +0.8, AND AT 4 X 2 AND 4 X 20 UA
+vlo low 0 2.1
+vmid mid 0 10.5
+vhi high 0 18.9
+vleast least 0 2
+vmost most 0 20
+
+xpd1n n1 vpd low photodiode
+xpd2n n2 vpd low photodiode
+xpd3n n3 vpd high photodiode
+xpd4n n4 vpd high photodiode
+xdutn avdd 0 power_on power_on_b wake wake_b n1 n2 n3 n4 ref outn core_probed
+cloadn outn 0 2p
+
+xpd1z z1 vpd mid photodiode
+xpd2z z2 vpd mid photodiode
+xpd3z z3 vpd mid photodiode
+xpd4z z4 vpd mid photodiode
+xdutz avdd 0 power_on power_on_b wake wake_b z1 z2 z3 z4 ref outz core_probed
+cloadz outz 0 2p
+
+xpd1p p1 vpd high photodiode
+xpd2p p2 vpd high photodiode
+xpd3p p3 vpd low photodiode
+xpd4p p4 vpd low photodiode
+xdutp avdd 0 power_on power_on_b wake wake_b p1 p2 p3 p4 ref outp core_probed
+cloadp outp 0 2p
+
+xpd1l l1 vpd least photodiode
+xpd2l l2 vpd least photodiode
+xpd3l l3 vpd least photodiode
+xpd4l l4 vpd least photodiode
+xdutl avdd 0 power_on power_on_b wake wake_b l1 l2 l3 l4 ref outl core_probed
+cloadl outl 0 2p
+
+xpd1h h1 vpd most photodiode
+xpd2h h2 vpd most photodiode
+xpd3h h3 vpd most photodiode
+xpd4h h4 vpd most photodiode
+xduth avdd 0 power_on power_on_b wake wake_b h1 h2 h3 h4 ref outh core_probed
+cloadh outh 0 2p
+
+.control
+set num_threads=1
+let worst_pm = 360
+let worst_follower_pm = 360
+
+* TRANSIMPEDANCE LOOP
+* Middlebrook's double injection: the voltage run gives the voltage return ratio and the
+* current run the current return ratio, which combine into the loop gain with both
+* sides of the break loaded as in the circuit.
+alterparam va=1
+alterparam ia=0
+reset
+ac dec 40 10 1g
+alterparam va=0
+alterparam ia=1
+reset
+ac dec 40 10 1g
+foreach copy n z p
+  let vgain = (1 - ac1.v(xdut{$copy}.inn))/ac1.v(xdut{$copy}.inn)
+  let ifwd = -ac2.i(v.xdut{$copy}.vprobe)
+  let igain = (1 - ifwd)/ifwd
+  let loop = (vgain*igain - 1)/(vgain + igain + 2)
+  let gain_db = db(loop)
+  let phase_deg = 180/pi*cph(loop)
+  meas ac crossover when gain_db=0
+  meas ac phase_at_crossover find phase_deg at=crossover
+  let pm = 180 + phase_at_crossover
+  let dc_gain = gain_db[0]
+  let ugf_mhz = crossover/1e6
+  echo "loop_{$copy}: gain $&dc_gain dB, crossover $&ugf_mhz MHz, phase margin $&pm deg"
+  if pm < worst_pm
+    let worst_pm = pm
+  end
+end
+
+* SA FOLLOWER LOOP
+* The follower is judged at every sum, down to 4 x 2 uA where its sense device runs slowest.
+alterparam va=0
+alterparam ia=0
+alterparam vf=1
+alterparam if=0
+reset
+ac dec 40 10 1g
+alterparam vf=0
+alterparam if=1
+reset
+ac dec 40 10 1g
+foreach copy n z p l h
+  let vgain = (1 - ac3.v(xdut{$copy}.fgate))/ac3.v(xdut{$copy}.fgate)
+  let ifwd = -ac4.i(v.xdut{$copy}.vfprobe)
+  let igain = (1 - ifwd)/ifwd
+  let loop = (vgain*igain - 1)/(vgain + igain + 2)
+  let gain_db = db(loop)
+  let phase_deg = 180/pi*cph(loop)
+  meas ac crossover when gain_db=0
+  meas ac phase_at_crossover find phase_deg at=crossover
+  let pm = 180 + phase_at_crossover
+  let dc_gain = gain_db[0]
+  let ugf_mhz = crossover/1e6
+  echo "follower_{$copy}: gain $&dc_gain dB, crossover $&ugf_mhz MHz, phase margin $&pm deg"
+  if pm < worst_follower_pm
+    let worst_follower_pm = pm
+  end
+end
+
+echo "phase_margin_deg = $&worst_pm"
+echo "follower_phase_margin_deg = $&worst_follower_pm"
+.endc
+.end
