@@ -1,0 +1,146 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts fit.tcl]
+
+proc points {from to step} {
+    set values {}
+    set count [expr {round(($to - $from)/$step)}]
+    for {set index 0} {$index <= $count} {incr index} {
+        lappend values [expr {$from + $index*$step}]
+    }
+    return $values
+}
+
+proc curve {xs script} {
+    set ys {}
+    foreach x $xs {
+        lappend ys [uplevel 1 [list apply [list x $script] $x]]
+    }
+    return $ys
+}
+
+proc near {value expected {tolerance 1e-9}} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# LINE
+test fit-line-1 {a straight line is fitted exactly} -body {
+    set xs [points -0.8 0.8 0.05]
+    lassign [demtra::fit::line $xs [curve $xs {expr {0.9 + 0.45*$x}}]] slope offset
+    list [near $slope 0.45] [near $offset 0.9]
+} -result {1 1}
+
+test fit-line-2 {x values that do not spread are refused} -body {
+    demtra::fit::line {0.1 0.1 0.1} {1 2 3}
+} -returnCodes error -match glob -result {*do not spread*}
+
+test fit-line-3 {unequal lists are refused} -body {
+    demtra::fit::line {0 1 2} {1 2}
+} -returnCodes error -match glob -result {*equal count*}
+
+# NONLINEARITY
+test fit-inl-1 {a straight line has no nonlinearity} -body {
+    set xs [points -0.8 0.8 0.05]
+    near [demtra::fit::inl_pct_fs $xs [curve $xs {expr {0.9 + 0.45*$x}}]] 0.0
+} -result 1
+
+# y = x + a x^2 on x = -1, -0.5, 0, 0.5, 1 fits slope 1 and offset a/2, so the
+# worst residual is a/2 and the nonlinearity is 100 (a/2) / 2 = 25 a percent.
+test fit-inl-2 {a known parabola gives its known residual} -body {
+    set xs {-1 -0.5 0 0.5 1}
+    demtra::fit::inl_pct_fs $xs [curve $xs {expr {$x + 0.01*$x*$x}}]
+} -match glob -result {0.25*}
+
+test fit-inl-3 {doubling the bow doubles the figure} -body {
+    set xs {-1 -0.5 0 0.5 1}
+    set single [demtra::fit::inl_pct_fs $xs [curve $xs {expr {$x + 0.01*$x*$x}}]]
+    set double [demtra::fit::inl_pct_fs $xs [curve $xs {expr {$x + 0.02*$x*$x}}]]
+    near [expr {$double/$single}] 2.0
+} -result 1
+
+test fit-inl-4 {an inverted transfer gives the same figure} -body {
+    set xs {-1 -0.5 0 0.5 1}
+    set rising [demtra::fit::inl_pct_fs $xs [curve $xs {expr {$x + 0.01*$x*$x}}]]
+    set falling [demtra::fit::inl_pct_fs $xs [curve $xs {expr {-$x - 0.01*$x*$x}}]]
+    near $rising $falling
+} -result 1
+
+test fit-inl-5 {full scale is twice the gain, not the swept span} -body {
+    set xs {-1 -0.5 0 0.5 1}
+    demtra::fit::inl_pct_fs $xs [curve $xs {expr {0.9 + 0.45*$x + 0.0045*$x*$x}}]
+} -match glob -result {0.25*}
+
+test fit-inl-6 {a flat output is refused} -body {
+    demtra::fit::inl_pct_fs {-1 0 1} {0.9 0.9 0.9}
+} -returnCodes error -match glob -result {*gain is zero*}
+
+# WORST VALUE
+test fit-worst-1 {the largest magnitude wins in any order} -body {
+    list [demtra::fit::worst_abs {1 -3 2}] [demtra::fit::worst_abs {-3 2 1}] \
+        [demtra::fit::worst_abs {2 1 -3}]
+} -result {3 3 3}
+
+test fit-worst-2 {unequal positive values in both orders} -body {
+    list [demtra::fit::worst_abs {0.2 0.7}] [demtra::fit::worst_abs {0.7 0.2}]
+} -result {0.7 0.7}
+
+test fit-worst-3 {an empty list is refused} -body {
+    demtra::fit::worst_abs {}
+} -returnCodes error -match glob -result {*no values*}
+
+# SUM CHANGE
+# Full scale comes from the first curve (gain 0.45, so 0.9 V). Spreads of 9, 4.5 and
+# 3 mV give 1% as the worst, in whichever order the curves come.
+test fit-sum-1 {the widest spread between curves sets the figure} -body {
+    set xs {-0.4 0 0.4}
+    set first [curve $xs {expr {0.9 + 0.45*$x}}]
+    set second {0.729 0.9045 1.08}
+    set third {0.72 0.9 1.077}
+    list [format %.6f [demtra::fit::sum_change_pct_fs $xs [list $first $second $third]]] \
+        [format %.6f [demtra::fit::sum_change_pct_fs $xs [list $first $third $second]]]
+} -result {1.000000 1.000000}
+
+test fit-sum-2 {equal curves give no change} -body {
+    set xs {-0.4 0 0.4}
+    set first [curve $xs {expr {0.9 + 0.45*$x}}]
+    near [demtra::fit::sum_change_pct_fs $xs [list $first $first $first]] 0.0
+} -result 1
+
+test fit-sum-3 {one curve is not enough} -body {
+    demtra::fit::sum_change_pct_fs {-0.4 0 0.4} {{0.72 0.9 1.08}}
+} -returnCodes error -match glob -result {*at least two*}
+
+test fit-sum-4 {curves of unequal length are refused} -body {
+    demtra::fit::sum_change_pct_fs {-0.4 0 0.4} {{0.72 0.9 1.08} {0.72 0.9}}
+} -returnCodes error -match glob -result {*unequal length*}
+
+# TABLE READING
+set scratch [makeDirectory fit_tables]
+
+test fit-table-1 {a missing table fails} -body {
+    demtra::fit::read_table [file join $scratch absent.dat] 2
+} -returnCodes error -match glob -result {no table at*}
+
+test fit-table-2 {a word in place of a number fails} -body {
+    set path [makeFile "-0.1 0.85\n0.0 nan-ish\n0.1 0.95\n" garbled.dat $scratch]
+    demtra::fit::read_table $path 2
+} -returnCodes error -match glob -result {*is not a number}
+
+test fit-table-3 {a short row fails} -body {
+    set path [makeFile "-0.1 0.85\n0.0\n0.1 0.95\n" short.dat $scratch]
+    demtra::fit::read_table $path 2
+} -returnCodes error -match glob -result {*expected 2 columns*}
+
+test fit-table-4 {too few rows for a line fail} -body {
+    set path [makeFile "-0.1 0.85\n0.1 0.95\n" two.dat $scratch]
+    demtra::fit::read_table $path 2
+} -returnCodes error -match glob -result {*too few*}
+
+test fit-table-5 {wrdata rows are read as numbers} -body {
+    set path [makeFile " -1.000000e-01  8.500000e-01\n 0.000000e+00  9.000000e-01\n 1.000000e-01  9.500000e-01\n" good.dat $scratch]
+    llength [demtra::fit::read_table $path 2]
+} -result 3
+
+removeDirectory fit_tables
