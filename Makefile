@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/demtra.toml
 
-.PHONY: all sequencer test signoff sim clean
+.PHONY: all sequencer test signoff sim check clean
 
 all: sequencer
 
@@ -25,6 +25,9 @@ sim: all
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
+
+# EVERYTHING CI RUNS
+check: all test signoff
 
 clean:
 	rm -rf build

@@ -1,0 +1,188 @@
+Design review
+=============
+
+The plan was read against the specification before any circuit was drawn up. Each reading
+worked concrete cases through the plan (headroom, range, stability and start-up at the worst
+corner, the sequencer's orders of events, CPU time) and kept only faults that it could show
+with a failing case. The plan was then fixed, and no limit of the specification was eased.
+The table gives each case, its severity, the fix, and the row or run that now covers it.
+
+First reading
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - ss_cold at a 42 uA sum, x = +0.8. A sum diode on top of MA1 stacks two pfet_01v8 V_SG
+       (0.93 V and 0.96 V) and leaves nothing for the attenuator output, which needs 0.25 V.
+     - fatal
+     - The sum diode is removed. A flipped voltage follower holds sa about 0.25 V below avdd,
+       so only one V_SG stacks on the input side.
+     - nonlinearity and sum_rejection rows at ss_cold
+   * - R2
+     - tt, x = +0.4, sums of 14 and 56 uA. Loop devices of W/L 20 sit in moderate inversion and
+       the output moves about 1.06% FS with the sum.
+     - fatal
+     - Wide loop devices near weak inversion, and Ik equal to the input sum at 42 uA so that
+       the residue cancels at the linearity point. One MA/MB pair is characterised first.
+     - sum_rejection row at every corner; pair characterisation in the design notes
+   * - R3
+     - ff_hot with power_on low. The start-up injector and the vcasn generator both drive
+       current into lines held at their off rails.
+     - fatal
+     - The injector is gated by power_on, and the vcasn generator has a series switch, so
+       every branch is open in power-down.
+     - powerdown_current row at every corner
+   * - R4
+     - tt, 30 mismatch samples at 42 uA. The planned device areas give a per-side error of
+       1.1 to 1.3%, so the worst sample lands near the 0.8% FS limit.
+     - serious
+     - Loop devices of about 350 um2 and an attenuator output finger of about 140 um2 hold the
+       per-side error near 0.75%. The 100:1 ratio is kept.
+     - nonlinearity_mismatch row (30 samples)
+   * - R5
+     - wakeup with every input at 2 uA gives x = 0, where the output sits at ref whatever the
+       bias does, so the row would time the amplifier alone.
+     - serious
+     - The wakeup bench also runs x = +0.5 and -0.5 with the low pair at 2 uA and reports the
+       worst case.
+     - wakeup row at every corner
+   * - R6
+     - sample and power_on falling on one clock edge. The output stage loses bias while the
+       host's switch opens, and each ns of skew costs about 0.2% FS.
+     - serious
+     - power_on falls one clock after sample.
+     - frame bench; the sequencer's own bench (not built yet)
+   * - R7
+     - The wake-up budget was tight, and larger loop devices slow the gate nodes.
+     - minor
+     - Budget redone with n of about 1.4 and 2 pF per gate node (3.5 us time constant at
+       20 nA).
+     - wakeup row, x = +0.5 and -0.5 cases
+   * - R8
+     - The beta multiplier's nfets share the substrate, so Iref = UT ln K / Rb without a
+       factor n. Sizing Rb with n = 1.3 would leave the gain 9% off.
+     - minor
+     - Rb sized from UT ln K / Rb for 210 nA.
+     - function_typical row; startup bench prints Iref
+   * - R9
+     - The fold mirrors' diode nodes move with their pair current, which bends the transfer by
+       0.09 to 0.18% FS.
+     - minor
+     - Fold mirrors cascoded.
+     - nonlinearity row
+   * - R10
+     - Rf Cf does not cancel Rf Cin, so the feedback factor at high frequency falls to about
+       0.39 and adds 8 to 14 degrees of lag.
+     - minor
+     - The amplifier is compensated for the feedback factor Cf/(Cf + Cin) with the 2 pF load.
+     - tia_phase_margin row at every corner
+   * - R11
+     - The attenuator area did not add up (101 fingers of 50 um2 are 5,050 um2 of gate).
+     - minor
+     - Area recomputed with the larger fingers of R16.
+     - layout (not drawn yet)
+   * - R12
+     - A frame_current bench that clocks the sequencer through a whole 2 ms frame would take
+       20 to 40 CPU-minutes.
+     - note
+     - The bench runs one window with the clock and a powered-down stretch, and computes the
+       2 ms average from them.
+     - frame_current bench; CI wall time
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - wakeup at tt, x = +0.5. Each gate node's capacitance is mostly to sa or sb, so sb
+       rising late on the tail drags the MB gates up by about 2 pC, and only 20 nA can pull
+       them down again.
+     - fatal
+     - wake (high for the first 10 clocks of power_on) ties sb to sa and holds each gate node
+       low through a 1 uA pull-down, so every gate node approaches from below through MA.
+     - wakeup row at every corner; the bench saves the gate nodes, sa and sb
+   * - R14
+     - sum_scale at tt, x = +-0.4. W/L 300 at L = 1.08 um still moves the output 0.44 to 1.0%
+       FS.
+     - fatal
+     - The pair characterisation sets the loop device size before the wake-up budget is
+       frozen.
+     - sum_rejection row at every corner
+   * - R15
+     - ss_cold at x = -0.8 (I34 = 378 nA). Stacked NMOS cascodes in the second fold mirror
+       need more headroom than the PMOS diode above them leaves.
+     - serious
+     - Low-voltage cascodes in both NMOS fold mirrors, and a wide I34 PMOS mirror whose diode
+       sits near 0.8 V.
+     - nonlinearity row at ss_cold
+   * - R16
+     - With a 90 um2 attenuator finger the per-side error is 0.81%, which leaves little for
+       the systematic part of the mismatch row.
+     - minor
+     - Attenuator output finger of 140 um2 (7 um by 20 um).
+     - nonlinearity_mismatch row
+   * - R17
+     - en falling while sample is high dropped sample and power_on together, and the host
+       kept a corrupted value.
+     - minor
+     - en low clears sample and power_on at once, without a clock, and a frame that en cuts
+       short is void.
+     - the sequencer's own bench (not built yet)
+
+Cases of a later reading of the plan
+------------------------------------
+
+These cases were found by reading the plan, without simulation. Each was checked against
+the circuit as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A host capacitor left at the previous frame's opposite extreme pulls out by up to
+       0.72 V when sample rises, 2 us before the hold. Every bench had the 2 pF fixed on out.
+     - serious
+     - The frame bench connects the host's 2 pF through a transmission gate of kit
+       transistors driven by sample, precharged to the opposite extreme before each frame.
+     - function and function_typical rows
+   * - P2
+     - Every bench drove I1 = I2 and I3 = I4, so an output device on the wrong gate node of
+       its pair passed every row.
+     - serious
+     - The frame bench drives the x = 0 frame with 19, 2, 5 and 16 uA.
+     - function and function_typical rows
+   * - P3
+     - Nothing generated the signal that ends the gate pull-downs and the tail short.
+     - serious
+     - The sequencer has a wake output, high for the first 10 clocks of power_on, which
+       drives the normalizer through kit cells.
+     - wakeup and frame benches
+   * - P4
+     - With en low and the clock stopped, power_on would wait for a clock edge that never
+       comes, and the analog would stay powered.
+     - serious
+     - en low clears power_on, wake and sample asynchronously. A frame that en cuts short is
+       void.
+     - the sequencer's own bench (not built yet)
