@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/demtra.toml
 
-.PHONY: all sequencer test signoff sim check clean
+.PHONY: all sequencer test signoff sim check pair clean
 
 all: sequencer
 
@@ -28,6 +28,11 @@ signoff: all
 
 # EVERYTHING CI RUNS
 check: all test signoff
+
+# LOOP DEVICE CHARACTERISATION
+# A design record, outside CI: the translinear pair at three corners.
+pair:
+	tclsh design/pair.tcl
 
 clean:
 	rm -rf build
