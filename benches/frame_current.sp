@@ -1,0 +1,74 @@
+Demtra analog supply charge over one sequenced window and the power-down that follows
+.include ../cells/demtra_core.spice
+.include ../cells/demtra.spice
+.include include/stimulus.spice
+
+* SUPPLIES
+* avdd feeds the analog alone. The sequencer, the kit cells and the photocurrent have their own sources.
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {vdd}
+vvpd vpd 0 {vdd}
+xref ref 0 reference
+
+* DIGITAL INPUTS
+* en is held low for the first microsecond, because the sequencer's flops start unknown
+* in Icarus and only the falling edge of en clears them.
+ven en_source 0 pwl(0 0 1u 0 1.01u {vdd})
+vtick tick_source 0 pwl(0 0 10.3u 0 10.31u {vdd} 20.3u {vdd} 20.31u 0)
+vclk clk_source 0 pulse(0 {vdd} 0 10n 10n 490n 1u)
+xen en_source dvdd 0 en en_b logic_input
+xtick tick_source dvdd 0 tick tick_b logic_input
+xclk clk_source dvdd 0 clk clk_b logic_input
+
+* INPUTS AT THE 42 UA SUM, X = 0
+vlevel level 0 10.5
+xpd1 in1 vpd level photodiode
+xpd2 in2 vpd level photodiode
+xpd3 in3 vpd level photodiode
+xpd4 in4 vpd level photodiode
+
+xdut avdd 0 dvdd 0 en tick clk in1 in2 in3 in4 ref out sample busy demtra vlogic={vdd}
+cload out 0 2p
+
+.control
+set num_threads=1
+save i(vavdd) tick dvdd xdut.power_on
+tran 50n 240u 0 50n
+
+* WINDOW
+* A value of 1 left in a charge or current measure means that it did not run.
+let half = v(dvdd)[0]/2
+let tick_rise = -1
+let power_on_fall = -1
+let window_end = -1
+let window_integral = 1
+let idle_average = 1
+meas tran tick_rise when v(tick)=$&half rise=1
+meas tran power_on_fall when v(xdut.power_on)=$&half fall=1
+if tick_rise > 0 & power_on_fall > 0
+  let window_end = power_on_fall + 10u
+  let idle_start = 240u - 50u
+  meas tran window_integral integ i(vavdd) from=$&tick_rise to=$&window_end
+  meas tran idle_average avg i(vavdd) from=$&idle_start to=240u
+end
+
+* AVERAGE OVER A 2 MS FRAME
+if window_end < 0
+  echo "frame_current: tick or power_on edge not found, no average given"
+end
+if window_end > 0 & (window_integral = 1 | idle_average = 1)
+  echo "frame_current: window charge or power-down current not measured, no average given"
+end
+if window_end > 0 & window_integral < 1 & idle_average < 1
+  let window_s = window_end - tick_rise
+  let window_pc = -window_integral*1e12
+  let window_us = window_s*1e6
+  let powerdown_na = -idle_average*1e9
+  let average_ua = (-window_integral - idle_average*(2m - window_s))/2m*1e6
+  echo "window_charge_pc = $&window_pc"
+  echo "window_us = $&window_us"
+  echo "powerdown_na = $&powerdown_na"
+  echo "average_ua = $&average_ua"
+end
+.endc
+.end
