@@ -67,36 +67,53 @@ else
 end
 
 * HELD SAMPLES
+* kick is what the host's precharged capacitor leaves on out at the end of the sample,
+* against out just before sample rises.
 let expected = vector(3)
 let expected[0] = 0.9 - 0.45*0.8
 let expected[1] = 0.9
 let expected[2] = 0.9 + 0.45*0.8
 let worst = 0
+let worst_kick = 0
 let found = 1
 let frame = 1
 while frame <= 3
   let edge = -1
+  let opening = -1
   meas tran edge when v(sample)=$&half fall=$&frame
+  meas tran opening when v(sample)=$&half rise=$&frame
   let held = -1
-  if edge > 0
+  let before = -1
+  let closing = -1
+  if edge > 0 & opening > 0
     let hold_time = edge + 1u
+    let before_time = opening - 20n
+    let closing_time = edge - 20n
     meas tran held find v(hold) at=$&hold_time
+    meas tran before find v(out) at=$&before_time
+    meas tran closing find v(out) at=$&closing_time
   end
-  if edge < 0 | held < 0
-    echo "frame: no falling sample edge, or no held value, for frame $&frame"
+  if edge < 0 | opening < 0 | held < 0 | before < 0 | closing < 0
+    echo "frame: no sample edges, or no held value, for frame $&frame"
     let found = 0
   else
     let error = abs(held - expected[frame - 1])/0.9*100
+    let kick = abs(closing - before)/0.9*100
     echo "held_v_frame$&frame = $&held"
     echo "error_pct_fs_frame$&frame = $&error"
+    echo "kick_pct_fs_frame$&frame = $&kick"
     if error > worst
       let worst = error
+    end
+    if kick > worst_kick
+      let worst_kick = kick
     end
   end
   let frame = frame + 1
 end
 if found = 1
   echo "error_pct_fs = $&worst"
+  echo "kick_pct_fs = $&worst_kick"
 else
   echo "frame: error_pct_fs not given, a sample was missing"
 end

@@ -166,13 +166,15 @@ the circuit as built.
      - serious
      - The frame bench connects the host's 2 pF through a transmission gate of kit
        transistors driven by sample, precharged to the opposite extreme before each frame.
-     - function and function_typical rows
+       Two sample clocks are enough (0.019% FS left at tt), so SAMPLE_CYCLES stays at 2.
+     - host_kick row (at most 0.1% FS) at every corner; function rows
    * - P2
      - Every bench drove I1 = I2 and I3 = I4, so an output device on the wrong gate node of
        its pair passed every row.
      - serious
      - The frame bench drives the x = 0 frame with 19, 2, 5 and 16 uA.
-     - function and function_typical rows
+     - function and function_typical rows; the planted fault wrong_gate (MB2 on MA1's
+       node) reads 14.4% FS at tt and is caught
    * - P3
      - Nothing generated the signal that ends the gate pull-downs and the tail short.
      - serious
