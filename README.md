@@ -1,0 +1,100 @@
+# Demtra
+
+Demtra is a duty-cycled, current-mode gaze-barycenter front end on SKY130 for the wireless
+ASIC of an eye-tracking scleral contact lens. Four photodiode currents (2 to 20 uA each) are
+divided by 100 in NMOS attenuators and normalized by a subthreshold PMOS translinear loop,
+so the output does not depend on the total light:
+
+    x   = ((I1 - I4) + (I2 - I3)) / (I1 + I2 + I3 + I4)
+    out = 0.9 V + 0.45 V x        (0.45 to 1.35 V into the host's 2 pF)
+
+A sequencer wakes the analog once per frame, counts the settling time, strobes the sample
+and powers the analog down again. It runs from 1.62 to 1.98 V and 0 to 50 C.
+
+```
+ in1..in4 --> demtra_mirror x4 --> demtra_normalizer --> demtra_tia --> out
+              (100:1, nfet_01v8)   (pfet_01v8_hvt loop)  (two-stage Miller, Rf)
+                      ^                    ^                   ^
+                      +----- demtra_bias (beta multiplier, start-up) ---+
+ en, tick, clk --> demtra_sequencer --> power_on, wake --> all analog blocks
+                                    --> sample, busy  --> host
+```
+
+## Results
+
+All figures below come from one run of `signoff run signoff/demtra.toml` (the command that CI
+runs) on the schematic, with estimated wire loads. Nothing is drawn or extracted yet, and no
+figure comes from a model. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high
+resistors and capacitors), ff_hot (ff, 1.98 V, 50 C, low resistors and capacitors).
+
+| Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| nonlinearity, x = -0.8 to +0.8 at 42 uA | linearity | at most 0.4% FS | 0.046 | 0.006 | 0.080 | met (schematic) |
+| nonlinearity, worst of 30 mismatch samples | linearity | at most 0.8% FS | 0.313 | | | met (schematic) |
+| nonlinearity, stretch | linearity | at most 0.2% FS | 0.046 | | | met (schematic) |
+| output change, sum from 14 to 56 uA | sum_scale | at most 0.5% FS | 0.393 | 0.520 | 0.319 | missed at ss_cold |
+| wake-up to 0.1% | wakeup | at most 50 us | 28.1 | 26.4 | 29.6 | met (schematic) |
+| average supply current at 500 Hz | frame_current | at most 3 uA | 0.36 | | | met (schematic) |
+| power-down current | powerdown | at most 100 nA | 0.041 | 0.030 | 0.087 | met (schematic) |
+| amplifier phase margin | tia_loop | at least 55 deg | 81.0 | 86.0 | 75.8 | met (schematic) |
+| sa follower phase margin | tia_loop | at least 45 deg | 2.5 | 3.5 | 2.3 | missed |
+| bias start-up | startup | at most 25 us | 6.9 | 7.9 | 6.2 | met (schematic) |
+| whole IP over three frames, uncalibrated | frame | at most 10% FS (5 at tt) | 0.13 | 3.40 | 2.73 | met (schematic) |
+| host capacitor kick left at the hold | frame | at most 0.1% FS | 0.019 | | | met (schematic) |
+| output noise to 1 MHz, estimate from .noise | noise | none | 784 uV | 722 uV | 836 uV | estimate |
+
+The uncalibrated frame error at ss_cold and ff_hot is the gain's temperature drift (the gain
+follows UT), which start-up calibration removes. ngspice has no periodic noise analysis, so
+the noise figure is a `.noise` estimate of the powered amplifier at x = 0.
+
+Every row that is not met, and every part of the specification that is not built yet (the
+Verilog-A model, the sequencer's own bench, reset test and flow, the layouts and three of the
+four planted faults), is listed with its reason in `signoff/pending`, which CI prints.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| in1..in4 | current input | photodiode anodes, 2 to 20 uA sunk to avss |
+| ref | input | 0.9 V mid-scale reference, gate load only |
+| out | output | 0.45 to 1.35 V into the host's 2 pF sampling capacitor |
+| en | input | enable, active high; low clears the sequencer and powers the analog down at once, with no clock |
+| tick | input | frame start, rising edge, asynchronous to clk |
+| clk | input | 1 MHz clock |
+| sample | output | high for two clocks at the end of the settled window; the host holds on its falling edge |
+| busy | output | high from the synchronised tick until power-down |
+| avdd, avss | supply | analog, 1.62 to 1.98 V |
+| dvdd, dvss | supply | sequencer and drivers, same voltage as avdd |
+
+en is the sequencer's only reset, so it must be held low while the supplies come up. A frame
+that en cuts short (en falling before busy does) is void.
+
+## Use
+
+The project needs these tools on the machine: `signoff` (the project's sign-off command),
+ngspice 45 with XSPICE and its Icarus co-simulation library (ivlng), Icarus Verilog,
+Tcl 8.6 with tcltest, GNU make, and the SKY130 PDK under `$PDK_ROOT`. Only a last line of
+SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that everything that failed
+is on the pending list.
+
+| Command | What it runs |
+|---|---|
+| `make sim` | the main bench (linearity) at the typical corner, with its mismatch samples |
+| `make check` | everything CI runs: the build, the Tcl tests and `signoff run signoff/demtra.toml` |
+| `make test` | the tcltest cases alone |
+| `make pair` | the translinear pair characterisation at three corners (a design record, not in CI) |
+
+`.ci/run` installs what is missing and then calls `make check`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | one SPICE subcircuit per block; demtra_core and demtra are the analog and whole-IP tops |
+| rtl/ | demtra_sequencer in SystemVerilog |
+| benches/ | one ngspice deck per bench, with the shared stimulus in benches/include |
+| scripts/ | Tcl measurements that a deck cannot make itself (least-squares fit) |
+| design/ | design characterisation scripts |
+| tests/ | tcltest cases and planted faults |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | design review and design notes |
