@@ -1,6 +1,7 @@
 Demtra transimpedance loop gain and sa follower loop gain, by Tian probes
 .include ../cells/demtra_core.spice
 .include include/stimulus.spice
+.include include/loop_gain.spice
 .param va=0 ia=0 vf=0 if=0
 
 * CORE WITH THE TWO LOOPS OPENED
@@ -79,9 +80,6 @@ let worst_pm = 360
 let worst_follower_pm = 360
 
 * TRANSIMPEDANCE LOOP
-* Middlebrook's double injection: the voltage run gives the voltage return ratio and the
-* current run the current return ratio, which combine into the loop gain with both
-* sides of the break loaded as in the circuit.
 alterparam va=1
 alterparam ia=0
 reset
@@ -91,10 +89,7 @@ alterparam ia=1
 reset
 ac dec 40 10 1g
 foreach copy n z p
-  let vgain = (1 - ac1.v(xdut{$copy}.inn))/ac1.v(xdut{$copy}.inn)
-  let ifwd = -ac2.i(v.xdut{$copy}.vprobe)
-  let igain = (1 - ifwd)/ifwd
-  let loop = (vgain*igain - 1)/(vgain + igain + 2)
+  let loop = loop_gain(ac1.v(xdut{$copy}.inn), -ac2.i(v.xdut{$copy}.vprobe))
   let gain_db = db(loop)
   let phase_deg = 180/pi*cph(loop)
   meas ac crossover when gain_db=0
@@ -121,10 +116,7 @@ alterparam if=1
 reset
 ac dec 40 10 1g
 foreach copy n z p l h
-  let vgain = (1 - ac3.v(xdut{$copy}.fgate))/ac3.v(xdut{$copy}.fgate)
-  let ifwd = -ac4.i(v.xdut{$copy}.vfprobe)
-  let igain = (1 - ifwd)/ifwd
-  let loop = (vgain*igain - 1)/(vgain + igain + 2)
+  let loop = loop_gain(ac3.v(xdut{$copy}.fgate), -ac4.i(v.xdut{$copy}.vfprobe))
   let gain_db = db(loop)
   let phase_deg = 180/pi*cph(loop)
   meas ac crossover when gain_db=0
