@@ -40,7 +40,7 @@ resistors and capacitors), ff_hot (ff, 1.98 V, 50 C, low resistors and capacitor
 | sa follower phase margin | tia_loop | at least 45 deg | 2.5 | 3.5 | 2.3 | missed |
 | bias start-up | startup | at most 25 us | 6.9 | 7.9 | 6.2 | met (schematic) |
 | whole IP over three frames, uncalibrated | frame | at most 10% FS (5 at tt) | 0.13 | 3.40 | 2.73 | met (schematic) |
-| host capacitor kick left at the hold | frame | at most 0.1% FS | 0.019 | | | met (schematic) |
+| host capacitor kick left at the hold | frame | at most 0.1% FS | 0.019 | 0.020 | 0.011 | met (schematic) |
 | output noise to 1 MHz, estimate from .noise | noise | none | 784 uV | 722 uV | 836 uV | estimate |
 
 The uncalibrated frame error at ss_cold and ff_hot is the gain's temperature drift (the gain
@@ -84,7 +84,9 @@ is on the pending list.
 | `make test` | the tcltest cases alone |
 | `make pair` | the translinear pair characterisation at three corners (a design record, not in CI) |
 
-`.ci/run` installs what is missing and then calls `make check`.
+`.ci/run` installs what is missing and then calls `make check`. On a clean clone with 8 cores
+it took 6 minutes 21 seconds, of which the whole `signoff run` (30 mismatch samples and the
+planted fault included) took about 6 minutes.
 
 ## Layout of the repository
 
