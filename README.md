@@ -48,8 +48,9 @@ follows UT), which start-up calibration removes. ngspice has no periodic noise a
 the noise figure is a `.noise` estimate of the powered amplifier at x = 0.
 
 Every row that is not met, and every part of the specification that is not built yet (the
-Verilog-A model, the sequencer's own bench, reset test and flow, the layouts and three of the
-four planted faults), is listed with its reason in `signoff/pending`, which CI prints.
+Verilog-A model and its long records, the sequencer's own bench, reset test and flow, the
+layouts, the datasheet, the runs at the crossings of the ranges and three of the four planted
+faults), is listed with its reason in `signoff/pending`, which CI prints.
 
 ## Pins
 
