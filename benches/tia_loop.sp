@@ -1,22 +1,13 @@
-Demtra transimpedance loop gain and sa follower loop gain, by Tian probes
+Demtra transimpedance loop gain and sa follower loop gain, by double-injection probes
 .include ../cells/demtra_core.spice
 .include include/stimulus.spice
 .include include/loop_gain.spice
 .param va=0 ia=0 vf=0 if=0
 
 * CORE WITH THE TWO LOOPS OPENED
-* The same blocks and wiring as demtra_core, with a probe between sum and inn and one between
-* the follower's drain and gate.
+* A probe between sum and inn, and one between the follower's drain and gate.
 .subckt core_probed avdd avss power_on power_on_b wake wake_b in1 in2 in3 in4 ref out
-xbias avdd avss power_on power_on_b itail inorm itia vcasn demtra_bias
-xatt1 in1 g1 vcasn avss demtra_mirror
-xatt2 in2 g2 vcasn avss demtra_mirror
-xatt3 in3 g3 vcasn avss demtra_mirror
-xatt4 in4 g4 vcasn avss demtra_mirror
-xnorm avdd avss power_on power_on_b wake wake_b g1 g2 g3 g4 itail inorm sum fdrain fgate demtra_normalizer
-xtia avdd avss power_on power_on_b itia ref sum inn out demtra_tia
-cvcasn vcasn avss 100f
-csum sum avss 30f
+xcore avdd avss power_on power_on_b wake wake_b in1 in2 in3 in4 ref out sum inn fdrain fgate demtra_core_loops
 vprobe inn sum 0 ac {va}
 iprobe avss sum 0 ac {ia}
 vfprobe fgate fdrain 0 ac {vf}

@@ -42,7 +42,7 @@ cloadc out_minus 0 2p
 
 .control
 set num_threads=1
-save avdd out_x0 out_plus out_minus power_on xdutb.g1 xdutb.g2 xdutb.g3 xdutb.g4 xdutb.xnorm.sa xdutb.itail
+save avdd out_x0 out_plus out_minus power_on xdutb.xloops.g1 xdutb.xloops.g2 xdutb.xloops.g3 xdutb.xloops.g4 xdutb.xloops.xnorm.sa xdutb.xloops.itail
 tran 20n 225u 0 100n
 
 * POWER_ON EDGE
@@ -58,7 +58,7 @@ else
 * FINAL VALUES, 200 US AFTER THE EDGE
   let t_final = t_on + 200u
   set labels = ( out_x0_v out_plus_v out_minus_v g1_plus_v g2_plus_v g3_plus_v g4_plus_v sa_plus_v sb_plus_v )
-  set nodes = ( out_x0 out_plus out_minus xdutb.g1 xdutb.g2 xdutb.g3 xdutb.g4 xdutb.xnorm.sa xdutb.itail )
+  set nodes = ( out_x0 out_plus out_minus xdutb.xloops.g1 xdutb.xloops.g2 xdutb.xloops.g3 xdutb.xloops.g4 xdutb.xloops.xnorm.sa xdutb.xloops.itail )
   let missing = 0
   let k = 1
   foreach node $nodes

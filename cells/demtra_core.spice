@@ -1,4 +1,7 @@
-.subckt demtra_core avdd avss power_on power_on_b wake wake_b in1 in2 in3 in4 ref out
+* LOOPS OPEN
+* The amplifier's input (inn) and the follower's gate come out apart from the nodes that
+* drive them, so the tia_loop bench can break both loops in this same netlist.
+.subckt demtra_core_loops avdd avss power_on power_on_b wake wake_b in1 in2 in3 in4 ref out sum inn follower_drain follower_gate
 xbias avdd avss power_on power_on_b itail inorm itia vcasn demtra_bias
 
 * ATTENUATORS
@@ -7,10 +10,15 @@ xatt2 in2 g2 vcasn avss demtra_mirror
 xatt3 in3 g3 vcasn avss demtra_mirror
 xatt4 in4 g4 vcasn avss demtra_mirror
 
-xnorm avdd avss power_on power_on_b wake wake_b g1 g2 g3 g4 itail inorm sum follower follower demtra_normalizer
-xtia avdd avss power_on power_on_b itia ref sum sum out demtra_tia
+xnorm avdd avss power_on power_on_b wake wake_b g1 g2 g3 g4 itail inorm sum follower_drain follower_gate demtra_normalizer
+xtia avdd avss power_on power_on_b itia ref sum inn out demtra_tia
 
 * WIRE ESTIMATES
 cvcasn vcasn avss 100f $ vcasn runs past all four attenuators
 csum sum avss 30f
+.ends demtra_core_loops
+
+* LOOPS CLOSED
+.subckt demtra_core avdd avss power_on power_on_b wake wake_b in1 in2 in3 in4 ref out
+xloops avdd avss power_on power_on_b wake wake_b in1 in2 in3 in4 ref out sum sum follower follower demtra_core_loops
 .ends demtra_core
