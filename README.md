@@ -86,8 +86,8 @@ is on the pending list.
 | `make pair` | the translinear pair characterisation at three corners (a design record, not in CI) |
 
 `.ci/run` installs what is missing and then calls `make check`. On a clean clone with 8 cores
-it took 6 minutes 21 seconds, of which the whole `signoff run` (30 mismatch samples and the
-planted fault included) took about 6 minutes.
+it took 5 minutes 45 seconds, of which the whole `signoff run` (30 mismatch samples and the
+planted fault included) took about 5.5 minutes.
 
 ## Layout of the repository
 
