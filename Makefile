@@ -3,9 +3,9 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/demtra.toml
 
-.PHONY: all sequencer test signoff sim check pair clean
+.PHONY: all sequencer layout test signoff sim check pair clean
 
-all: sequencer
+all: sequencer layout
 
 # SEQUENCER FOR NGSPICE
 # d_cosim loads the compiled Icarus image at run time.
@@ -14,6 +14,18 @@ sequencer: build/demtra_sequencer.vvp
 build/demtra_sequencer.vvp: rtl/demtra_sequencer.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# LAYOUT
+# Each drawn cell is one Magic Tcl script that writes build/layout/CELL.gds.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN   := $(basename $(notdir $(wildcard layout/*.tcl)))
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) < $(CURDIR)/$<
+	test -s $@
 
 # TESTS
 test:
