@@ -65,9 +65,27 @@ xpd4h h4 vpd most photodiode
 xduth avdd 0 power_on power_on_b wake wake_b h1 h2 h3 h4 ref outh core_probed
 cloadh outh 0 2p
 
+* HOST CAPACITOR RELEASED
+* Between samples the host's switch is open and out sees only the switch and the wire.
+xpd1nr nr1 vpd low photodiode
+xpd2nr nr2 vpd low photodiode
+xpd3nr nr3 vpd high photodiode
+xpd4nr nr4 vpd high photodiode
+xdutnr avdd 0 power_on power_on_b wake wake_b nr1 nr2 nr3 nr4 ref outnr core_probed
+cloadnr outnr 0 0.2p
+
+xpd1pr pr1 vpd high photodiode
+xpd2pr pr2 vpd high photodiode
+xpd3pr pr3 vpd low photodiode
+xpd4pr pr4 vpd low photodiode
+xdutpr avdd 0 power_on power_on_b wake wake_b pr1 pr2 pr3 pr4 ref outpr core_probed
+cloadpr outpr 0 0.2p
+
 .control
 set num_threads=1
 let worst_pm = 360
+let worst_loaded_pm = 360
+let worst_released_pm = 360
 let worst_follower_pm = 360
 
 * TRANSIMPEDANCE LOOP
@@ -79,7 +97,10 @@ alterparam va=0
 alterparam ia=1
 reset
 ac dec 40 10 1g
-foreach copy n z p
+* The first three copies carry the host's 2 pF, the last two are released.
+let copy_index = 0
+foreach copy n z p nr pr
+  let copy_index = copy_index + 1
   let loop = loop_gain(ac1.v(xdut{$copy}.inn), -ac2.i(v.xdut{$copy}.vprobe))
   let gain_db = db(loop)
   let phase_deg = 180/pi*cph(loop)
@@ -91,6 +112,15 @@ foreach copy n z p
   echo "loop_{$copy}: gain $&dc_gain dB, crossover $&ugf_mhz MHz, phase margin $&pm deg"
   if pm < worst_pm
     let worst_pm = pm
+  end
+  if copy_index > 3
+    if pm < worst_released_pm
+      let worst_released_pm = pm
+    end
+  else
+    if pm < worst_loaded_pm
+      let worst_loaded_pm = pm
+    end
   end
 end
 
@@ -122,6 +152,8 @@ foreach copy n z p l h
 end
 
 echo "phase_margin_deg = $&worst_pm"
+echo "phase_margin_loaded_deg = $&worst_loaded_pm"
+echo "phase_margin_released_deg = $&worst_released_pm"
 echo "follower_phase_margin_deg = $&worst_follower_pm"
 .endc
 .end
