@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/demtra.toml
 
-.PHONY: all sequencer layout test signoff sim check pair clean
+.PHONY: all sequencer layout test signoff sim check pair crossings clean
 
 all: sequencer layout
 
@@ -45,6 +45,11 @@ check: all test signoff
 # A design record, outside CI: the translinear pair at three corners.
 pair:
 	tclsh design/pair.tcl
+
+# CROSSINGS OF THE RANGES
+# Also a design record outside CI: short benches at supply, temperature and passive crossings.
+crossings: all
+	tclsh design/crossings.tcl
 
 clean:
 	rm -rf build

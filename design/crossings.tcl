@@ -1,0 +1,33 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+
+# CASES
+# Each block's shortest bench, and the rows of the whole core that the crossings could move.
+set corners {ss_cold ss_1v62_50c ff_1v62_0c ff_1v62_50c ss_low_passives ff_high_passives}
+set benches {startup pairs linearity sum_scale tia_loop wakeup}
+
+# RUNS
+# The row lines that signoff prints are kept as they are, for the table in the design notes.
+set log_path [file join $root build crossings.log]
+file mkdir [file dirname $log_path]
+set log [open $log_path w]
+set failures 0
+foreach corner $corners {
+    foreach bench $benches {
+        if {[catch {exec signoff sim design/crossings.toml $bench --corner $corner 2>@1} output]} {
+            incr failures
+        }
+        foreach line [split $output \n] {
+            if {[string match "row *" $line]} {
+                puts $log "$bench $corner: $line"
+                puts "$bench $corner: $line"
+            }
+        }
+        flush $log
+    }
+}
+close $log
+if {$failures > 0} {
+    puts stderr "crossings: $failures runs ended with an error, see $log_path"
+    exit 1
+}
