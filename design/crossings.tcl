@@ -8,14 +8,15 @@ set benches {startup pairs linearity sum_scale tia_loop wakeup}
 
 # RUNS
 # The row lines that signoff prints are kept as they are, for the table in the design notes.
+# signoff sim exits non-zero on a missed row as well as on a failed run.
 set log_path [file join $root build crossings.log]
 file mkdir [file dirname $log_path]
 set log [open $log_path w]
-set failures 0
+set unmet 0
 foreach corner $corners {
     foreach bench $benches {
         if {[catch {exec signoff sim design/crossings.toml $bench --corner $corner --samples 0 2>@1} output]} {
-            incr failures
+            incr unmet
         }
         foreach line [split $output \n] {
             if {[string match "row *" $line]} {
@@ -27,7 +28,7 @@ foreach corner $corners {
     }
 }
 close $log
-if {$failures > 0} {
-    puts stderr "crossings: $failures runs ended with an error, see $log_path"
+if {$unmet > 0} {
+    puts stderr "crossings: $unmet runs missed a row or ended with an error, see $log_path"
     exit 1
 }
