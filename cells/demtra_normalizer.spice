@@ -13,16 +13,22 @@ xnvp vcp inorm avss avss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd
 * SA FOLLOWER
 xpvb vb vb vint vint sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ strong inversion, sets the drop of sa below avdd against xps
 xps follower_drain vb sa sa sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpp sa follower_gate vint vint sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow and long to hold its gm down for the loop margin
+xpp sa follower_gate vint vint sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* FOLLOWER COMPENSATION
+* Miller capacitor across the pass device, with a nulling resistor because its gm is only
+* 5 to 13 uS and would otherwise put the right-half-plane zero near the crossover.
+xcc follower_drain zero sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, placed over the loop devices
+xrz zero sa avss sky130_fd_pr__res_high_po_0p35 l=200 $ about 200 kohm
 
 * INPUT DEVICES
-xma1 g1 g1 sa sa sky130_fd_pr__pfet_01v8_hvt w=700 l=0.5 nf=14 ad=203 as=203 pd=708.12 ps=809.28 $ hvt keeps the sum term down at L 0.5, see the pair characterisation
-xma2 g2 g2 sa sa sky130_fd_pr__pfet_01v8_hvt w=700 l=0.5 nf=14 ad=203 as=203 pd=708.12 ps=809.28
-xma3 g3 g3 sa sa sky130_fd_pr__pfet_01v8_hvt w=700 l=0.5 nf=14 ad=203 as=203 pd=708.12 ps=809.28
-xma4 g4 g4 sa sa sky130_fd_pr__pfet_01v8_hvt w=700 l=0.5 nf=14 ad=203 as=203 pd=708.12 ps=809.28
+xma1 g1 g1 sa sa sky130_fd_pr__pfet_01v8_hvt w=1400 l=0.5 nf=28 ad=406 as=406 pd=1416.24 ps=1517.4 $ twice the width of MB, since the sum term comes from MA alone
+xma2 g2 g2 sa sa sky130_fd_pr__pfet_01v8_hvt w=1400 l=0.5 nf=28 ad=406 as=406 pd=1416.24 ps=1517.4
+xma3 g3 g3 sa sa sky130_fd_pr__pfet_01v8_hvt w=1400 l=0.5 nf=28 ad=406 as=406 pd=1416.24 ps=1517.4
+xma4 g4 g4 sa sa sky130_fd_pr__pfet_01v8_hvt w=1400 l=0.5 nf=28 ad=406 as=406 pd=1416.24 ps=1517.4
 
 * OUTPUT DEVICES
-xmb1 d12 g1 itail itail sky130_fd_pr__pfet_01v8_hvt w=700 l=0.5 nf=14 ad=203 as=203 pd=708.12 ps=809.28
+xmb1 d12 g1 itail itail sky130_fd_pr__pfet_01v8_hvt w=700 l=0.5 nf=14 ad=203 as=203 pd=708.12 ps=809.28 $ kept small for wake-up, see the design notes
 xmb2 d12 g2 itail itail sky130_fd_pr__pfet_01v8_hvt w=700 l=0.5 nf=14 ad=203 as=203 pd=708.12 ps=809.28
 xmb3 d34 g3 itail itail sky130_fd_pr__pfet_01v8_hvt w=700 l=0.5 nf=14 ad=203 as=203 pd=708.12 ps=809.28
 xmb4 d34 g4 itail itail sky130_fd_pr__pfet_01v8_hvt w=700 l=0.5 nf=14 ad=203 as=203 pd=708.12 ps=809.28
@@ -60,5 +66,12 @@ xq1 q1 p34 vint vint sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=6 ad=43.5 as=43.5 pd
 xq1c p34 vcp q1 vint sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=6 ad=43.5 as=43.5 pd=153.48 ps=204.64
 xq2 q2 p34 vint vint sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=6 ad=43.5 as=43.5 pd=153.48 ps=204.64
 xq2c sum vcp q2 vint sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=6 ad=43.5 as=43.5 pd=153.48 ps=204.64
+
+* WIRE ESTIMATES
+* n-well to substrate of the loop devices, from the kit's ps2nw diode at zero bias
+* (0.0916 fF/um2, 0.582 fF/um) on a well 1 um outside the diffusion on every side:
+* MA 32.8 x 52.0 um (255 fF), MB 17.7 x 52.0 um (165 fF).
+cwella sa avss 1.02p $ four MA wells
+cwellb itail avss 0.66p $ four MB wells
 
 .ends demtra_normalizer
