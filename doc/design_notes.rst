@@ -89,11 +89,236 @@ What the table shows:
   therefore pfet_01v8_hvt, which is the same 1.8 V PMOS with a higher threshold. Each one
   still sits in its own n-well tied to its source. This is a change from the 0.35 um design
   and is recorded as such in the datasheet.
-- The first cut uses hvt 700/0.5 (350 um2, 14 fingers), the smallest size that meets the row
+- The first cut used hvt 700/0.5 (350 um2, 14 fingers), the smallest size that meets the row
   at tt. The whole circuit adds about 0.04% FS to the loop-alone figure (the fold mirrors and
   the attenuators), so it misses at ss_cold on the schematic (0.520% FS, see below).
 - 1400/0.5 keeps about 20% margin at every corner in the loop alone, at twice the gate
-  capacitance. Its cost in wake-up time must be weighed before it is taken.
+  capacitance. Its cost in wake-up time is weighed in the next section.
+
+Loop device type
+----------------
+
+The specification names pfet_01v8 for the loop. We use pfet_01v8_hvt, the same 1.8 V PMOS
+with a higher threshold, because pfet_01v8 cannot meet the sum term at any size we can
+afford. With the first-cut circuit and pfet_01v8 at 700/0.5, the sum_scale bench gives
+1.07, 1.50 and 0.82% FS (schematic, tt, ss_cold and ff_hot). At four times the width
+(2800/0.5) it still gives 0.84% FS (sum_scale, schematic, ss_cold). Every hvt device sits
+in its own n-well tied to its source, as the specification requires of the loop, so the
+translinear law is unchanged. The datasheet must list this as a change from the
+specification.
+
+Sum term against wake-up
+------------------------
+
+The sum term comes from the moderate-inversion residue of the MA devices alone. At a fixed
+ratio the MB currents are Ik I_i / S, which do not move as the sum is scaled, so MB only
+adds a constant to the gain. Wake-up, on the other hand, is set by the 20 nA gate node
+approaching from below through MA, with a time constant of C n UT / I, where C holds the
+gates of both MA and MB. The well loads below were in place for every run in this section.
+
+We swept the loop devices on the whole circuit. Each device keeps 50 um fingers. Only the
+worst corner of each row was run in the sweep (sum_scale at ss_cold, wakeup at ff_hot),
+which was the worst corner both in the first cut and in the final circuit. The linearity bench was run at tt.
+
+.. list-table:: Loop device sweep, whole circuit, schematic
+   :header-rows: 1
+
+   * - MA W/L (um)
+     - MB W/L (um)
+     - sum_scale, ss_cold (% FS)
+     - wakeup, ff_hot (us)
+     - linearity, tt (% FS)
+     - worst of 30 seeds, tt (% FS)
+   * - 700/0.5
+     - 700/0.5
+     - 0.520
+     - 28.7
+     -
+     -
+   * - 1000/0.5
+     - 1000/0.5
+     - 0.447
+     - 36.7
+     -
+     -
+   * - 1200/0.5
+     - 1200/0.5
+     - 0.414
+     - 42.1
+     - 0.047
+     - 0.259
+   * - 1400/0.35
+     - 1400/0.35
+     - 0.418
+     - 39.2
+     -
+     -
+   * - 1400/0.5
+     - 1400/0.5
+     - 0.389
+     - 47.5
+     - 0.047
+     - 0.245
+   * - 1400/0.5
+     - 1000/0.5
+     - 0.390
+     - 43.3
+     -
+     -
+   * - 1400/0.5
+     - 1000/0.35
+     - 0.382
+     - 41.7
+     - 0.185
+     -
+   * - 1400/0.5
+     - 840/0.35
+     - 0.382
+     - 40.3
+     - 0.159
+     -
+   * - 1400/0.5
+     - 700/0.5
+     - 0.393
+     - 40.3
+     - 0.137
+     - 0.431
+   * - 1400/0.5
+     - 600/0.5
+     - 0.394
+     - 39.3
+     - 0.161
+     - 0.425
+   * - 1400/0.5
+     - 500/0.5
+     - 0.396
+     - 38.1
+     - 0.192
+     - 0.474
+
+Most of the wake-up figures were taken with an earlier follower compensation (a 3 pF Miller
+capacitor without the resistor). Where both were run, the final compensation moved wake-up
+by less than 0.3 us.
+
+What the sweep shows:
+
+- No equal pair of sizes keeps 20% margin on both rows. 1200/0.5 misses both targets by a
+  little, and 1400/0.5 gives away almost all of the wake-up margin.
+- A narrower MB shortens wake-up without touching the sum term, as expected. It costs
+  linearity, because MA and MB no longer run at the same inversion level at 42 uA and the
+  residue no longer cancels along x. Short MB devices (L of 0.35 um) cost more.
+- The time after the wake pulse is almost all the final approach of the 20 nA gate node.
+  The release disturbs sa for about 3 us, and starting that node closer to its final value
+  would save little, because an approach from below is dominated by its last few time
+  constants.
+
+We chose MA 1400/0.5 (28 fingers) and MB 700/0.5 (14 fingers, as landed). Both rows then
+keep about 20% margin at every corner. Against the first cut, the price is about 0.09% FS
+of nonlinearity at tt and 0.12% FS on the worst mismatch seed, both well inside their
+limits. The mismatch budget still holds, because the larger MA (700 um2) matches better than the 350 um2 the budget
+assumed. MA and MB are no longer the same device, so the layout must place them as pairs
+of unequal size around a common centroid.
+
+sa follower compensation
+------------------------
+
+The follower (xpp, xps, xpvb and the sink xnfs) had two low poles, one at the drain of xps
+and one at sa, and almost no margin. It is now compensated by a 2 pF MIM capacitor
+(31.6 x 31.6 um, sky130_fd_pr__cap_mim_m3_1) from the drain of xps to sa, which splits the
+two poles across the pass device. A res_high_po resistor of about 200 kohm (l = 200 um) is
+placed in series with it, because the pass device runs at only 5 to 13 uS and the
+right-half-plane zero would otherwise sit near the crossover. The capacitor can be placed
+over the loop devices.
+
+.. list-table:: sa follower loop, tia_loop bench, schematic, final circuit
+   :header-rows: 1
+
+   * - Corner
+     - Margin at 4 x 2 uA (deg)
+     - Margin at 4 x 20 uA (deg)
+     - Crossover (MHz)
+     - DC loop gain (dB)
+   * - tt
+     - 67.0
+     - 87.1
+     - 0.60 to 1.65
+     - 49.3 to 57.4
+   * - ss_cold
+     - 69.2
+     - 88.4
+     - 0.55 to 1.67
+     - 49.0 to 57.4
+   * - ff_hot
+     - 64.6
+     - 84.8
+     - 0.67 to 1.65
+     - 49.4 to 57.0
+
+The three cases at a 42 uA sum give 77.5 to 85.1 degrees. The lowest sum is always the
+worst case, because the pass device's gm falls with its current and pulls the second pole
+down.
+
+Well loads
+----------
+
+Each loop device's n-well is tied to its source, so its capacitance to the substrate loads
+sa (four MA wells) and itail (four MB wells). Until the block is drawn, the schematic holds
+these as wire estimates. We take the kit's n-well to substrate diode at zero bias
+(0.0916 fF/um2 of area, 0.582 fF/um of perimeter). That is an upper bound at the 1.3 V or
+more of reverse bias that the wells see, even with the ss multiplier. The well outline is
+the diffusion of all fingers grown by 1 um on every side, enough for the tap ring and the
+well's enclosure.
+
+.. list-table:: Well estimates
+   :header-rows: 1
+
+   * - Device
+     - Well outline (um)
+     - Per well (fF)
+     - Load
+   * - MA, 1400/0.5, 28 fingers
+     - 32.8 x 52.0
+     - 255
+     - 1.02 pF on sa
+   * - MB, 700/0.5, 14 fingers
+     - 17.7 x 52.0
+     - 165
+     - 0.66 pF on itail
+
+Results of the final circuit
+----------------------------
+
+.. list-table:: Whole circuit, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - sum_scale.change_pct_fs (% FS)
+     - 0.298
+     - 0.393
+     - 0.242
+   * - wakeup.settle_us (us)
+     - 37.8
+     - 34.6
+     - 40.3
+   * - tia_loop.follower_phase_margin_deg (deg)
+     - 67.0
+     - 69.2
+     - 64.6
+   * - tia_loop.phase_margin_deg (deg)
+     - 81.0
+     - 86.0
+     - 75.8
+   * - linearity.inl_pct_fs (% FS)
+     - 0.137
+     - 0.128
+     - 0.153
+
+At tt the worst of the 30 mismatch seeds is 0.431% FS (linearity bench, schematic), the
+frame bench gives 0.308% FS of error and 0.019% FS of host kick, and the startup bench gives
+6.9 us. The powerdown bench gives 0.087 nA at ff_hot (schematic).
 
 Design failures
 ---------------
@@ -122,13 +347,14 @@ Sequencer state at power-up
    from the start no frame ever began. The frame benches hold en low for the first
    microsecond, and the port table states that en must be low while the supplies come up.
 
-sa follower without compensation (open)
-   The follower that holds sa below avdd has about 50 to 57 dB of loop gain, a crossover of
-   9 to 14 MHz and 2 to 11 degrees of margin (tia_loop bench, all five input cases, every
-   corner). sa carries the sources and wells of the four MA devices, so the loop has two
-   low poles. It must be compensated before the block is drawn.
+sa follower without compensation
+   The follower that holds sa below avdd had about 50 to 57 dB of loop gain, a crossover of
+   9 to 14 MHz and 2 to 11 degrees of margin (tia_loop bench, schematic, all five input
+   cases, every corner). With the well loads added it went below zero. A 5 pF capacitor
+   from the drain of xps to vint still gave only 35 degrees at tt, so we took the Miller
+   capacitor with its series resistor described above.
 
-Sum term at ss_cold (open)
-   The sum_scale bench gives 0.520% FS at ss_cold against 0.5 (0.393 at tt, 0.319 at
-   ff_hot) with hvt 700/0.5 loop devices. The gain rises by about 2.7% from 14 to 56 uA.
-   Wider devices fix it, as the table shows, but slow the lowest-current gate node.
+Sum term at ss_cold
+   The sum_scale bench gave 0.520% FS at ss_cold against 0.5 (0.393 at tt, 0.319 at
+   ff_hot, schematic) with hvt 700/0.5 loop devices. The gain rose by about 2.7% from 14 to
+   56 uA. The wider MA devices described above bring it to 0.393% FS at ss_cold.
