@@ -28,7 +28,7 @@ xma3 g3 g3 sa sa sky130_fd_pr__pfet_01v8_hvt w=1400 l=0.5 nf=28 ad=406 as=406 pd
 xma4 g4 g4 sa sa sky130_fd_pr__pfet_01v8_hvt w=1400 l=0.5 nf=28 ad=406 as=406 pd=1416.24 ps=1517.4
 
 * OUTPUT DEVICES
-xmb1 d12 g1 itail itail sky130_fd_pr__pfet_01v8_hvt w=700 l=0.5 nf=14 ad=203 as=203 pd=708.12 ps=809.28 $ kept small for wake-up, see the design notes
+xmb1 d12 g1 itail itail sky130_fd_pr__pfet_01v8_hvt w=700 l=0.5 nf=14 ad=203 as=203 pd=708.12 ps=809.28
 xmb2 d12 g2 itail itail sky130_fd_pr__pfet_01v8_hvt w=700 l=0.5 nf=14 ad=203 as=203 pd=708.12 ps=809.28
 xmb3 d34 g3 itail itail sky130_fd_pr__pfet_01v8_hvt w=700 l=0.5 nf=14 ad=203 as=203 pd=708.12 ps=809.28
 xmb4 d34 g4 itail itail sky130_fd_pr__pfet_01v8_hvt w=700 l=0.5 nf=14 ad=203 as=203 pd=708.12 ps=809.28
