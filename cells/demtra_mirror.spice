@@ -11,8 +11,4 @@ xcopy copy in avss avss sky130_fd_pr__nfet_01v8 w=7 l=20 nf=1 ad=2.03 as=2.03 pd
 * Unit fingers of 1 um on both sides give the same V_GS, so the two drain voltages agree.
 xcasin main vcasn in avss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=100 ad=29 as=29 pd=258 ps=258 $ input cascode, 100 unit fingers
 xcasout out vcasn copy avss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output cascode, one unit finger
-
-* WIRE ESTIMATES
-cin in avss 60f $ input net across the finger array
-cout out avss 15f
 .ends demtra_mirror
