@@ -1,6 +1,4 @@
-# Coordinates are in um, with the origin at the centre of the output finger's gate in x
-# and at the cascode row in y.
-
+# HELPERS
 proc rect {layer x0 y0 x1 y1} {
     box values [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
     paint $layer
@@ -31,7 +29,9 @@ proc nfet {cell w l viagate} {
 }
 
 # UNIT CELLS
-# The generator draws each finger centred in x, drain on the left and source on the right.
+# The generator centres each finger on its own origin, drain on the left and source on the
+# right. The offsets below (strips at +-10.145 and +-0.645 um, gate contacts at +3.5 and
+# +0.54 um) are read from its output, so a change of finger size must redo them.
 nfet demtra_mirror_finger 7 20 100
 nfet demtra_mirror_finger_dummy 7 20 100
 rect li -10.23 -3.675 10.23 3.705   ;# gate, drain and source tied
@@ -42,6 +42,7 @@ rect li -0.73 -0.675 0.73 0.705
 load demtra_mirror -silent
 
 # MAIN ARRAY
+# Coordinates are in um from the centre of the output finger in x and the cascode row in y.
 # 7 rows of 15 fingers with a dummy at each end. The output finger is the centre one and the
 # four corners of the 7 x 15 block are dummies, so the 100 input fingers are symmetric about it.
 set pitch 20.9
@@ -116,7 +117,7 @@ for {set i 0} {$i < 103} {incr i} {
         continue
     }
     place demtra_mirror_cascode $x 0
-    if {$i < 102 - 1} {
+    if {$i < 101} {
         rect poly [expr {$x + 0.5}] 0.455 [expr {$x + $cas_pitch - 0.5}] 0.785
     }
     if {$i != 51} {
