@@ -2,6 +2,7 @@
 
 SIGNOFF ?= signoff
 CONFIG  := signoff/demtra.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all sequencer layout test signoff sim check pair clean
 
@@ -35,8 +36,10 @@ test:
 sim: all
 	$(SIGNOFF) sim $(CONFIG) linearity --corner tt
 
+# EVERY CONFIGURATION
+# One that fails does not stop the others, but still fails the target.
 signoff: all
-	$(SIGNOFF) run $(CONFIG)
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # EVERYTHING CI RUNS
 check: all test signoff
