@@ -139,3 +139,12 @@ fixed-seed mismatch samples at tt:
   main at least 0.169 V at 20 uA (ff, 1.62 V, 0 C).
 - Mismatch: sigma of the ratio 0.83% at 2 uA and 0.68% at 20 uA, in line with the 0.8% that
   the mismatch budget gives each attenuator. The worst spread of the 30 samples is 0.33%.
+
+A planted fault (``tests/faults/copy_on_main.patch``) draws the centre row's drain line whole,
+like the other rows, so the output finger's drain joins main. LVS refuses it.
+
+The extracted netlist holds 238 transistors (36 of them dummies) where the schematic has four,
+and the core contains four attenuators. With the extracted attenuators in place of the
+schematic, the core's benches ran about 15 times slower at tt (linearity 130 s against 9 s,
+wakeup 199 s against 12 s, one thread on a loaded machine) and gave the same figures within
+0.006% FS and 0.1 us.
