@@ -1,0 +1,351 @@
+# LOOP DEVICE SIZE
+# Total width and finger count of each MA and MB device. Each one is drawn as
+# two halves of loop_fingers / 2, so loop_fingers must be even.
+set loop_width 700
+set loop_fingers 14
+set loop_length 0.5
+
+# SA FOLLOWER COMPENSATION
+# Side of a square cap_mim_m3_1 in um and its two nets, or 0 for none.
+set follower_cap 0
+set follower_cap_nets {follower_drain vint}
+
+# Start from an empty cell, never from a .mag left in the run folder.
+drc off
+snap internal
+file delete -force demtra_normalizer.mag
+load demtra_normalizer
+
+# DRAWING HELPERS
+# Coordinates are in um, rounded to the 5 nm grid.
+proc grid {v} {
+    return [format %.3f [expr {round($v * 200) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+proc via1 {x y} {
+    box values [grid [expr {$x - 0.13}]]um [grid [expr {$y - 0.13}]]um \
+        [grid [expr {$x + 0.13}]]um [grid [expr {$y + 0.13}]]um
+    sky130::via1_draw
+}
+
+proc via2 {x y} {
+    box values [grid [expr {$x - 0.14}]]um [grid [expr {$y - 0.14}]]um \
+        [grid [expr {$x + 0.14}]]um [grid [expr {$y + 0.14}]]um
+    sky130::via2_draw
+}
+
+# Via1 on first metal, then second metal over to a via2 0.6 um away, so the
+# two cuts never stack.
+proc stack {x y direction} {
+    via1 $x $y
+    set y2 [expr {$y + 0.6 * $direction}]
+    rect m2 [expr {$x - 0.14}] $y [expr {$x + 0.14}] $y2
+    via2 $x $y2
+    return $y2
+}
+
+proc pin {channel net x y} {
+    lappend ::pins($channel) [list $net $x $y]
+}
+
+# DEVICE PLACEMENT
+# The kit generator draws each device in its own guard ring. The device is
+# moved so that its origin lands on (x, y).
+proc place {name type x y w l nf args} {
+    box position 0 0
+    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf guard 1 {*}$args
+    select cell $name
+    set b [box values]
+    set dx [expr {round($x * 200) - ([lindex $b 0] + [lindex $b 2]) / 2}]
+    set dy [expr {round($y * 200) - ([lindex $b 1] + [lindex $b 3]) / 2}]
+    move e ${dx}i
+    move n ${dy}i
+    select clear
+
+    set pitch [expr {$l + 0.29}]
+    set gate_gap [expr {[string match p* $type] ? 0.32 : 0.275}]
+    set ring_gap [expr {[string match p* $type] ? 0.83 : 0.785}]
+    set ::dev($name) [dict create x $x y $y w $w l $l nf $nf pitch $pitch \
+        gate_y [expr {$y + $w / 2.0 + $gate_gap}] \
+        ring_x [expr {$nf / 2.0 * $pitch + 0.57}] \
+        ring_y [expr {$w / 2.0 + $ring_gap}]]
+}
+
+proc strip_x {name k {side 1}} {
+    dict with ::dev($name) {}
+    return [expr {$x + $side * ($k - $nf / 2.0) * $pitch}]
+}
+
+# Gate pads joined by a first-metal bar out to the gate via on the right.
+proc gate_bar {name x_end} {
+    dict with ::dev($name) {}
+    set left [expr {[strip_x $name 0] + 0.145 + 0.02}]
+    rect m1 $left [expr {$gate_y - 0.115}] $x_end [expr {$gate_y + 0.115}]
+}
+
+# ROW DEVICE HOOKUP
+# Even strips are the generator's drains, odd strips its sources. Strips of
+# one net are joined by a second-metal bar, and each bar is taken to third
+# metal over a strip of the other net, away from its own via1s.
+proc hookup {name channel direction drain gate source body} {
+    dict with ::dev($name) {}
+    set nets [list $drain $source]
+
+    if {$w >= 1.5} {
+        foreach parity {0 1} bar_y {0.35 -0.35} {
+            set bar_y [expr {$y + $bar_y}]
+            set xs {}
+            for {set k $parity} {$k <= $nf} {incr k 2} {
+                via1 [strip_x $name $k] $bar_y
+                lappend xs [strip_x $name $k]
+            }
+            set via_x [strip_x $name [expr {1 - $parity}]]
+            lappend xs $via_x
+            rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.13}] [expr {$bar_y - 0.15}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 0.13}] [expr {$bar_y + 0.15}]
+            via2 $via_x $bar_y
+            pin $channel [lindex $nets $parity] $via_x $bar_y
+        }
+    } else {
+        foreach k {0 1} {
+            set sx [strip_x $name $k]
+            pin $channel [lindex $nets $k] $sx [stack $sx $y $direction]
+        }
+    }
+
+    set gate_x [expr {$x + $ring_x + 0.45}]
+    gate_bar $name [expr {$gate_x + 0.1}]
+    pin $channel $gate [expr {$gate_x}] [stack $gate_x $gate_y $direction]
+
+    set body_x [expr {$x - $ring_x - 0.45}]
+    set body_y [expr {$y - $ring_y}]
+    rect m1 [expr {$body_x - 0.1}] [expr {$body_y - 0.115}] [expr {$x - $ring_x + 0.2}] [expr {$body_y + 0.115}]
+    pin $channel $body $body_x [stack $body_x $body_y $direction]
+}
+
+proc row {channel direction x y gap devices} {
+    foreach device $devices {
+        lassign $device name type w l nf drain gate source body
+        set pitch [expr {$l + 0.29}]
+        set half [expr {$nf / 2.0 * $pitch + 0.57}]
+        set x [expr {$x + $half}]
+        place $name $type [grid $x] $y $w $l $nf viagb 100
+        hookup $name $channel $direction $drain $gate $source $body
+        set x [expr {$x + $half + $gap}]
+    }
+    return $x
+}
+
+# LOOP ARRAY
+# Each pair is drawn MA MB MB MA from halves, the right two mirrored, so the
+# pair shares one centroid. Every half has its own n-well and tap ring.
+set half_fingers [expr {$loop_fingers / 2}]
+set finger_width [expr {double($loop_width) / $loop_fingers}]
+set loop_pitch [expr {$loop_length + 0.29}]
+set loop_ring_x [expr {$half_fingers / 2.0 * $loop_pitch + 0.57}]
+set loop_ring_y [expr {$finger_width / 2.0 + 0.83}]
+set half_step [grid [expr {2 * ($loop_ring_x + 0.265) + 1.4}]]
+set loop_top [expr {$loop_ring_y + 0.265}]
+
+set bus_y [dict create \
+    sa    [expr {$finger_width / 4.0}] \
+    itail 0 \
+    d12   [expr {-$finger_width / 8.0}] \
+    d34   [expr {-$finger_width / 4.0}]]
+
+# Channel above the array, first the gate tracks
+set channel_w [expr {$loop_top + 1.5}]
+set tracks(w) {g1 g2 g3 g4 wake inorm avss wp1 wp2 wp3 wp4}
+
+set slot 0
+set bus_x [dict create]
+foreach pair {1 2 3 4} {
+    foreach role {a b b a} side {1 1 -1 -1} {
+        set name x${role}m${pair}_$slot
+        set x [grid [expr {$slot * $half_step}]]
+        place $name pfet_01v8_hvt $x 0 $finger_width $loop_length $half_fingers viagl 100 viagr 100
+        if {$side < 0} {
+            select cell $name
+            sideways
+            select clear
+        }
+        # The bar also covers the outer strips, which MA ties to its gate.
+        set gate_y [dict get $dev($name) gate_y]
+        rect m1 [expr {$x - $half_fingers / 2.0 * $loop_pitch - 0.115}] [expr {$gate_y - 0.115}] \
+            [expr {$x + $half_fingers / 2.0 * $loop_pitch + 0.115}] [expr {$gate_y + 0.115}]
+        set track_y [expr {$channel_w + 0.8 * [lsearch $tracks(w) g$pair]}]
+        rect m1 [expr {$x - 0.15}] $gate_y [expr {$x + 0.15}] $track_y
+        via1 $x $track_y
+        lappend stub(g$pair) $x
+
+        if {$role eq "a"} {
+            set source_net sa
+            for {set k 0} {$k <= $half_fingers} {incr k 2} {
+                set sx [strip_x $name $k $side]
+                rect m1 [expr {$sx - 0.115}] [expr {$finger_width / 2.0 - 0.1}] [expr {$sx + 0.115}] $gate_y
+            }
+        } else {
+            set source_net itail
+            set drain_net [expr {$pair <= 2 ? "d12" : "d34"}]
+            for {set k 0} {$k <= $half_fingers} {incr k 2} {
+                via1 [strip_x $name $k $side] [dict get $bus_y $drain_net]
+            }
+            dict lappend bus_x $drain_net [strip_x $name 0 $side] [strip_x $name $half_fingers $side]
+        }
+        for {set k 1} {$k <= $half_fingers} {incr k 2} {
+            via1 [strip_x $name $k $side] [dict get $bus_y $source_net]
+        }
+        via1 [expr {$x - $loop_ring_x}] [dict get $bus_y $source_net]
+        via1 [expr {$x + $loop_ring_x}] [dict get $bus_y $source_net]
+        dict lappend bus_x $source_net [expr {$x - $loop_ring_x}] [expr {$x + $loop_ring_x}]
+        incr slot
+    }
+}
+set array_left [expr {-$half_step / 2.0}]
+set array_right [expr {($slot - 0.5) * $half_step}]
+
+# PULL-DOWN ROW
+# Above the gate tracks, each pair of devices over its own loop pair.
+set row_w_y [expr {$channel_w + 0.8 * [llength $tracks(w)] + 3.5}]
+foreach pair {1 2 3 4} {
+    set x [expr {(4 * ($pair - 1) + 0.5) * $half_step}]
+    row w -1 $x $row_w_y 2.2 [list \
+        [list xwp$pair nfet_01v8 0.42 1 1 g$pair wake wp$pair avss] \
+        [list xwn$pair nfet_01v8 2 4 5 wp$pair inorm avss avss]]
+}
+
+# PMOS ROW
+set tracks(p) {power_on avdd power_on_b vint vb follower_drain sa follower_gate itail wake_b vcp vcn q1 q2 p34 sum}
+set channel_p [expr {-$loop_top - 1.5}]
+set row_p_y [expr {$channel_p - 0.8 * ([llength $tracks(p)] - 1) - 1.5 - 13.9}]
+
+set devices {
+    {xhdr pfet_01v8 4 0.5 2 vint power_on_b avdd avdd}
+    {xpvb pfet_01v8 0.42 8 1 vb vb vint vint}
+    {xps pfet_01v8 4 1 1 follower_drain vb sa sa}
+    {xpp pfet_01v8 2 1 1 sa follower_gate vint vint}
+    {xwsb pfet_01v8 2 0.5 1 itail wake_b sa vint}
+    {xpcp pfet_01v8 0.42 4 1 vcp vcp vint vint}
+    {xpcn pfet_01v8 0.42 4 1 vcn vcp vint vint}
+}
+# I34 mirror and its cascodes interdigitated, unit by unit
+foreach unit {1 2 3} {
+    lappend devices [list xq1_$unit pfet_01v8 25 0.5 2 q1 p34 vint vint]
+    lappend devices [list xq2_$unit pfet_01v8 25 0.5 2 q2 p34 vint vint]
+}
+foreach unit {1 2 3} {
+    lappend devices [list xq1c_$unit pfet_01v8 25 0.5 2 p34 vcp q1 vint]
+    lappend devices [list xq2c_$unit pfet_01v8 25 0.5 2 sum vcp q2 vint]
+}
+set row_p_right [row p 1 $array_left $row_p_y 2.2 $devices]
+
+# NMOS ROW
+set row_n_y [expr {$row_p_y - 13.9 - 6}]
+set devices {
+    {xclp nfet_01v8 0.42 1 1 vint power_on_b avss avss}
+    {xnd nfet_01v8 2 4 1 inorm inorm avss avss}
+    {xnfs nfet_01v8 2 4 1 follower_drain inorm avss avss}
+    {xnvb nfet_01v8 2 4 1 vb inorm avss avss}
+    {xnvp nfet_01v8 2 4 1 vcp inorm avss avss}
+    {xncn nfet_01v8 0.42 7 1 vcn vcn avss avss}
+    {xf1c nfet_01v8 4 1 1 d12 vcn f1 avss}
+    {xf1 nfet_01v8 4 2 1 f1 d12 avss avss}
+    {xf2 nfet_01v8 4 2 1 f2 d12 avss avss}
+    {xf2c nfet_01v8 4 1 1 sum vcn f2 avss}
+    {xf3c nfet_01v8 4 1 1 d34 vcn f3 avss}
+    {xf3 nfet_01v8 4 2 1 f3 d34 avss avss}
+    {xf4 nfet_01v8 4 2 1 f4 d34 avss avss}
+    {xf4c nfet_01v8 4 1 1 p34 vcn f4 avss}
+}
+set row_n_right [row n -1 $array_left $row_n_y 2.2 $devices]
+set tracks(n) {avss inorm vint power_on_b follower_drain vb vcp vcn f1 d12 f2 sum f3 d34 f4 p34}
+set channel_n [expr {$row_n_y - 5}]
+
+# CHANNELS
+# Every pin runs on third metal straight to its own track in the channel.
+set track_y [dict create]
+foreach {channel base step} [list w $channel_w 0.8 p $channel_p -0.8 n $channel_n -0.8] {
+    set index 0
+    foreach net $tracks($channel) {
+        dict set track_y $channel $net [expr {$base + $step * $index}]
+        incr index
+    }
+}
+
+set spine {sa itail d12 d34 inorm avss vint power_on_b follower_drain vb vcp vcn sum p34}
+set spine_left [expr {max($array_right, $row_p_right, $row_n_right) + 2}]
+set spine_x [dict create]
+set index 0
+foreach net $spine {
+    dict set spine_x $net [expr {$spine_left + 0.8 * $index}]
+    incr index
+}
+
+foreach channel {w p n} {
+    set span [dict create]
+    foreach item $pins($channel) {
+        lassign $item net x y
+        set ty [dict get $track_y $channel $net]
+        rect m3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $ty
+        via2 $x $ty
+        dict lappend span $net $x
+    }
+    if {$channel eq "w"} {
+        foreach pair {1 2 3 4} {dict lappend span g$pair {*}$stub(g$pair)}
+    }
+    foreach net $tracks($channel) {
+        set xs [expr {[dict exists $span $net] ? [dict get $span $net] : {}}]
+        if {[dict exists $spine_x $net]} {lappend xs [dict get $spine_x $net]}
+        if {$xs eq {}} {set xs [list $array_left [expr {$array_left + 2}]]}
+        set ty [dict get $track_y $channel $net]
+        set left [expr {min([tcl::mathfunc::min {*}$xs], $array_left) - 0.2}]
+        rect m2 $left [expr {$ty - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$ty + 0.15}]
+        dict set track_left $net [list $left $ty]
+    }
+}
+
+# Array buses out to the spine
+dict for {net xs} $bus_x {
+    set y [dict get $bus_y $net]
+    rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.15}] [expr {[dict get $spine_x $net] + 0.2}] [expr {$y + 0.15}]
+}
+
+# SPINE
+foreach net $spine {
+    set x [dict get $spine_x $net]
+    set ys {}
+    if {[dict exists $bus_y $net]} {
+        lappend ys [dict get $bus_y $net]
+        via2 $x [dict get $bus_y $net]
+    }
+    foreach channel {w p n} {
+        if {[dict exists $track_y $channel $net]} {
+            set ty [dict get $track_y $channel $net]
+            lappend ys $ty
+            via2 $x $ty
+        }
+    }
+    rect m3 [expr {$x - 0.15}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.15}] [tcl::mathfunc::max {*}$ys]
+}
+
+# PORTS
+set ports {avdd avss power_on power_on_b wake wake_b g1 g2 g3 g4 itail inorm sum follower_drain follower_gate}
+foreach net $ports {
+    lassign [dict get $track_left $net] x y
+    box values [grid $x]um [grid [expr {$y - 0.15}]]um [grid [expr {$x + 0.3}]]um [grid [expr {$y + 0.15}]]um
+    label $net center metal2
+    port make
+}
+
+# OUTPUT
+select top cell
+drc on
+gds write demtra_normalizer.gds
+quit -noprompt
