@@ -176,10 +176,14 @@ foreach pair {1 2 3 4} {
             sideways
             select clear
         }
-        # The bar also covers the outer strips, which MA ties to its gate.
+        # Bars over the gate pads at both ends, since a single pad is under
+        # the first-metal minimum area at L 0.35. The top bar also covers the
+        # outer strips, which MA ties to its gate.
         set gate_y [dict get $dev($name) gate_y]
-        rect m1 [expr {$x - $half_fingers / 2.0 * $loop_pitch - 0.115}] [expr {$gate_y - 0.115}] \
-            [expr {$x + $half_fingers / 2.0 * $loop_pitch + 0.115}] [expr {$gate_y + 0.115}]
+        foreach bar_y [list $gate_y [expr {-$gate_y}]] {
+            rect m1 [expr {$x - $half_fingers / 2.0 * $loop_pitch - 0.115}] [expr {$bar_y - 0.115}] \
+                [expr {$x + $half_fingers / 2.0 * $loop_pitch + 0.115}] [expr {$bar_y + 0.115}]
+        }
         set track_y [expr {$channel_w + 0.8 * [lsearch $tracks(w) g$pair]}]
         rect m1 [expr {$x - 0.15}] $gate_y [expr {$x + 0.15}] $track_y
         via1 $x $track_y
