@@ -272,6 +272,38 @@ set row_n_right [row n -1 $array_left $row_n_y 2.2 $devices]
 set tracks(n) {avss inorm vint power_on_b follower_drain vb vcp vcn f1 d12 f2 sum f3 d34 f4 p34}
 set channel_n [expr {$row_n_y - 5}]
 
+# FOLLOWER CAPACITOR
+# Left of the NMOS row and below its channel, with each plate taken up to its
+# net's track on third metal, clear of the row's own pins. The top plate's via
+# sits 2 um above the cap, outside the MIM spacing to unrelated third metal.
+if {$follower_cap > 0} {
+    lassign $follower_cap_nets top_net bottom_net
+    foreach net $follower_cap_nets {
+        if {$net ni $tracks(n)} {lappend tracks(n) $net}
+    }
+    set cap_x [expr {$array_left - 2 - $follower_cap / 2.0 - 0.93}]
+    set cap_y [expr {$channel_n - 0.8 * [llength $tracks(n)] - 2.5 - $follower_cap / 2.0}]
+    box position 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcf w $follower_cap l $follower_cap
+    select cell xcf
+    set b [box values]
+    move e [expr {round($cap_x * 200) - ([lindex $b 0] + [lindex $b 2]) / 2}]i
+    move n [expr {round($cap_y * 200) - ([lindex $b 1] + [lindex $b 3]) / 2}]i
+    select clear
+
+    set plate_top [expr {$cap_y + $follower_cap / 2.0}]
+    set top_x [expr {$cap_x - $follower_cap / 2.0 + 0.5}]
+    set via_y [expr {$plate_top + 2.0}]
+    rect m4 [expr {$top_x - 0.2}] [expr {$plate_top - 0.5}] [expr {$top_x + 0.2}] [expr {$via_y + 0.2}]
+    box values [grid [expr {$top_x - 0.16}]]um [grid [expr {$via_y - 0.16}]]um \
+        [grid [expr {$top_x + 0.16}]]um [grid [expr {$via_y + 0.16}]]um
+    sky130::via3_draw
+    pin n $top_net $top_x $via_y
+
+    set bottom_x [expr {$cap_x + $follower_cap / 2.0 - 1.0}]
+    pin n $bottom_net $bottom_x [expr {$plate_top + 0.1}]
+}
+
 # CHANNELS
 # Every pin runs on third metal straight to its own track in the channel.
 set track_y [dict create]
@@ -283,7 +315,15 @@ foreach {channel base step} [list w $channel_w 0.8 p $channel_p -0.8 n $channel_
     }
 }
 
-set spine {sa itail d12 d34 inorm avss vint power_on_b follower_drain vb vcp vcn sum p34}
+# Nets that reach more than one channel, or leave the array on a bus
+set spine [dict keys $bus_y]
+foreach net [lsort -unique [concat $tracks(w) $tracks(p) $tracks(n)]] {
+    set count 0
+    foreach channel {w p n} {
+        if {$net in $tracks($channel)} {incr count}
+    }
+    if {$count > 1 && $net ni $spine} {lappend spine $net}
+}
 set spine_left [expr {max($array_right, $row_p_right, $row_n_right) + 2}]
 set spine_x [dict create]
 set index 0
