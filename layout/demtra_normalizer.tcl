@@ -115,19 +115,28 @@ proc hookup {name channel direction drain gate source body} {
         }
     } else {
         foreach k {0 1} {
-            set sx [strip_x $name $k]
-            pin $channel [lindex $nets $k] $sx [stack $sx $y $direction]
+            set strip [strip_x $name $k]
+            pin $channel [lindex $nets $k] $strip [stack $strip $y $direction]
         }
     }
 
     set gate_x [expr {$x + $ring_x + 0.45}]
     gate_bar $name [expr {$gate_x + 0.1}]
-    pin $channel $gate [expr {$gate_x}] [stack $gate_x $gate_y $direction]
+    pin $channel $gate $gate_x [stack $gate_x $gate_y $direction]
 
     set body_x [expr {$x - $ring_x - 0.45}]
     set body_y [expr {$y - $ring_y}]
     rect m1 [expr {$body_x - 0.1}] [expr {$body_y - 0.115}] [expr {$x - $ring_x + 0.2}] [expr {$body_y + 0.115}]
     pin $channel $body $body_x [stack $body_x $body_y $direction]
+}
+
+# Half the widest finger in a device list, which sets the height of its row
+proc half_width {devices} {
+    set widest 0
+    foreach device $devices {
+        set widest [expr {max($widest, [lindex $device 2] / 2.0)}]
+    }
+    return $widest
 }
 
 proc row {channel direction x y gap devices} {
@@ -192,8 +201,8 @@ foreach pair {1 2 3 4} {
         if {$role eq "a"} {
             set source_net sa
             for {set k 0} {$k <= $half_fingers} {incr k 2} {
-                set sx [strip_x $name $k $side]
-                rect m1 [expr {$sx - 0.115}] [expr {$finger_width / 2.0 - 0.1}] [expr {$sx + 0.115}] $gate_y
+                set strip [strip_x $name $k $side]
+                rect m1 [expr {$strip - 0.115}] [expr {$finger_width / 2.0 - 0.1}] [expr {$strip + 0.115}] $gate_y
             }
         } else {
             set source_net itail
@@ -228,7 +237,6 @@ foreach pair {1 2 3 4} {
 # PMOS ROW
 set tracks(p) {power_on avdd power_on_b vint vb follower_drain sa follower_gate itail wake_b vcp vcn q1 q2 p34 sum}
 set channel_p [expr {-$loop_top - 1.5}]
-set row_p_y [expr {$channel_p - 0.8 * ([llength $tracks(p)] - 1) - 1.5 - 13.9}]
 
 set devices {
     {xhdr pfet_01v8 4 0.5 2 vint power_on_b avdd avdd}
@@ -248,10 +256,11 @@ foreach unit {1 2 3} {
     lappend devices [list xq1c_$unit pfet_01v8 25 0.5 2 p34 vcp q1 vint]
     lappend devices [list xq2c_$unit pfet_01v8 25 0.5 2 sum vcp q2 vint]
 }
+set row_p_half [expr {[half_width $devices] + 1.2}]
+set row_p_y [expr {$channel_p - 0.8 * ([llength $tracks(p)] - 1) - 1.5 - $row_p_half}]
 set row_p_right [row p 1 $array_left $row_p_y 2.2 $devices]
 
 # NMOS ROW
-set row_n_y [expr {$row_p_y - 13.9 - 6}]
 set devices {
     {xclp nfet_01v8 0.42 1 1 vint power_on_b avss avss}
     {xnd nfet_01v8 2 4 1 inorm inorm avss avss}
@@ -268,9 +277,12 @@ set devices {
     {xf4 nfet_01v8 4 2 1 f4 d34 avss avss}
     {xf4c nfet_01v8 4 1 1 p34 vcn f4 avss}
 }
+set row_n_top [expr {[half_width $devices] + 0.9}]
+set row_n_bottom [expr {[half_width $devices] + 1.6}]
+set row_n_y [expr {$row_p_y - $row_p_half - 2.5 - $row_n_top}]
 set row_n_right [row n -1 $array_left $row_n_y 2.2 $devices]
 set tracks(n) {avss inorm vint power_on_b follower_drain vb vcp vcn f1 d12 f2 sum f3 d34 f4 p34}
-set channel_n [expr {$row_n_y - 5}]
+set channel_n [expr {$row_n_y - $row_n_bottom - 1.5}]
 
 # FOLLOWER CAPACITOR
 # Left of the NMOS row and below its channel, with each plate taken up to its
@@ -336,9 +348,9 @@ foreach channel {w p n} {
     set span [dict create]
     foreach item $pins($channel) {
         lassign $item net x y
-        set ty [dict get $track_y $channel $net]
-        rect m3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $ty
-        via2 $x $ty
+        set level [dict get $track_y $channel $net]
+        rect m3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $level
+        via2 $x $level
         dict lappend span $net $x
     }
     if {$channel eq "w"} {
@@ -348,10 +360,10 @@ foreach channel {w p n} {
         set xs [expr {[dict exists $span $net] ? [dict get $span $net] : {}}]
         if {[dict exists $spine_x $net]} {lappend xs [dict get $spine_x $net]}
         if {$xs eq {}} {set xs [list $array_left [expr {$array_left + 2}]]}
-        set ty [dict get $track_y $channel $net]
+        set level [dict get $track_y $channel $net]
         set left [expr {min([tcl::mathfunc::min {*}$xs], $array_left) - 0.2}]
-        rect m2 $left [expr {$ty - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$ty + 0.15}]
-        dict set track_left $net [list $left $ty]
+        rect m2 $left [expr {$level - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$level + 0.15}]
+        dict set track_left $net [list $left $level]
     }
 }
 
@@ -371,9 +383,9 @@ foreach net $spine {
     }
     foreach channel {w p n} {
         if {[dict exists $track_y $channel $net]} {
-            set ty [dict get $track_y $channel $net]
-            lappend ys $ty
-            via2 $x $ty
+            set level [dict get $track_y $channel $net]
+            lappend ys $level
+            via2 $x $level
         }
     }
     rect m3 [expr {$x - 0.15}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.15}] [tcl::mathfunc::max {*}$ys]
