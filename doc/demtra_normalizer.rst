@@ -137,7 +137,8 @@ reference from bench sources, and sum is held at 0.9 V as the amplifier would ho
 is the difference of the two output currents over the tail current (the output at x = 1).
 
 The row allows 0.1% FS, the share of the nonlinearity budget held by the loop law. An output
-gate tied to the other input of its pair moves the figure by about 14% FS.
+gate tied to the other input of its pair moves the figure far beyond it. On the schematic at tt,
+MB1 on g2 gives 67% FS, MB2 on g1 gives 29% FS and MB3 on g4 gives 21% FS.
 
 .. list-table:: pair_balance (% FS)
    :header-rows: 1
