@@ -188,14 +188,17 @@ place of its schematic (attenuators, bias and amplifier still schematic):
      - 0.046
      - 0.046
    * - linearity.inl_pct_fs, worst of 30 mismatch samples
-     - 0.294
+     - 0.416
      - 0.313
    * - tia_loop.phase_margin_deg
-     - 77.6
+     - 77.7
      - (not recorded)
    * - tia_loop.follower_phase_margin_deg
      - 34.5
      - 2.5
+
+The extracted block is simulated finger by finger, so its mismatch samples are other draws than
+the schematic's, and the two worst cases are not a like-for-like comparison.
 
 The follower's margin with the extracted block is 35.5 degrees at ss_cold and 33.6 degrees at
 ff_hot, still under the 45 degrees of its row. Most of the rise comes from the 60 fF of wiring
