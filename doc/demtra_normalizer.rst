@@ -20,7 +20,7 @@ Ports
      - Layer and place
      - Description
    * - g1 to g4
-     - metal 2, gate tracks above the loop array, left end
+     - metal 2, gate tracks above the loop array
      - input nodes, sunk by the attenuators
    * - itail
      - metal 2, channel under the loop array
@@ -31,18 +31,32 @@ Ports
    * - sum
      - metal 2, bottom channel
      - output current into the amplifier's summing node
-   * - follower_drain, follower_gate
+   * - follower_drain
+     - metal 2, bottom channel
+     - drain of the follower's sense device, joined to follower_gate in demtra_core
+   * - follower_gate
      - metal 2, channel under the loop array
-     - drain of the follower's sense device and gate of its pass device, joined in demtra_core
-   * - power_on, power_on_b
+     - gate of the follower's pass device
+   * - power_on_b
+     - metal 2, bottom channel
+     - header gate, low when powered
+   * - power_on
      - metal 2, channel under the loop array
-     - power_on is not used inside the block
-   * - wake, wake_b
-     - metal 2, gate tracks and channel under the loop array
-     - gate pull-downs and the sb to sa short during wake-up
-   * - avdd, avss
-     - metal 2
-     - supply and substrate
+     - not used inside the block
+   * - wake
+     - metal 2, gate tracks
+     - gate pull-downs
+   * - wake_b
+     - metal 2, channel under the loop array
+     - sb to sa short during wake-up
+   * - avdd
+     - metal 2, channel under the loop array
+     - supply
+   * - avss
+     - metal 2, bottom channel
+     - ground and substrate
+
+Each label sits at the left end of its track, at the left edge of the cell.
 
 Layout
 ------
