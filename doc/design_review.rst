@@ -172,9 +172,10 @@ the circuit as built.
      - Every bench drove I1 = I2 and I3 = I4, so an output device on the wrong gate node of
        its pair passed every row.
      - serious
-     - The frame bench drives the x = 0 frame with 19, 2, 5 and 16 uA.
-     - function and function_typical rows; the planted fault wrong_gate (MB2 on MA1's
-       node) reads 14.4% FS at tt and is caught
+     - The frame bench drives the x = 0 frame with 19, 2, 5 and 16 uA, and the pairs bench
+       compares that case with four equal inputs at an operating point.
+     - pair_balance row (at most 0.1% FS) at every corner, caught by the planted fault
+       wrong_gate (MB2 on MA1's node); function rows
    * - P3
      - Nothing generated the signal that ends the gate pull-downs and the tail short.
      - serious
@@ -188,3 +189,59 @@ the circuit as built.
      - en low clears power_on, wake and sample asynchronously. A frame that en cuts short is
        void.
      - the sequencer's own bench (not built yet)
+
+Review of the first landing
+---------------------------
+
+The landed schematic was read again with its bench results. These cases were run on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - sum_scale at ss_cold moved the output 0.52% FS against 0.5 (tt 0.39, ff_hot 0.32).
+       The loop devices were still near moderate inversion at the 56 uA end.
+     - serious
+     - MA widened to 1400/0.5 with MB kept at 700/0.5. sum_scale gives 0.393% FS at
+       ss_cold on the schematic.
+     - sum_rejection row at every corner, on the extracted normalizer and attenuators
+   * - R19
+     - The sum term and wake-up trade through the gate capacitance of the 20 nA gate node.
+       No equal MA and MB size keeps 20% margin on both rows.
+     - serious
+     - Sweep of MA and MB sizes recorded in the design notes. MA 1400/0.5 and MB 700/0.5
+       give 0.393% FS and 40.3 us at the worst corners on the schematic, at a cost of
+       0.09% FS of nonlinearity at tt.
+     - sum_rejection and wakeup rows at every corner, extracted
+   * - R20
+     - The sa follower had about 5 degrees of phase margin and rang at 10 MHz.
+     - fatal
+     - A 2 pF MIM Miller capacitor with a 200 kohm res_high_po nulling resistor across the
+       pass device. 64.6 to 69.2 degrees at 4 x 2 uA and 84.8 to 88.4 at 4 x 20 uA on the
+       schematic.
+     - sa_follower_phase_margin row at every corner, extracted
+   * - R21
+     - The loop devices' n-wells load sa and sb, and the schematic had no estimate of them.
+     - serious
+     - Well estimates of 1.02 pF on sa and 0.66 pF on itail were in the schematic for R19
+       and R20. The drawn normalizer now carries its own extracted wells instead.
+     - wakeup and sa_follower_phase_margin rows, extracted
+   * - R22
+     - The loop devices are pfet_01v8_hvt where the specification names pfet_01v8, which
+       gives 1.07, 1.50 and 0.82% FS of sum change at the landed size.
+     - note
+     - Kept, with its reason, in the design notes. The hvt device is the same 1.8 V PMOS
+       in its own n-well tied to its source.
+     - sum_rejection row
+   * - R23
+     - The amplifier's margin was shown with the host's 2 pF connected only.
+     - note
+     - None needed. tia_loop reports both states (81.0 and 96.8 degrees at tt on the
+       schematic), and the frame bench switches the host capacitor with sample.
+     - tia_phase_margin row (worst of both states)
