@@ -15,8 +15,8 @@ xmp2a ngx pg avdd avdd sky130_fd_pr__pfet_01v8 w=25 l=2 nf=2 ad=3.625 as=7.25 pd
 xmp2b ng pg ngx avdd sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
 
 * OUTPUTS
-xmt1a tx pg avdd avdd sky130_fd_pr__pfet_01v8 w=50 l=2 nf=4 ad=7.25 as=10.875 pd=51.16 ps=76.74 $ two units
-xmt1b itail pg tx avdd sky130_fd_pr__pfet_01v8 w=200 l=1 nf=8 ad=29 as=36.25 pd=202.32 ps=252.9 $ keeps Ik flat down to 0.18 V of V_SD
+xmt1a tx pg avdd avdd sky130_fd_pr__pfet_01v8 w=25 l=2 nf=2 ad=3.625 as=7.25 pd=25.58 ps=51.16 $ one unit, so MB runs at MA's current density at a 42 uA sum
+xmt1b itail pg tx avdd sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74 $ keeps Ik flat down to 0.18 V of V_SD
 xmo1a nox pg avdd avdd sky130_fd_pr__pfet_01v8 w=25 l=2 nf=2 ad=3.625 as=7.25 pd=25.58 ps=51.16
 xmo1b inorm pg nox avdd sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
 xmo2a tax pg avdd avdd sky130_fd_pr__pfet_01v8 w=25 l=2 nf=2 ad=3.625 as=7.25 pd=25.58 ps=51.16

@@ -17,13 +17,17 @@ xrz first zero avss sky130_fd_pr__res_high_po_0p35 l=60 $ 61 kohm, moves the Mil
 xcc zero out sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF, about 1.2 MHz loop crossover
 
 * FEEDBACK
-* Rf is 1.07 Mohm in four equal segments, so the kit model spreads its poly
+* Rf is 2.15 Mohm in eight equal segments, so the kit model spreads its poly
 * capacitance along the resistor as the drawn block would.
 xrf1 out f1 avss sky130_fd_pr__res_high_po_0p35 l=268.25 $ 268 kohm each
 xrf2 f1 f2 avss sky130_fd_pr__res_high_po_0p35 l=268.25
 xrf3 f2 f3 avss sky130_fd_pr__res_high_po_0p35 l=268.25
-xrf4 f3 sum avss sky130_fd_pr__res_high_po_0p35 l=268.25
-xcf out sum sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1 $ 0.35 pF, Rf Cf 0.38 us
+xrf4 f3 f4 avss sky130_fd_pr__res_high_po_0p35 l=268.25
+xrf5 f4 f5 avss sky130_fd_pr__res_high_po_0p35 l=268.25
+xrf6 f5 f6 avss sky130_fd_pr__res_high_po_0p35 l=268.25
+xrf7 f6 f7 avss sky130_fd_pr__res_high_po_0p35 l=268.25
+xrf8 f7 sum avss sky130_fd_pr__res_high_po_0p35 l=268.25
+xcf out sum sky130_fd_pr__cap_mim_m3_1 w=9.26 l=9.26 $ 0.18 pF, Rf Cf 0.38 us
 
 * POWER-DOWN CLAMPS
 xpd1 itia power_on_b avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch, no DC load

@@ -219,6 +219,54 @@ limits. The mismatch budget still holds, because the larger MA (700 um2) matches
 assumed. MA and MB are no longer the same device, so the layout must place them as pairs
 of unequal size around a common centroid.
 
+Tail current at half the input sum
+----------------------------------
+
+With MA twice as wide as MB, a 420 nA tail ran MB at twice MA's current density, and the
+moderate-inversion residue no longer cancelled at the 42 uA sum. The pairs bench then gave
+0.088 and 0.108% FS at tt and ff_hot against our own 0.1% FS row, and the crossing of ss
+transistors with low passives gave 0.122% FS (schematic). We halved the tail to one bias
+unit (210 nA), so MB again runs at MA's density at a 42 uA sum, and doubled Rf to
+2.15 Mohm in eight segments with Cf halved to 0.18 pF, so the gain and the Rf Cf time
+constant stay as they were.
+
+.. list-table:: Tail of 210 nA, schematic, single runs with ``signoff sim``
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - pairs.balance_pct_fs (% FS)
+     - 0.012
+     - 0.014
+     - 0.038
+   * - linearity.inl_pct_fs (% FS)
+     - 0.046
+     - 0.012
+     - 0.073
+   * - sum_scale.change_pct_fs (% FS)
+     - 0.296
+     - 0.389
+     - 0.241
+   * - wakeup.settle_us (us)
+     - 38.0
+     - 34.3
+     - 40.4
+   * - tia_loop.phase_margin_deg (deg)
+     - 79.0
+     - 83.5
+     - 74.4
+   * - tia_loop.follower_phase_margin_deg (deg)
+     - 78.0
+     - 80.5
+     - 75.2
+
+At tt the worst of the 30 mismatch seeds is 0.340% FS, the frame bench gives 0.15% FS of
+error and 0.038% FS of host kick, and the noise estimate rises from 784 to 989 uV rms,
+because the larger Rf makes more noise at the output. The sum term is unchanged, since it
+comes from MA alone.
+
 sa follower compensation
 ------------------------
 
