@@ -368,6 +368,79 @@ At tt the worst of the 30 mismatch seeds is 0.431% FS (linearity bench, schemati
 frame bench gives 0.308% FS of error and 0.019% FS of host kick, and the startup bench gives
 6.9 us. The powerdown bench gives 0.087 nA at ff_hot (schematic).
 
+Crossings of the ranges
+-----------------------
+
+The corners judge ss only when cold at 1.62 V and ff only when hot at 1.98 V, with the
+passives following the transistors. ``make crossings`` (design/crossings.tcl with
+design/crossings.toml) runs each block's shortest bench at the crossings that the ranges
+also allow. It is a design record and does not run in CI. The table is from its last run
+on the final schematic (tail of 210 nA), with no mismatch samples. Every row was met.
+
+.. list-table:: Crossings, schematic, ``make crossings``
+   :header-rows: 1
+
+   * - Crossing
+     - startup (us)
+     - pairs (% FS)
+     - linearity (% FS)
+     - sum_scale (% FS)
+     - tia_loop, amplifier (deg)
+     - tia_loop, follower (deg)
+     - wakeup (us)
+   * - ss, 1.62 V, 0 C (ss_cold)
+     - 6.95
+     - 0.014
+     - 0.012
+     - 0.389
+     - 83.5
+     - 80.5
+     - 34.3
+   * - ss, 1.62 V, 50 C
+     - 5.98
+     - 0.016
+     - 0.053
+     - 0.265
+     - 80.7
+     - 77.8
+     - 41.1
+   * - ff, 1.62 V, 0 C
+     - 6.35
+     - 0.004
+     - 0.040
+     - 0.347
+     - 76.7
+     - 78.6
+     - 34.4
+   * - ff, 1.62 V, 50 C
+     - 5.99
+     - 0.025
+     - 0.063
+     - 0.233
+     - 77.4
+     - 78.3
+     - 40.5
+   * - ss, 1.62 V, 0 C, low passives
+     - 5.62
+     - 0.020
+     - 0.058
+     - 0.390
+     - 77.0
+     - 74.9
+     - 34.8
+   * - ff, 1.98 V, 50 C, high passives
+     - 6.83
+     - 0.010
+     - 0.043
+     - 0.246
+     - 80.9
+     - 80.5
+     - 40.8
+
+The attenuator's own bench (mirror_ratio, extracted block) was also run at ss 1.62 V and
+50 C, ff 1.62 V at 0 C and 50 C, and ss 1.98 V and 0 C with low passives. Its ratio spread
+stayed between 0.019 and 0.024% against 0.9%.
+
 Design failures
 ---------------
 
@@ -406,3 +479,9 @@ Sum term at ss_cold
    The sum_scale bench gave 0.520% FS at ss_cold against 0.5 (0.393 at tt, 0.319 at
    ff_hot, schematic) with hvt 700/0.5 loop devices. The gain rose by about 2.7% from 14 to
    56 uA. The wider MA devices described above bring it to 0.393% FS at ss_cold.
+
+Pair balance at a crossing
+   The first crossings run after MA was widened found the pairs bench at 0.122% FS with ss
+   transistors and low passives, and 0.108% FS at ff_hot, against our own 0.1% FS row
+   (schematic). MB ran at twice MA's current density. Halving the tail, described above,
+   brought it to 0.004 to 0.038% FS at every corner and crossing.
