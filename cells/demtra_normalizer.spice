@@ -18,7 +18,9 @@ xpp sa follower_gate vint vint sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0
 * FOLLOWER COMPENSATION
 * Miller capacitor across the pass device, with a nulling resistor because its gm is only
 * 5 to 13 uS and would otherwise put the right-half-plane zero near the crossover.
-xcc follower_drain zero sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, placed over the loop devices
+* Two plates of 22.3 um in place of one of 31.6 um, because the PDK's generator stops at 30 um.
+xcc1 follower_drain zero sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ 2 pF in all, over the loop array
+xcc2 follower_drain zero sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 xrz zero sa avss sky130_fd_pr__res_high_po_0p35 l=200 $ about 200 kohm
 
 * INPUT DEVICES
@@ -50,28 +52,21 @@ xpcn vcn vcp vint vint sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122
 xncn vcn vcn avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=7 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * FOLD MIRROR 12
-xf1 f1 d12 avss avss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xf1c d12 vcn f1 avss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xf2 f2 d12 avss avss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xf2c sum vcn f2 avss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xf1 f1 d12 avss avss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=5.16 ps=9.16
+xf1c d12 vcn f1 avss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=5.16 ps=9.16
+xf2 f2 d12 avss avss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=5.16 ps=9.16
+xf2c sum vcn f2 avss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=5.16 ps=9.16
 
 * FOLD MIRROR 34
-xf3 f3 d34 avss avss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xf3c d34 vcn f3 avss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xf4 f4 d34 avss avss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xf4c p34 vcn f4 avss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xf3 f3 d34 avss avss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=5.16 ps=9.16
+xf3c d34 vcn f3 avss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=5.16 ps=9.16
+xf4 f4 d34 avss avss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=5.16 ps=9.16
+xf4c p34 vcn f4 avss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=5.16 ps=9.16
 
 * I34 SOURCE MIRROR
 xq1 q1 p34 vint vint sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=6 ad=43.5 as=43.5 pd=153.48 ps=204.64
 xq1c p34 vcp q1 vint sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=6 ad=43.5 as=43.5 pd=153.48 ps=204.64
 xq2 q2 p34 vint vint sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=6 ad=43.5 as=43.5 pd=153.48 ps=204.64
 xq2c sum vcp q2 vint sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=6 ad=43.5 as=43.5 pd=153.48 ps=204.64
-
-* WIRE ESTIMATES
-* n-well to substrate of the loop devices, from the kit's ps2nw diode at zero bias
-* (0.0916 fF/um2, 0.582 fF/um) on a well 1 um outside the diffusion on every side:
-* MA 32.8 x 52.0 um (255 fF), MB 17.7 x 52.0 um (165 fF).
-cwella sa avss 1.02p $ four MA wells
-cwellb itail avss 0.66p $ four MB wells
 
 .ends demtra_normalizer

@@ -1,14 +1,18 @@
 # LOOP DEVICE SIZE
-# Total width and finger count of each MA and MB device. Each one is drawn as
-# two halves of loop_fingers / 2, so loop_fingers must be even.
-set loop_width 700
-set loop_fingers 14
+# Total width and finger count of MA and MB. Each device is drawn as two
+# halves, so both finger counts must be even, and both must give the same
+# finger width because the halves share one row.
+set ma_width 1400
+set ma_fingers 28
+set mb_width 700
+set mb_fingers 14
 set loop_length 0.5
 
 # SA FOLLOWER COMPENSATION
-# Side of a square cap_mim_m3_1 in um and its two nets, or 0 for none.
-set follower_cap 0
-set follower_cap_nets {follower_drain vint}
+# Side of each of the two cap_mim_m3_1 plates (um) and length of the
+# res_high_po_0p35 nulling resistor (um).
+set follower_cap 22.3
+set follower_res 200
 
 # Start from an empty cell, never from a .mag left in the run folder.
 drc off
@@ -155,12 +159,16 @@ proc row {channel direction x y gap devices} {
 # LOOP ARRAY
 # Each pair is drawn MA MB MB MA from halves, the right two mirrored, so the
 # pair shares one centroid. Every half has its own n-well and tap ring.
-set half_fingers [expr {$loop_fingers / 2}]
-set finger_width [expr {double($loop_width) / $loop_fingers}]
+set finger_width [expr {double($ma_width) / $ma_fingers}]
+if {$ma_fingers % 2 || $mb_fingers % 2 || $finger_width != double($mb_width) / $mb_fingers} {
+    error "MA and MB need even finger counts and one finger width"
+}
+set half_fingers [dict create a [expr {$ma_fingers / 2}] b [expr {$mb_fingers / 2}]]
 set loop_pitch [expr {$loop_length + 0.29}]
-set loop_ring_x [expr {$half_fingers / 2.0 * $loop_pitch + 0.57}]
+foreach role {a b} {
+    dict set loop_ring_x $role [expr {[dict get $half_fingers $role] / 2.0 * $loop_pitch + 0.57}]
+}
 set loop_ring_y [expr {$finger_width / 2.0 + 0.83}]
-set half_step [grid [expr {2 * ($loop_ring_x + 0.265) + 1.4}]]
 set loop_top [expr {$loop_ring_y + 0.265}]
 
 set bus_y [dict create \
@@ -174,12 +182,18 @@ set channel_w [expr {$loop_top + 1.5}]
 set tracks(w) {g1 g2 g3 g4 wake inorm avss wp1 wp2 wp3 wp4}
 
 set slot 0
+set x 0
 set bus_x [dict create]
 foreach pair {1 2 3 4} {
     foreach role {a b b a} side {1 1 -1 -1} {
         set name x${role}m${pair}_$slot
-        set x [grid [expr {$slot * $half_step}]]
-        place $name pfet_01v8_hvt $x 0 $finger_width $loop_length $half_fingers viagl 100 viagr 100
+        set fingers [dict get $half_fingers $role]
+        set ring_x [dict get $loop_ring_x $role]
+        if {$slot > 0} {
+            set x [grid [expr {$x + $previous_ring_x + $ring_x + 1.93}]]
+        }
+        if {$role eq "a" && $side > 0} {dict set pair_left $pair [expr {$x - $ring_x}]}
+        place $name pfet_01v8_hvt $x 0 $finger_width $loop_length $fingers viagl 100 viagr 100
         if {$side < 0} {
             select cell $name
             sideways
@@ -190,8 +204,8 @@ foreach pair {1 2 3 4} {
         # outer strips, which MA ties to its gate.
         set gate_y [dict get $dev($name) gate_y]
         foreach bar_y [list $gate_y [expr {-$gate_y}]] {
-            rect m1 [expr {$x - $half_fingers / 2.0 * $loop_pitch - 0.115}] [expr {$bar_y - 0.115}] \
-                [expr {$x + $half_fingers / 2.0 * $loop_pitch + 0.115}] [expr {$bar_y + 0.115}]
+            rect m1 [expr {$x - $fingers / 2.0 * $loop_pitch - 0.115}] [expr {$bar_y - 0.115}] \
+                [expr {$x + $fingers / 2.0 * $loop_pitch + 0.115}] [expr {$bar_y + 0.115}]
         }
         set track_y [expr {$channel_w + 0.8 * [lsearch $tracks(w) g$pair]}]
         rect m1 [expr {$x - 0.15}] $gate_y [expr {$x + 0.15}] $track_y
@@ -200,36 +214,36 @@ foreach pair {1 2 3 4} {
 
         if {$role eq "a"} {
             set source_net sa
-            for {set k 0} {$k <= $half_fingers} {incr k 2} {
+            for {set k 0} {$k <= $fingers} {incr k 2} {
                 set strip [strip_x $name $k $side]
                 rect m1 [expr {$strip - 0.115}] [expr {$finger_width / 2.0 - 0.1}] [expr {$strip + 0.115}] $gate_y
             }
         } else {
             set source_net itail
             set drain_net [expr {$pair <= 2 ? "d12" : "d34"}]
-            for {set k 0} {$k <= $half_fingers} {incr k 2} {
+            for {set k 0} {$k <= $fingers} {incr k 2} {
                 via1 [strip_x $name $k $side] [dict get $bus_y $drain_net]
             }
-            dict lappend bus_x $drain_net [strip_x $name 0 $side] [strip_x $name $half_fingers $side]
+            dict lappend bus_x $drain_net [strip_x $name 0 $side] [strip_x $name $fingers $side]
         }
-        for {set k 1} {$k <= $half_fingers} {incr k 2} {
+        for {set k 1} {$k <= $fingers} {incr k 2} {
             via1 [strip_x $name $k $side] [dict get $bus_y $source_net]
         }
-        via1 [expr {$x - $loop_ring_x}] [dict get $bus_y $source_net]
-        via1 [expr {$x + $loop_ring_x}] [dict get $bus_y $source_net]
-        dict lappend bus_x $source_net [expr {$x - $loop_ring_x}] [expr {$x + $loop_ring_x}]
+        via1 [expr {$x - $ring_x}] [dict get $bus_y $source_net]
+        via1 [expr {$x + $ring_x}] [dict get $bus_y $source_net]
+        dict lappend bus_x $source_net [expr {$x - $ring_x}] [expr {$x + $ring_x}]
+        set previous_ring_x $ring_x
         incr slot
     }
 }
-set array_left [expr {-$half_step / 2.0}]
-set array_right [expr {($slot - 0.5) * $half_step}]
+set array_left [expr {-[dict get $loop_ring_x a] - 0.965}]
+set array_right [expr {$x + [dict get $loop_ring_x a] + 0.965}]
 
 # PULL-DOWN ROW
 # Above the gate tracks, each pair of devices over its own loop pair.
 set row_w_y [expr {$channel_w + 0.8 * [llength $tracks(w)] + 3.5}]
 foreach pair {1 2 3 4} {
-    set x [expr {(4 * ($pair - 1) + 0.5) * $half_step}]
-    row w -1 $x $row_w_y 2.2 [list \
+    row w -1 [dict get $pair_left $pair] $row_w_y 2.2 [list \
         [list xwp$pair nfet_01v8 0.42 1 1 g$pair wake wp$pair avss] \
         [list xwn$pair nfet_01v8 2 4 5 wp$pair inorm avss avss]]
 }
@@ -268,52 +282,51 @@ set devices {
     {xnvb nfet_01v8 2 4 1 vb inorm avss avss}
     {xnvp nfet_01v8 2 4 1 vcp inorm avss avss}
     {xncn nfet_01v8 0.42 7 1 vcn vcn avss avss}
-    {xf1c nfet_01v8 4 1 1 d12 vcn f1 avss}
-    {xf1 nfet_01v8 4 2 1 f1 d12 avss avss}
-    {xf2 nfet_01v8 4 2 1 f2 d12 avss avss}
-    {xf2c nfet_01v8 4 1 1 sum vcn f2 avss}
-    {xf3c nfet_01v8 4 1 1 d34 vcn f3 avss}
-    {xf3 nfet_01v8 4 2 1 f3 d34 avss avss}
-    {xf4 nfet_01v8 4 2 1 f4 d34 avss avss}
-    {xf4c nfet_01v8 4 1 1 p34 vcn f4 avss}
+}
+# Fold mirrors and their cascodes as single-finger units, placed A B B A
+foreach {first second top} {1 2 d12 3 4 d34} {
+    set output [dict get {2 sum 4 p34} $second]
+    foreach unit {1 1 2 2} device [list $first $second $second $first] {
+        set drain [expr {$device == $first ? $top : $output}]
+        lappend devices [list xf${device}c_$unit nfet_01v8 2 1 1 $drain vcn f$device avss]
+    }
+    foreach unit {1 1 2 2} device [list $first $second $second $first] {
+        lappend devices [list xf${device}_$unit nfet_01v8 2 2 1 f$device $top avss avss]
+    }
 }
 set row_n_top [expr {[half_width $devices] + 0.9}]
 set row_n_bottom [expr {[half_width $devices] + 1.6}]
 set row_n_y [expr {$row_p_y - $row_p_half - 2.5 - $row_n_top}]
 set row_n_right [row n -1 $array_left $row_n_y 2.2 $devices]
-set tracks(n) {avss inorm vint power_on_b follower_drain vb vcp vcn f1 d12 f2 sum f3 d34 f4 p34}
+set tracks(n) {avss inorm vint power_on_b follower_drain vb vcp vcn f1 d12 f2 sum f3 d34 f4 p34 sa zero}
 set channel_n [expr {$row_n_y - $row_n_bottom - 1.5}]
 
 # FOLLOWER CAPACITOR
-# Left of the NMOS row and below its channel, with each plate taken up to its
-# net's track on third metal, clear of the row's own pins. The top plate's via
-# sits 2 um above the cap, outside the MIM spacing to unrelated third metal.
-if {$follower_cap > 0} {
-    lassign $follower_cap_nets top_net bottom_net
-    foreach net $follower_cap_nets {
-        if {$net ni $tracks(n)} {lappend tracks(n) $net}
-    }
-    set cap_x [expr {$array_left - 2 - $follower_cap / 2.0 - 0.93}]
-    set cap_y [expr {$channel_n - 0.8 * [llength $tracks(n)] - 2.5 - $follower_cap / 2.0}]
-    box position 0 0
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcf w $follower_cap l $follower_cap
-    select cell xcf
-    set b [box values]
-    move e [expr {round($cap_x * 200) - ([lindex $b 0] + [lindex $b 2]) / 2}]i
-    move n [expr {round($cap_y * 200) - ([lindex $b 1] + [lindex $b 3]) / 2}]i
-    select clear
+# Two plates side by side over the middle of the loop array, where there is
+# no third metal. Both top plates (follower_drain) are joined by a fourth
+# metal bar above the pair, both bottom plates (zero) by one below, through
+# the generator's bottom plate strips, and each bar runs out to the spine.
+set cap_x [expr {($array_left + $array_right) / 2.0}]
+box position 0 0
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcc w $follower_cap l $follower_cap nx 2
+select cell xcc
+set b [box values]
+move e [expr {round($cap_x * 200) - ([lindex $b 0] + [lindex $b 2]) / 2}]i
+move n [expr {-([lindex $b 1] + [lindex $b 3]) / 2}]i
+select clear
 
-    set plate_top [expr {$cap_y + $follower_cap / 2.0}]
-    set top_x [expr {$cap_x - $follower_cap / 2.0 + 0.5}]
-    set via_y [expr {$plate_top + 2.0}]
-    rect m4 [expr {$top_x - 0.2}] [expr {$plate_top - 0.5}] [expr {$top_x + 0.2}] [expr {$via_y + 0.2}]
-    box values [grid [expr {$top_x - 0.16}]]um [grid [expr {$via_y - 0.16}]]um \
-        [grid [expr {$top_x + 0.16}]]um [grid [expr {$via_y + 0.16}]]um
-    sky130::via3_draw
-    pin n $top_net $top_x $via_y
-
-    set bottom_x [expr {$cap_x + $follower_cap / 2.0 - 1.0}]
-    pin n $bottom_net $bottom_x [expr {$plate_top + 0.1}]
+set cap_left [expr {$cap_x - $follower_cap - 2.46}]
+set cap_half [expr {$follower_cap / 2.0}]
+set plate_y [dict create follower_drain [expr {$cap_half + 1.5}] zero [expr {-$cap_half - 1.5}]]
+set plate_x [dict create]
+foreach column {0 1} {
+    set capm_left [expr {$cap_left + 0.2 + $column * ($follower_cap + 3.06)}]
+    set top_x [expr {$capm_left + 1.0}]
+    rect m4 [expr {$top_x - 0.2}] [expr {$cap_half - 0.5}] [expr {$top_x + 0.2}] [expr {[dict get $plate_y follower_drain] + 0.2}]
+    dict lappend plate_x follower_drain $top_x
+    set strip_left [expr {$capm_left + $follower_cap + 1.16}]
+    rect m4 $strip_left [expr {[dict get $plate_y zero] - 0.2}] [expr {$strip_left + 0.48}] [expr {-$cap_half}]
+    dict lappend plate_x zero [expr {$strip_left + 0.24}]
 }
 
 # CHANNELS
@@ -328,7 +341,7 @@ foreach {channel base step} [list w $channel_w 0.8 p $channel_p -0.8 n $channel_
 }
 
 # Nets that reach more than one channel, or leave the array on a bus
-set spine [dict keys $bus_y]
+set spine [concat [dict keys $bus_y] [dict keys $plate_y]]
 foreach net [lsort -unique [concat $tracks(w) $tracks(p) $tracks(n)]] {
     set count 0
     foreach channel {w p n} {
@@ -342,6 +355,28 @@ set index 0
 foreach net $spine {
     dict set spine_x $net [expr {$spine_left + 0.8 * $index}]
     incr index
+}
+
+# NULLING RESISTOR
+# One straight strip along the bottom of the cell, zero at its left end and
+# sa at its right end, just beyond the spine so that neither riser crosses
+# another net's third metal.
+set spine_right [tcl::mathfunc::max {*}[dict values $spine_x]]
+set res_end [expr {$follower_res / 2.0 + 0.9975}]
+set res_right [expr {max($spine_right + 1.5, $array_left - 2 + 2 * $res_end)}]
+set res_x [expr {$res_right - $res_end}]
+set res_y [expr {$channel_n - 0.8 * ([llength $tracks(n)] - 1) - 2.5}]
+box position 0 0
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrz l $follower_res
+select cell xrz
+clockwise 90
+set b [box values]
+move e [expr {round($res_x * 200) - ([lindex $b 0] + [lindex $b 2]) / 2}]i
+move n [expr {round($res_y * 200) - ([lindex $b 1] + [lindex $b 3]) / 2}]i
+select clear
+foreach net {zero sa} end {-1 1} {
+    set end_x [grid [expr {$res_x + $end * $res_end}]]
+    pin n $net $end_x [stack $end_x [grid $res_y] 1]
 }
 
 foreach channel {w p n} {
@@ -373,10 +408,23 @@ dict for {net xs} $bus_x {
     rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.15}] [expr {[dict get $spine_x $net] + 0.2}] [expr {$y + 0.15}]
 }
 
+# Capacitor bars out to the spine
+dict for {net xs} $plate_x {
+    set y [dict get $plate_y $net]
+    rect m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.2}] [expr {[dict get $spine_x $net] + 0.2}] [expr {$y + 0.2}]
+}
+
 # SPINE
 foreach net $spine {
     set x [dict get $spine_x $net]
     set ys {}
+    if {[dict exists $plate_y $net]} {
+        set y [dict get $plate_y $net]
+        lappend ys $y
+        box values [grid [expr {$x - 0.16}]]um [grid [expr {$y - 0.16}]]um \
+            [grid [expr {$x + 0.16}]]um [grid [expr {$y + 0.16}]]um
+        sky130::via3_draw
+    }
     if {[dict exists $bus_y $net]} {
         lappend ys [dict get $bus_y $net]
         via2 $x [dict get $bus_y $net]
