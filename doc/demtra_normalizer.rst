@@ -6,7 +6,10 @@ diode-connected input devices (MA1 to MA4) share the source node sa, which a fli
 follower holds below avdd, and four output devices (MB1 to MB4) share sb (the itail port), fed by
 the tail current. MB1 and MB2 drain into d12 and MB3 and MB4 into d34, and two cascoded NMOS
 fold mirrors and a cascoded PMOS mirror turn the two pair currents into I34 - I12 at the sum
-port. The loop devices are pfet_01v8_hvt, each in its own n-well tied to its source.
+port. The loop devices are pfet_01v8_hvt, each in its own n-well tied to its source. MA is
+1400/0.5 (28 fingers) and MB 700/0.5 (14 fingers). The follower is compensated by 2 pF of MIM
+from follower_drain to an internal node (zero), which a 200 um res_high_po_0p35 (about 200 kohm)
+ties to sa.
 
 .. image:: demtra_normalizer.png
 
@@ -33,7 +36,8 @@ Ports
      - output current into the amplifier's summing node
    * - follower_drain
      - metal 2, bottom channel
-     - drain of the follower's sense device, joined to follower_gate in demtra_core
+     - drain of the follower's sense device and top plate of the MIM, joined to follower_gate
+       in demtra_core
    * - follower_gate
      - metal 2, channel under the loop array
      - gate of the follower's pass device
@@ -56,7 +60,8 @@ Ports
      - metal 2, bottom channel
      - ground and substrate
 
-Each label sits at the left end of its track, at the left edge of the cell.
+Each label sits at the left end of its track, 3.6 um inside the left edge of the cell, which
+the nulling resistor sets.
 
 Layout
 ------
@@ -65,25 +70,34 @@ Layout
 ``build/layout/demtra_normalizer.gds``. Every device comes from the PDK's Magic generator with
 its own guard ring, and the wiring is painted.
 
-- The loop array is one row of 16 halves, each of 7 fingers of 50 um by 0.5 um. Every pair is
-  placed MA MB MB MA, with the right two halves mirrored, so MA_i and MB_i share one centroid.
-  Each half has its own n-well and tap ring, tied to sa (MA) or itail (MB) on metal 2.
+- The loop array is one row of 16 halves with fingers of 50 um by 0.5 um. An MA half has
+  14 fingers and an MB half 7. Every pair is placed MA MB MB MA, with the right two halves
+  mirrored, so MA_i and MB_i share one centroid. Each half has its own n-well and tap ring,
+  tied to sa (MA) or itail (MB) on metal 2.
 - Inside the array, four metal 2 buses (sa, itail, d12, d34) run across the fingers. MA ties
   its drain strips to the gate bar on metal 1, and each gate bar goes up on metal 1 to its
   gate track.
+- The compensation capacitor is drawn as two 22.3 um plates side by side (nx = 2), over the
+  middle of the array, where there is no metal 3. The PDK's generator stops at 30 um, so one
+  31.6 um plate cannot be drawn, and the schematic has the two plates (2.023 pF in all
+  against 2.021 pF for one 31.6 um plate). Metal 4 bars above and below the pair join the top plates
+  (follower_drain) and the bottom plates (zero) and run out to the spine.
+- The nulling resistor is one straight strip of 200 um along the bottom of the cell, with zero
+  at its left end and sa at its right end, just beyond the spine.
 - The pull-downs (xwp, xwn) sit above the gate tracks, each pair over its own loop pair.
 - Under the array are a row of PMOS (header, follower, cascode biases and the I34 mirror) and
   a row of NMOS (reference, sinks, cascode bias and both fold mirrors). The I34 mirror and its
   cascodes are drawn as units of two 25 um fingers, interdigitated xq1 xq2 xq1 xq2 xq1 xq2.
-  The fold mirror devices are single fingers in the schematic, so they are placed side by side
-  in mirror order (xf1c xf1 xf2 xf2c) rather than interdigitated.
+  Each fold mirror device (nf = 2 in the schematic) is drawn as two single-finger units of
+  2 um, and each mirror is placed A B B A: xf1c xf2c xf2c xf1c, then xf1 xf2 xf2 xf1, and the
+  same for xf3 and xf4.
 - Each row takes its pins on metal 3 straight to its own channel of metal 2 tracks. Nets that
-  reach more than one channel, or leave the array on a bus, join on a metal 3 spine at the
-  right edge.
+  reach more than one channel, leave the array on a bus or come from the capacitor join on a
+  metal 3 spine at the right edge.
 
-The cell is 150.9 um by 133.1 um (20,074 um2).
+The cell is 205.7 um by 135.9 um (27,963 um2).
 
-The loop device size and the follower capacitor are variables at the top of the script:
+The loop device size and the compensation are variables at the top of the script:
 
 .. list-table::
    :header-rows: 1
@@ -91,26 +105,24 @@ The loop device size and the follower capacitor are variables at the top of the 
    * - Variable
      - Value
      - Meaning
-   * - loop_width
-     - 700
-     - total W of each MA and MB device (um)
-   * - loop_fingers
-     - 14
-     - fingers of each device, drawn as two halves, so it must be even
+   * - ma_width, ma_fingers
+     - 1400, 28
+     - total W (um) and fingers of each MA device
+   * - mb_width, mb_fingers
+     - 700, 14
+     - total W (um) and fingers of each MB device
    * - loop_length
      - 0.5
      - L of the loop devices (um)
    * - follower_cap
-     - 0
-     - side of a square cap_mim_m3_1 (um), 0 for none
-   * - follower_cap_nets
-     - follower_drain vint
-     - its top and bottom plate nets
+     - 22.3
+     - side of each of the two MIM plates (um)
+   * - follower_res
+     - 200
+     - length of the nulling resistor (um)
 
-A change of size must be made in the schematic too. The script was also checked at 1400/0.5
-with 28 fingers, at 1400/0.35 with 28 fingers and with a 10 um by 10 um capacitor (on
-follower_drain to vint and on sa to follower_gate): each passed DRC and LVS against a schematic
-changed to match.
+Each device is drawn as two halves, so both finger counts must be even, and MA and MB must have
+the same finger width. A change of size must be made in the schematic too.
 
 Extracted wiring capacitance (``signoff extract``, capacitance only, device capacitance not
 included):
@@ -122,23 +134,25 @@ included):
      - Total (fF)
      - Largest parts (fF)
    * - sa
-     - 870
-     - 345 to avss, 115 to each of g1 to g4
+     - 1608
+     - 576 to avss, 229 to each of g1 to g4, 35 to itail
    * - itail (sb)
-     - 850
-     - 335 to avss, 177 to d12, 172 to d34
+     - 879
+     - 336 to avss, 177 to d12, 172 to d34
    * - g1, g2, g3, g4
-     - 178, 184, 190, 196
-     - 115 to sa, 30 to itail, 26 to d12 or d34
+     - 293, 313, 323, 320
+     - 229 to sa, 31 to itail, 27 to d12 or d34, up to 12 to zero
    * - follower_drain
-     - 60
-     -
+     - 183
+     - 97 to zero, 25 to vb, 17 to sa, 14 to avss
+   * - zero
+     - 201
+     - 97 to follower_drain, 25 to sa, 25 to avss
 
-Most of the capacitance of sa and itail to avss is the eight n-wells on each node (3,000 um2
-at 0.12 fF/um2).
-
-The coupling from each gate node to sa comes from the 50 um metal 1 drain and source strips of
-MA, which lie side by side.
+Most of the capacitance of sa and itail to avss is the n-wells of the loop devices. The
+coupling from each gate node to sa comes from the 50 um metal 1 drain and source strips of
+MA, which lie side by side. The 97 fF from follower_drain to zero is the metal 4 bars over the
+bottom plates, in parallel with the MIM.
 
 Verification
 ------------
@@ -151,71 +165,61 @@ reference from bench sources, and sum is held at 0.9 V as the amplifier would ho
 is the difference of the two output currents over the tail current (the output at x = 1).
 
 The row allows 0.1% FS, the share of the nonlinearity budget held by the loop law. An output
-gate tied to the other input of its pair moves the figure far beyond it. On the schematic at tt,
-MB1 on g2 gives 67% FS, MB2 on g1 gives 29% FS and MB3 on g4 gives 21% FS.
+gate tied to the other input of its pair moves the figure far beyond it.
 
-.. list-table:: pair_balance (% FS)
+DRC is clean in both decks and LVS matches. The row is missed at every corner, on the schematic
+as well as on the layout:
+
+.. list-table:: pair_balance (% FS), signoff run of the analog configuration
    :header-rows: 1
 
    * - Corner
-     - Layout
+     - Extracted
      - Schematic
      - sa (V)
    * - tt
-     - 0.0348
-     - 0.0349
+     - 0.188
+     - 0.188
      - 1.507
    * - ss_cold
-     - 0.0371
-     - 0.0371
+     - 0.243
+     - 0.243
      - 1.349
    * - ff_hot
-     - 0.0358
-     - 0.0359
+     - 0.159
+     - 0.159
      - 1.674
 
-Outside CI we also ran the bench on the layout at the crossings of the ranges: ss at 1.62 V and
-50 C, ss at 1.98 V at 0 C and 50 C, ff at 1.62 V at 0 C and 50 C, and tt at 0 C and 50 C. The
-figure stays between 0.027 and 0.041% FS. The block has no resistor, so the passives corner
-changes only the wiring capacitance, which a DC operating point does not see.
+The miss comes from the MA width, not from the drawing. With MA and MB of the same width, the
+bench's 420 nA tail equals the input sum, so MB_i runs at the current density of MA_i, sb sits
+at sa and MB_i copies MA_i whatever the device law. With MA twice as wide, MB runs at twice
+the density of MA and the division rests on the exponential law alone, which the hvt device
+at L 0.5 does not hold closely enough over the 9.5 to 1 split. On the schematic at tt, MA at
+700/0.5 gives 0.035% FS and MA and MB both at 1400/0.5 give 0.036% FS.
 
-The row is not run with mismatch. The two copies draw their own mismatch, so the difference
-then holds the full output offset of each copy (sigma 2.7% FS over 30 samples at tt), which
-calibration removes.
+We also ran benches of the models configuration at tt with the extracted normalizer and
+attenuators in place of their schematics (bias and amplifier still schematic):
 
-We also ran four benches of the models configuration at tt with the extracted normalizer in
-place of its schematic (attenuators, bias and amplifier still schematic):
-
-.. list-table:: models benches at tt, extracted normalizer against its schematic
+.. list-table:: models benches at tt, extracted normalizer and attenuators against the schematic
    :header-rows: 1
 
    * - Figure
      - Extracted
      - Schematic
    * - sum_scale.change_pct_fs
-     - 0.390
-     - 0.393
+     - 0.282
+     - 0.298
    * - wakeup.settle_us
-     - 29.6
-     - 28.1
-   * - linearity.inl_pct_fs, stretch row
-     - 0.046
-     - 0.046
-   * - linearity.inl_pct_fs, worst of 30 mismatch samples
-     - 0.416
-     - 0.313
+     - 39.8
+     - 37.8
    * - tia_loop.phase_margin_deg
-     - 77.7
-     - (not recorded)
+     - 78.6
+     - 81.0
    * - tia_loop.follower_phase_margin_deg
-     - 34.5
-     - 2.5
+     - 66.7
+     - 93.0
+   * - pairs.balance_pct_fs
+     - 0.093
+     - 0.088
 
-The extracted block is simulated finger by finger, so its mismatch samples are other draws than
-the schematic's, and the two worst cases are not a like-for-like comparison.
-
-The follower's margin with the extracted block is 35.5 degrees at ss_cold and 33.6 degrees at
-ff_hot, still under the 45 degrees of its row. Most of the rise comes from the 60 fF of wiring
-on follower_drain, the follower's high-impedance node. On the schematic at tt, 60 fF to avss on
-follower_drain alone gives 24.5 degrees, while 345 fF on sa and 335 fF on sb alone (the wells)
-give -6.4 degrees.
+The follower's lowest margin is at the smallest sum (4 x 2 uA) at every corner.
