@@ -14,7 +14,7 @@ rwake_b wake_b_source wake_b 1k
 
 * UNEQUAL PAIRS
 * 190 + 20 against 50 + 160 nA, so x = 0 with each pair split 9.5 to 1 and 1 to 3.2.
-itaila avdd itaila 420n
+itaila avdd itaila 210n
 inorma avdd inorma 210n
 ig1a g1a 0 190n
 ig2a g2a 0 20n
@@ -24,7 +24,7 @@ vsuma suma 0 0.9
 xduta avdd 0 power_on power_on_b wake wake_b g1a g2a g3a g4a itaila inorma suma followera followera demtra_normalizer
 
 * EQUAL INPUTS
-itailb avdd itailb 420n
+itailb avdd itailb 210n
 inormb avdd inormb 210n
 ig1b g1b 0 105n
 ig2b g2b 0 105n
@@ -38,7 +38,7 @@ set num_threads=1
 op
 let output_a_na = i(vsuma) * 1e9
 let output_b_na = i(vsumb) * 1e9
-let imbalance_pct_fs = abs(i(vsuma) - i(vsumb)) / 420e-9 * 100
+let imbalance_pct_fs = abs(i(vsuma) - i(vsumb)) / 210e-9 * 100
 echo "output_a_na = $&output_a_na"
 echo "output_b_na = $&output_b_na"
 echo "sa_v = $&v(xduta.sa)"
