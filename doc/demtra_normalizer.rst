@@ -222,4 +222,7 @@ attenuators in place of their schematics (bias and amplifier still schematic):
      - 0.093
      - 0.088
 
-The follower's lowest margin is at the smallest sum (4 x 2 uA) at every corner.
+The follower's lowest margin is at the smallest sum (4 x 2 uA). At the other corners, with
+the same extracted blocks, the follower keeps 68.7 degrees at ss_cold and 64.5 degrees at
+ff_hot (amplifier 83.3 and 73.8 degrees), sum_scale gives 0.367% FS at ss_cold and wakeup
+42.9 us at ff_hot.
