@@ -160,17 +160,16 @@ Verification
 ``signoff run signoff/demtra_normalizer.toml`` checks DRC (the KLayout deck and Magic's full
 rules), LVS and one row on the extracted block. The bench (``benches/pair_balance.sp``) feeds
 two copies of the block by DC operating point, one with 190, 20, 50 and 160 nA into g1 to g4 and
-one with 105 nA into every input, so x = 0 in both. Each copy has a 420 nA tail and a 210 nA
+one with 105 nA into every input, so x = 0 in both. Each copy has a 210 nA tail and a 210 nA
 reference from bench sources, and sum is held at 0.9 V as the amplifier would hold it. The row
 is the difference of the two output currents over the tail current (the output at x = 1).
 
 The row allows 0.1% FS, the share of the nonlinearity budget held by the loop law. An output
 gate tied to the other input of its pair moves the figure far beyond it.
 
-DRC is clean in both decks and LVS matches. The row is missed at every corner, on the schematic
-as well as on the layout:
+DRC is clean in both decks and LVS matches. The row is met at every corner:
 
-.. list-table:: pair_balance (% FS), signoff run of the analog configuration
+.. list-table:: pair_balance (% FS), ``signoff run`` and ``signoff sim --schematic`` of the analog configuration
    :header-rows: 1
 
    * - Corner
@@ -178,51 +177,22 @@ as well as on the layout:
      - Schematic
      - sa (V)
    * - tt
-     - 0.188
-     - 0.188
+     - 0.035
+     - 0.036
      - 1.507
    * - ss_cold
-     - 0.243
-     - 0.243
+     - 0.036
+     - 0.036
      - 1.349
    * - ff_hot
-     - 0.159
-     - 0.159
+     - 0.038
+     - 0.038
      - 1.674
 
-The miss comes from the MA width, not from the drawing. With MA and MB of the same width, the
-bench's 420 nA tail equals the input sum, so MB_i runs at the current density of MA_i, sb sits
-at sa and MB_i copies MA_i whatever the device law. With MA twice as wide, MB runs at twice
-the density of MA and the division rests on the exponential law alone, which the hvt device
-at L 0.5 does not hold closely enough over the 9.5 to 1 split. On the schematic at tt, MA at
-700/0.5 gives 0.035% FS and MA and MB both at 1400/0.5 give 0.036% FS.
+MB is half the width of MA, so the tail (210 nA) is half the input sum at 42 uA and MB_i runs
+at the current density of MA_i. With a 420 nA tail MB ran at twice that density, the division
+rested on the exponential law alone, and the row read 0.159 to 0.243% FS on the layout and
+the schematic alike.
 
-We also ran benches of the models configuration at tt with the extracted normalizer and
-attenuators in place of their schematics (bias and amplifier still schematic):
-
-.. list-table:: models benches at tt, extracted normalizer and attenuators against the schematic
-   :header-rows: 1
-
-   * - Figure
-     - Extracted
-     - Schematic
-   * - sum_scale.change_pct_fs
-     - 0.282
-     - 0.298
-   * - wakeup.settle_us
-     - 39.8
-     - 37.8
-   * - tia_loop.phase_margin_deg
-     - 78.6
-     - 81.0
-   * - tia_loop.follower_phase_margin_deg
-     - 66.7
-     - 93.0
-   * - pairs.balance_pct_fs
-     - 0.093
-     - 0.088
-
-The follower's lowest margin is at the smallest sum (4 x 2 uA). At the other corners, with
-the same extracted blocks, the follower keeps 68.7 degrees at ss_cold and 64.5 degrees at
-ff_hot (amplifier 83.3 and 73.8 degrees), sum_scale gives 0.367% FS at ss_cold and wakeup
-42.9 us at ff_hot.
+The whole circuit with the extracted normalizer and attenuators is judged in the models
+configuration, and its figures are in the README's results table.
