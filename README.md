@@ -73,17 +73,22 @@ that en cuts short (en falling before busy does) is void.
 ## Use
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command),
-ngspice 45 with XSPICE and its Icarus co-simulation library (ivlng), Icarus Verilog,
-Tcl 8.6 with tcltest, GNU make, and the SKY130 PDK under `$PDK_ROOT`. Only a last line of
+ngspice 45 with XSPICE and its Icarus co-simulation library (ivlng), Icarus Verilog, Magic,
+netgen, KLayout, Tcl 8.6 with tcltest, GNU make, and the SKY130 PDK under `$PDK_ROOT`. The
+layout pictures also need the KLayout Python module (`$PYTHON_EXE`). Only a last line of
 SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that everything that failed
 is on the pending list.
 
 | Command | What it runs |
 |---|---|
 | `make sim` | the main bench (linearity) at the typical corner, with its mismatch samples |
-| `make check` | everything CI runs: the build, the Tcl tests and `signoff run signoff/demtra.toml` |
+| `make check` | everything CI runs: the build (sequencer and layouts), the Tcl tests and `signoff run` on every configuration in signoff/ |
+| `make layout` | the Magic Tcl scripts, writing build/layout/CELL.gds |
 | `make test` | the tcltest cases alone |
 | `make pair` | the translinear pair characterisation at three corners (a design record, not in CI) |
+| `make crossings` | the short benches at the crossings of the supply, temperature and passive ranges (a design record, not in CI) |
+
+A layout picture is made with `$PYTHON_EXE scripts/layout_png.py build/layout/CELL.gds doc/CELL.png`.
 
 `.ci/run` installs what is missing and then calls `make check`. On a clean clone with 8 cores
 it took 5 minutes 45 seconds, of which the whole `signoff run` (30 mismatch samples and the
@@ -96,8 +101,9 @@ planted fault included) took about 5.5 minutes.
 | cells/ | one SPICE subcircuit per block; demtra_core and demtra are the analog and whole-IP tops |
 | rtl/ | demtra_sequencer in SystemVerilog |
 | benches/ | one ngspice deck per bench, with the shared stimulus in benches/include |
-| scripts/ | Tcl measurements that a deck cannot make itself (least-squares fit) |
-| design/ | design characterisation scripts |
+| layout/ | one Magic Tcl script per drawn cell |
+| scripts/ | Tcl measurements that a deck cannot make itself (least-squares fit), and the layout picture script |
+| design/ | design records outside CI (pair characterisation, crossings) |
 | tests/ | tcltest cases and planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| signoff/ | the sign-off configurations (models, and one per drawn cell), the locked limits and the pending list |
+| doc/ | design review, design notes, and a page with a picture for each drawn cell |
