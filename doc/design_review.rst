@@ -208,29 +208,31 @@ The landed schematic was read again with its bench results. These cases were run
      - sum_scale at ss_cold moved the output 0.52% FS against 0.5 (tt 0.39, ff_hot 0.32).
        The loop devices were still near moderate inversion at the 56 uA end.
      - serious
-     - MA widened to 1400/0.5 with MB kept at 700/0.5. sum_scale gives 0.393% FS at
-       ss_cold on the schematic.
+     - MA widened to 1400/0.5 with MB kept at 700/0.5, and the tail halved to 210 nA so MB
+       runs at MA's density. sum_scale gives 0.389% FS at ss_cold on the schematic and
+       0.363% FS with the extracted normalizer and attenuators (CI run of 2026-12-22).
      - sum_rejection row at every corner, on the extracted normalizer and attenuators
    * - R19
      - The sum term and wake-up trade through the gate capacitance of the 20 nA gate node.
        No equal MA and MB size keeps 20% margin on both rows.
      - serious
      - Sweep of MA and MB sizes recorded in the design notes. MA 1400/0.5 and MB 700/0.5
-       give 0.393% FS and 40.3 us at the worst corners on the schematic, at a cost of
-       0.09% FS of nonlinearity at tt.
+       give 0.389% FS and 40.4 us at the worst corners on the schematic. Extracted, wake-up
+       is 43.2 us at ff_hot (CI run of 2026-12-22).
      - sum_rejection and wakeup rows at every corner, extracted
    * - R20
      - The sa follower had about 5 degrees of phase margin and rang at 10 MHz.
      - fatal
-     - A 2 pF MIM Miller capacitor with a 200 kohm res_high_po nulling resistor across the
-       pass device. 64.6 to 69.2 degrees at 4 x 2 uA and 84.8 to 88.4 at 4 x 20 uA on the
-       schematic.
+     - A 2 pF MIM Miller capacitor (two plates) with a 200 kohm res_high_po nulling
+       resistor across the pass device. 77.9 to 78.6 degrees at the worst case of every
+       corner with the extracted normalizer and attenuators (tia_loop, 2026-12-22).
      - sa_follower_phase_margin row at every corner, extracted
    * - R21
      - The loop devices' n-wells load sa and sb, and the schematic had no estimate of them.
      - serious
      - Well estimates of 1.02 pF on sa and 0.66 pF on itail were in the schematic for R19
-       and R20. The drawn normalizer now carries its own extracted wells instead.
+       and R20. The drawn normalizer now carries its own extracted wells instead (576 fF
+       of sa's 1.6 pF of wiring is to avss, mostly wells).
      - wakeup and sa_follower_phase_margin rows, extracted
    * - R22
      - The loop devices are pfet_01v8_hvt where the specification names pfet_01v8, which
@@ -242,6 +244,7 @@ The landed schematic was read again with its bench results. These cases were run
    * - R23
      - The amplifier's margin was shown with the host's 2 pF connected only.
      - note
-     - None needed. tia_loop reports both states (81.0 and 96.8 degrees at tt on the
-       schematic), and the frame bench switches the host capacitor with sample.
+     - None needed. tia_loop reports both states (74.4 and 83.3 degrees at tt, extracted
+       normalizer and attenuators), and the frame bench switches the host capacitor with
+       sample.
      - tia_phase_margin row (worst of both states)

@@ -22,35 +22,62 @@ and powers the analog down again. It runs from 1.62 to 1.98 V and 0 to 50 C.
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/demtra.toml` (the command that CI
-runs) on the schematic, with estimated wire loads. Nothing is drawn or extracted yet, and no
-figure comes from a model. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high
-resistors and capacitors), ff_hot (ff, 1.98 V, 50 C, low resistors and capacitors).
+The figures come from the clean-clone CI run of 2026-12-22 (`signoff run` on each
+configuration, 30 mismatch samples and the planted faults included), unless the table says
+otherwise. The attenuators (demtra_mirror) and the normalizer (demtra_normalizer) are drawn,
+and every bench simulates them as extracted by Magic (capacitance only). The bias, the
+amplifier and the kit cells around the sequencer are simulated from their schematics, with
+estimated wire loads. No figure comes from a model. Corners: tt (1.8 V, 27 C), ss_cold (ss,
+1.62 V, 0 C, high resistors and capacitors), ff_hot (ff, 1.98 V, 50 C, low resistors and
+capacitors).
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| nonlinearity, x = -0.8 to +0.8 at 42 uA | linearity | at most 0.4% FS | 0.046 | 0.006 | 0.080 | met (schematic) |
-| nonlinearity, worst of 30 mismatch samples | linearity | at most 0.8% FS | 0.313 | | | met (schematic) |
-| nonlinearity, stretch | linearity | at most 0.2% FS | 0.046 | | | met (schematic) |
-| output change, sum from 14 to 56 uA | sum_scale | at most 0.5% FS | 0.393 | 0.520 | 0.319 | missed at ss_cold |
-| wake-up to 0.1% | wakeup | at most 50 us | 28.1 | 26.4 | 29.6 | met (schematic) |
-| average supply current at 500 Hz | frame_current | at most 3 uA | 0.36 | | | met (schematic) |
-| power-down current | powerdown | at most 100 nA | 0.041 | 0.030 | 0.087 | met (schematic) |
-| amplifier phase margin | tia_loop | at least 55 deg | 81.0 | 86.0 | 75.8 | met (schematic) |
-| sa follower phase margin | tia_loop | at least 45 deg | 2.5 | 3.5 | 2.3 | missed |
-| bias start-up | startup | at most 25 us | 6.9 | 7.9 | 6.2 | met (schematic) |
-| whole IP over three frames, uncalibrated | frame | at most 10% FS (5 at tt) | 0.13 | 3.40 | 2.73 | met (schematic) |
-| host capacitor kick left at the hold | frame | at most 0.1% FS | 0.019 | 0.020 | 0.011 | met (schematic) |
-| output noise to 1 MHz, estimate from .noise | noise | none | 784 uV | 722 uV | 836 uV | estimate |
+| nonlinearity, x = -0.8 to +0.8 at 42 uA | linearity | at most 0.4% FS | 0.051 | 0.027 | 0.069 | met |
+| nonlinearity, worst of 30 mismatch samples | linearity | at most 0.8% FS | 0.266 | | | met |
+| nonlinearity, stretch | linearity | at most 0.2% FS | 0.051 | | | met |
+| output change, sum from 14 to 56 uA | sum_scale | at most 0.5% FS | 0.281 | 0.363 | 0.237 | met |
+| wake-up to 0.1% | wakeup | at most 50 us | 40.2 | 35.8 | 43.2 | met |
+| average supply current at 500 Hz | frame_current | at most 3 uA | 0.33 | | | met |
+| power-down current | powerdown | at most 100 nA | 0.044 | 0.230 | 0.089 | met |
+| amplifier phase margin, host's 2 pF | tia_loop | at least 55 deg | 74.4 | 78.7 | 69.9 | met (see below) |
+| sa follower phase margin | tia_loop | at least 45 deg | 78.6 | 78.3 | 77.9 | met (see below) |
+| bias start-up | startup | at most 25 us | 6.1 | 6.9 | 5.5 | met |
+| whole IP over three frames, uncalibrated | frame | at most 10% FS (5 at tt) | 0.17 | 3.55 | 2.77 | met |
+| host capacitor kick left at the hold | frame | at most 0.1% FS | 0.040 | 0.117 | 0.011 | missed at ss_cold |
+| x = 0 with unequal pairs (19, 2, 5, 16 uA) | pairs | at most 0.1% FS | 0.017 | 0.003 | 0.035 | met |
+| output noise to 1 MHz, estimate from .noise | noise | none | 999 uV | 908 uV | 1077 uV | estimate |
 
-The uncalibrated frame error at ss_cold and ff_hot is the gain's temperature drift (the gain
-follows UT), which start-up calibration removes. ngspice has no periodic noise analysis, so
-the noise figure is a `.noise` estimate of the powered amplifier at x = 0.
+In that CI run both tia_loop runs at tt and ss_cold were killed for lack of memory, because
+the bench held seven extracted cores side by side (the run at ff_hot gave 69.9 degrees for
+the amplifier and 77.9 for the follower). The bench now runs its cases in turn on one core.
+The tia_loop figures above come from `signoff sim signoff/demtra.toml tia_loop` on that
+bench, with the same extracted cells. The amplifier keeps 80.0 to 86.4 degrees with the
+host's capacitor released.
+
+host_kick is our own row. It is missed at ss_cold since Rf was doubled, and it stands in
+`signoff/pending`. The uncalibrated frame error at ss_cold and ff_hot is the gain's
+temperature drift (the gain follows UT), which start-up calibration removes. ngspice has no
+periodic noise analysis, so the noise figure is a `.noise` estimate of the powered amplifier
+at x = 0.
+
+The drawn cells are signed off on their own in configurations of kind analog:
+
+| Cell | Area (um2) | DRC | LVS | Row on the block alone | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| demtra_mirror | 26,206 | clean | match | attenuation ratio spread, 2 to 20 uA, at most 0.9% | 0.019 | 0.025 | 0.020 |
+| demtra_normalizer | 27,963 | clean | match | pair balance, at most 0.1% FS | 0.035 | 0.036 | 0.038 |
+
+The layouts are drawn by layout/demtra_mirror.tcl and layout/demtra_normalizer.tcl, and
+pictured in doc/demtra_mirror.png and doc/demtra_normalizer.png. The planted faults are
+caught: wrong_gate (MB2 on MA1's node, in the schematic and the layout script alike) by the
+pair_balance row, and copy_on_main (the attenuator's output drain joined to its input
+drains) by LVS.
 
 Every row that is not met, and every part of the specification that is not built yet (the
 Verilog-A model and its long records, the sequencer's own bench, reset test and flow, the
-layouts, the datasheet, the runs at the crossings of the ranges and three of the four planted
-faults), is listed with its reason in `signoff/pending`, which CI prints.
+datasheet, and two of the four planted faults), is listed with its reason in
+`signoff/pending`, which CI prints.
 
 ## Pins
 
@@ -91,8 +118,10 @@ is on the pending list.
 A layout picture is made with `$PYTHON_EXE scripts/layout_png.py build/layout/CELL.gds doc/CELL.png`.
 
 `.ci/run` installs what is missing and then calls `make check`. On a clean clone with 8 cores
-it took 5 minutes 45 seconds, of which the whole `signoff run` (30 mismatch samples and the
-planted fault included) took about 5.5 minutes.
+the CI run of 2026-12-22 took 51.6 minutes, almost all of it in `signoff run
+signoff/demtra.toml`, where every bench now simulates the four extracted attenuators (222
+transistors each) and the extracted normalizer. That is longer than the 30 minutes we aim
+at.
 
 ## Layout of the repository
 
