@@ -272,7 +272,8 @@ sa follower compensation
 
 The follower (xpp, xps, xpvb and the sink xnfs) had two low poles, one at the drain of xps
 and one at sa, and almost no margin. It is now compensated by a 2 pF MIM capacitor
-(31.6 x 31.6 um, sky130_fd_pr__cap_mim_m3_1) from the drain of xps to sa, which splits the
+(sky130_fd_pr__cap_mim_m3_1, drawn as two plates of 22.3 um because the PDK's generator stops
+at 30 um) from the drain of xps to sa, which splits the
 two poles across the pass device. A res_high_po resistor of about 200 kohm (l = 200 um) is
 placed in series with it, because the pass device runs at only 5 to 13 uS and the
 right-half-plane zero would otherwise sit near the crossover. The capacitor can be placed
@@ -333,7 +334,7 @@ well's enclosure.
      - 165
      - 0.66 pF on itail
 
-Results of the final circuit
+Results with the 420 nA tail
 ----------------------------
 
 .. list-table:: Whole circuit, schematic
