@@ -4,9 +4,9 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/demtra.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sequencer layout test signoff sim check pair crossings clean
+.PHONY: all sequencer model layout test signoff sim check pair crossings clean
 
-all: sequencer layout
+all: sequencer model layout
 
 # SEQUENCER FOR NGSPICE
 # d_cosim loads the compiled Icarus image at run time.
@@ -15,6 +15,14 @@ sequencer: build/demtra_sequencer.vvp
 build/demtra_sequencer.vvp: rtl/demtra_sequencer.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# MODEL
+# OpenVAF compiles the Verilog-A model to an OSDI library that ngspice loads.
+model: build/demtra_model.osdi
+
+build/demtra_model.osdi: model/demtra_model.va
+	mkdir -p build
+	openvaf $< -o $@
 
 # LAYOUT
 # Each drawn cell is one Magic Tcl script that writes build/layout/CELL.gds.
