@@ -2,7 +2,8 @@
 package provide demtra::fit 1.0
 
 namespace eval demtra::fit {
-    namespace export read_table line inl_pct_fs worst_abs sum_change_pct_fs
+    namespace export read_table line inl_pct_fs worst_abs sum_change_pct_fs polynomial\
+        residuals inl_difference_pct_fs settle_time lag_time_constant
 }
 
 # TABLE READING
@@ -110,4 +111,145 @@ proc demtra::fit::sum_change_pct_fs {xs curves} {
         lappend spreads [expr {[lindex $column end] - [lindex $column 0]}]
     }
     return [expr {100.0*[worst_abs $spreads]/(2.0*abs($slope))}]
+}
+
+# POLYNOMIAL
+# Least squares through the normal equations, solved by elimination with partial pivoting.
+# Result: coefficients c0 .. c(degree) of y = c0 + c1 x + c2 x^2 + ...
+proc demtra::fit::polynomial {xs ys degree} {
+    set count [llength $xs]
+    if {$count != [llength $ys] || $count <= $degree} {
+        error "a polynomial of degree $degree needs more than $degree x, y pairs of equal count"
+    }
+    set size [expr {$degree + 1}]
+    set matrix {}
+    for {set row 0} {$row < $size} {incr row} {
+        set line {}
+        for {set column 0} {$column <= $size} {incr column} {
+            set sum 0.0
+            foreach x $xs y $ys {
+                if {$column < $size} {
+                    set sum [expr {$sum + pow($x, $row + $column)}]
+                } else {
+                    set sum [expr {$sum + $y*pow($x, $row)}]
+                }
+            }
+            lappend line $sum
+        }
+        lappend matrix $line
+    }
+
+    for {set pivot 0} {$pivot < $size} {incr pivot} {
+        set best $pivot
+        for {set row $pivot} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $pivot]) > abs([lindex $matrix $best $pivot])} {
+                set best $row
+            }
+        }
+        if {abs([lindex $matrix $best $pivot]) < 1e-12} {
+            error "the x values do not spread enough for degree $degree"
+        }
+        set swap [lindex $matrix $pivot]
+        lset matrix $pivot [lindex $matrix $best]
+        lset matrix $best $swap
+        for {set row 0} {$row < $size} {incr row} {
+            if {$row == $pivot} continue
+            set factor [expr {[lindex $matrix $row $pivot]/[lindex $matrix $pivot $pivot]}]
+            for {set column $pivot} {$column <= $size} {incr column} {
+                lset matrix $row $column [expr {[lindex $matrix $row $column] - $factor*[lindex $matrix $pivot $column]}]
+            }
+        }
+    }
+
+    set coefficients {}
+    for {set row 0} {$row < $size} {incr row} {
+        lappend coefficients [expr {[lindex $matrix $row $size]/[lindex $matrix $row $row]}]
+    }
+    return $coefficients
+}
+
+# RESIDUALS FROM THE FITTED LINE
+proc demtra::fit::residuals {xs ys} {
+    lassign [line $xs $ys] slope offset
+    set values {}
+    foreach x $xs y $ys {
+        lappend values [expr {$y - ($offset + $slope*$x)}]
+    }
+    return $values
+}
+
+# NONLINEARITY OF TWO TRANSFERS AGAINST EACH OTHER
+# Each curve is taken from its own fitted line. Result: the largest difference of the two
+# residuals at one x, in % of the first curve's full scale.
+proc demtra::fit::inl_difference_pct_fs {xs reference ys} {
+    if {[llength $reference] != [llength $ys]} {
+        error "curves of unequal length"
+    }
+    lassign [line $xs $reference] slope offset
+    if {$slope == 0} {
+        error "the fitted gain is zero"
+    }
+    set differences {}
+    foreach a [residuals $xs $reference] b [residuals $xs $ys] {
+        lappend differences [expr {$a - $b}]
+    }
+    return [expr {100.0*[worst_abs $differences]/(2.0*abs($slope))}]
+}
+
+# SETTLING
+# The last time, between start and final, at which the value is outside the band of
+# tolerance x |final value| around the final value, interpolated between samples.
+proc demtra::fit::settle_time {times values start final tolerance} {
+    if {[llength $times] != [llength $values] || [llength $times] < 3} {
+        error "settling needs at least three samples of equal count"
+    }
+    if {$final <= $start || [lindex $times end] < $final} {
+        error "the record does not reach the final time"
+    }
+    set target {}
+    set previous_time {}
+    foreach time $times value $values {
+        if {$time >= $final} {
+            set target [expr {$previous_value + ($value - $previous_value)*($final - $previous_time)/($time - $previous_time)}]
+            break
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    set band [expr {$tolerance*abs($target)}]
+
+    set settled {}
+    set previous_time {}
+    foreach time $times value $values {
+        if {$time < $start} continue
+        if {$time > $final} break
+        set error [expr {abs($value - $target)}]
+        if {$error > $band} {
+            set settled {}
+        } elseif {$settled eq ""} {
+            if {$previous_time eq ""} {
+                set settled $time
+            } else {
+                set settled [expr {$previous_time + ($time - $previous_time)*($previous_error - $band)/($previous_error - $error)}]
+            }
+        }
+        set previous_time $time
+        set previous_error $error
+    }
+    if {$settled eq ""} {
+        error "the value never entered the band"
+    }
+    return [expr {$settled - $start}]
+}
+
+# FIRST-ORDER LAG
+# The time constant with which a first-order step from start to final enters the band of
+# tolerance x |final| after settle.
+proc demtra::fit::lag_time_constant {start final settle tolerance} {
+    set step [expr {abs($final - $start)}]
+    set band [expr {$tolerance*abs($final)}]
+    if {$settle <= 0 || $step <= $band} {
+        error "a step of $step inside a band of $band gives no time constant"
+    }
+    return [expr {$settle/log($step/$band)}]
 }

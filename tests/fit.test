@@ -144,3 +144,102 @@ test fit-table-5 {wrdata rows are read as numbers} -body {
 } -result 3
 
 removeDirectory fit_tables
+
+# POLYNOMIAL
+test fit-polynomial-1 {a known cubic is recovered} -body {
+    set xs [points -0.8 0.8 0.05]
+    set coefficients [demtra::fit::polynomial $xs [curve $xs {expr {0.901 + 0.45*$x + 0.002*$x*$x - 0.003*$x*$x*$x}}] 3]
+    lmap value $coefficients expected {0.901 0.45 0.002 -0.003} {near $value $expected 1e-9}
+} -result {1 1 1 1}
+
+test fit-polynomial-2 {the sign and size of the square term are kept} -body {
+    set xs [points -0.8 0.8 0.05]
+    set plus [lindex [demtra::fit::polynomial $xs [curve $xs {expr {$x + 0.004*$x*$x}}] 3] 2]
+    set minus [lindex [demtra::fit::polynomial $xs [curve $xs {expr {$x - 0.002*$x*$x}}] 3] 2]
+    list [near $plus 0.004] [near $minus -0.002]
+} -result {1 1}
+
+test fit-polynomial-3 {too few points for the degree fail} -body {
+    demtra::fit::polynomial {0 0.5 1} {1 2 3} 3
+} -returnCodes error -match glob -result {*needs more than 3*}
+
+test fit-polynomial-4 {repeated x values fail} -body {
+    demtra::fit::polynomial {0.5 0.5 0.5 0.5 0.5} {1 2 3 4 5} 3
+} -returnCodes error -match glob -result {*do not spread*}
+
+# NONLINEARITY DIFFERENCE
+test fit-difference-1 {a gain and offset change alone make no difference} -body {
+    set xs [points -0.8 0.8 0.05]
+    set first [curve $xs {expr {0.9 + 0.45*$x + 0.002*$x*$x}}]
+    set second [curve $xs {expr {0.88 + 0.40*$x + 0.002*$x*$x}}]
+    near [demtra::fit::inl_difference_pct_fs $xs $first $second] 0.0
+} -result 1
+
+# x^2 on x = -1, -0.5, 0, 0.5, 1 leaves residuals from +0.5 to -0.5 around its line, so
+# 0.01 x^2 against a straight line of gain 1 differs by 0.5 x 0.01 / 2 = 0.25% FS.
+test fit-difference-2 {a known bow against a straight line} -body {
+    set xs {-1 -0.5 0 0.5 1}
+    demtra::fit::inl_difference_pct_fs $xs [curve $xs {expr {$x}}] [curve $xs {expr {$x + 0.01*$x*$x}}]
+} -match glob -result {0.25*}
+
+test fit-difference-3 {the two orders agree when both gains are equal} -body {
+    set xs {-1 -0.5 0 0.5 1}
+    set first [curve $xs {expr {$x + 0.01*$x*$x}}]
+    set second [curve $xs {expr {$x - 0.005*$x*$x}}]
+    near [demtra::fit::inl_difference_pct_fs $xs $first $second] [demtra::fit::inl_difference_pct_fs $xs $second $first] 1e-6
+} -result 1
+
+test fit-difference-4 {curves of unequal length fail} -body {
+    demtra::fit::inl_difference_pct_fs {0 0.5 1} {1 2 3} {1 2}
+} -returnCodes error -match glob -result {*unequal length*}
+
+# SETTLING
+# A first-order step from 0.2 to 1.0 V with tau = 5 us, starting at 20 us: it enters the band
+# of 0.1% of 1.0 V at tau ln(0.8/0.001) = 33.42 us.
+proc lag_record {tau} {
+    set times {}
+    set values {}
+    for {set step 0} {$step <= 2250} {incr step} {
+        set time [expr {$step*0.1e-6}]
+        lappend times $time
+        if {$time < 20e-6} {
+            lappend values 0.2
+        } else {
+            lappend values [expr {1.0 - 0.8*exp(-($time - 20e-6)/$tau)}]
+        }
+    }
+    return [list $times $values]
+}
+
+test fit-settle-1 {a known lag settles at its known time} -body {
+    lassign [lag_record 5e-6] times values
+    near [demtra::fit::settle_time $times $values 20e-6 220e-6 0.001] [expr {5e-6*log(800.0)}] 0.05e-6
+} -result 1
+
+test fit-settle-2 {twice the time constant takes twice as long} -body {
+    lassign [lag_record 5e-6] times values
+    set single [demtra::fit::settle_time $times $values 20e-6 220e-6 0.001]
+    lassign [lag_record 10e-6] times values
+    set double [demtra::fit::settle_time $times $values 20e-6 220e-6 0.001]
+    near [expr {$double/$single}] 2.0 0.01
+} -result 1
+
+test fit-settle-3 {a falling step is timed like a rising one} -body {
+    lassign [lag_record 5e-6] times values
+    set falling [lmap value $values {expr {1.2 - $value}}]
+    # from 1.0 down to 0.2, band 0.2 mV: tau ln(0.8/0.0002)
+    near [demtra::fit::settle_time $times $falling 20e-6 220e-6 0.001] [expr {5e-6*log(4000.0)}] 0.05e-6
+} -result 1
+
+test fit-settle-4 {a record that stops before the final time fails} -body {
+    lassign [lag_record 5e-6] times values
+    demtra::fit::settle_time $times $values 20e-6 300e-6 0.001
+} -returnCodes error -match glob -result {*does not reach*}
+
+test fit-settle-5 {the lag time constant undoes the settling time} -body {
+    near [demtra::fit::lag_time_constant 0.2 1.0 [expr {5e-6*log(800.0)}] 0.001] 5e-6 1e-12
+} -result 1
+
+test fit-settle-6 {a step inside the band has no time constant} -body {
+    demtra::fit::lag_time_constant 0.9995 1.0 10e-6 0.001
+} -returnCodes error -match glob -result {*no time constant*}
