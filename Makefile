@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/demtra.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sequencer layout test signoff sim check pair crossings clean
+.PHONY: all sequencer layout flow test signoff sim check pair crossings clean
 
 all: sequencer layout
 
@@ -27,6 +27,10 @@ build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) < $(CURDIR)/$<
 	test -s $@
+
+# SEQUENCER THROUGH THE OPENROAD FLOW
+flow:
+	flow/run.sh
 
 # TESTS
 test:

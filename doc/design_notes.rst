@@ -442,6 +442,37 @@ The attenuator's own bench (mirror_ratio, extracted block) was also run at ss 1.
 50 C, ff 1.62 V at 0 C and 50 C, and ss 1.98 V and 0 C with low passives. Its ratio spread
 stayed between 0.019 and 0.024% against 0.9%.
 
+Sequencer through the OpenROAD flow
+-----------------------------------
+
+We take demtra_sequencer through the stock OpenROAD flow on sky130hd with ``make flow``,
+and the flow bench of the sign-off runs the same script. Yosys reads the RTL through its
+slang front end and maps it to 57 cells, 13 of them dfrtp_1. The core is about 50 um square, a
+size set by the power straps rather than the cells. Timing is repaired and read at the slow
+(ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) kit views with a 5% derate, early and
+late, and a hold margin of 0.1 ns. At 1.60 V the cold view is slower than the hot one (18.92
+against 19.25 ns of slack on one layout), and no fast view goes above 1.95 V. The clock is
+constrained at its own 1000 ns period. The outputs have 200 ns (max) and 0 ns (min) of
+external delay from the mean clock arrival. en and tick are asynchronous, so each is held to
+20 ns from its port with no hold or removal check, and that bound sets the worst setup
+slack. Both corners read the flow's single OpenRCX extraction. OpenSTA does not time through
+a register's clear by default, so the path from en through the clear to power_on is not
+timed. The flow runs on two cores with the router's seed at 1, and one run took about two
+minutes. Two runs gave the same layout, and the router left no violations.
+
+.. list-table:: Final layout, ``signoff sim signoff/demtra.toml flow``, 5% derate
+   :header-rows: 1
+
+   * - Corner
+     - Setup slack (ns)
+     - Hold slack (ns)
+   * - slow
+     - 19.244
+     - 0.601
+   * - fast
+     - 19.800
+     - 0.107
+
 Design failures
 ---------------
 

@@ -1,0 +1,26 @@
+source /opt/signoff/sdc.tcl
+
+# CLOCK
+create_clock -name clk -period 1000 [get_ports clk]
+set_clock_uncertainty -setup 0.5 [get_clocks clk]
+set_clock_uncertainty -hold 0.1 [get_clocks clk]
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# DRIVERS AND LOADS
+# In the whole IP a buf_1 drives every input, and every output drives one inv_1, buf_1 or buf_2 and its wire.
+set outputs [get_ports {power_on wake sample busy}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [get_ports {clk en tick}]
+set_load 0.01 $outputs
+
+# OUTPUTS
+set outside [at_mean_arrival clk]
+set_output_delay {*}$outside -max 200 $outputs
+set_output_delay {*}$outside -min 0 $outputs
+
+# ASYNCHRONOUS INPUTS
+# en clears every register and tick enters the synchroniser, neither in step with clk. Each is held
+# to 20 ns from its port in place of a clocked budget, and has no hold or removal check.
+set_input_delay 0 -clock clk [get_ports {en tick}]
+set_max_delay 20 -ignore_clock_latency -from [get_ports {en tick}]
+set_false_path -hold -from [get_ports {en tick}]

@@ -75,7 +75,7 @@ pair_balance row, and copy_on_main (the attenuator's output drain joined to its 
 drains) by LVS.
 
 Every row that is not met, and every part of the specification that is not built yet (the
-Verilog-A model and its long records, the sequencer's own bench, reset test and flow, the
+Verilog-A model and its long records, the sequencer's own bench and reset test, the
 datasheet, and two of the four planted faults), is listed with its reason in
 `signoff/pending`, which CI prints.
 
@@ -101,7 +101,8 @@ that en cuts short (en falling before busy does) is void.
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command),
 ngspice 45 with XSPICE and its Icarus co-simulation library (ivlng), Icarus Verilog, Magic,
-netgen, KLayout, Tcl 8.6 with tcltest, GNU make, and the SKY130 PDK under `$PDK_ROOT`. The
+netgen, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` (with its OpenROAD and Yosys), Tcl
+8.6 with tcltest, GNU make, and the SKY130 PDK under `$PDK_ROOT`. The
 layout pictures also need the KLayout Python module (`$PYTHON_EXE`). Only a last line of
 SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that everything that failed
 is on the pending list.
@@ -111,6 +112,7 @@ is on the pending list.
 | `make sim` | the main bench (linearity) at the typical corner, with its mismatch samples |
 | `make check` | everything CI runs: the build (sequencer and layouts), the Tcl tests and `signoff run` on every configuration in signoff/ |
 | `make layout` | the Magic Tcl scripts, writing build/layout/CELL.gds |
+| `make flow` | the sequencer through the OpenROAD flow on sky130hd into build/flow, printing the worst setup and hold slack and the routing violations |
 | `make test` | the tcltest cases alone |
 | `make pair` | the translinear pair characterisation at three corners (a design record, not in CI) |
 | `make crossings` | the short benches at the crossings of the supply, temperature and passive ranges (a design record, not in CI) |
@@ -129,6 +131,7 @@ at.
 |---|---|
 | cells/ | one SPICE subcircuit per block; demtra_core and demtra are the analog and whole-IP tops |
 | rtl/ | demtra_sequencer in SystemVerilog |
+| flow/ | the sequencer's OpenROAD flow: configuration, constraints, run script and final timing |
 | benches/ | one ngspice deck per bench, with the shared stimulus in benches/include |
 | layout/ | one Magic Tcl script per drawn cell |
 | scripts/ | Tcl measurements that a deck cannot make itself (least-squares fit), and the layout picture script |
