@@ -19,11 +19,9 @@ if ! "${flow[@]}" >"$run/flow.log" 2>&1; then
 fi
 
 # FINAL DESIGN AT EACH CORNER
-# The flow's run target pipes OpenROAD through tee and so hides its exit code. The figures file
-# is written only once every figure has been read, so its absence is the failure.
-"${flow[@]}" run RUN_SCRIPT="$root/flow/final_timing.tcl" RUN_LOG_NAME_STEM=final_timing \
-    >"$run/final_timing.log" 2>&1
-if [ ! -s "$run/figures.txt" ]; then
+# The figures file is written only once every figure has been read.
+if ! "${flow[@]}" run RUN_SCRIPT="$root/flow/final_timing.tcl" RUN_LOG_NAME_STEM=final_timing \
+        >"$run/final_timing.log" 2>&1 || [ ! -s "$run/figures.txt" ]; then
     tail -n 20 "$run/final_timing.log" >&2
     echo "flow: no figures from the final design, see $run/final_timing.log" >&2
     exit 1
