@@ -1,5 +1,6 @@
-.subckt demtra avdd avss dvdd dvss en tick clk in1 in2 in3 in4 ref out sample busy vlogic=1.8
-xcore avdd avss power_on power_on_b wake wake_b in1 in2 in3 in4 ref out demtra_core
+* LOGIC
+* Input buffers, the sequencer in Icarus through d_cosim, and the output drivers, all on dvdd.
+.subckt demtra_control dvdd dvss en tick clk power_on power_on_b wake wake_b sample busy vlogic=1.8
 
 * INPUT BUFFERS
 xbuf_en en dvss dvss dvdd dvdd en_buf sky130_fd_sc_hd__buf_1
@@ -23,4 +24,10 @@ xinv_wake wake_seq dvss dvss dvdd dvdd wake_b sky130_fd_sc_hd__inv_1
 xinv_wake_b wake_b dvss dvss dvdd dvdd wake sky130_fd_sc_hd__inv_1
 xbuf_sample sample_seq dvss dvss dvdd dvdd sample sky130_fd_sc_hd__buf_2
 xbuf_busy busy_seq dvss dvss dvdd dvdd busy sky130_fd_sc_hd__buf_1
+.ends demtra_control
+
+* WHOLE IP
+.subckt demtra avdd avss dvdd dvss en tick clk in1 in2 in3 in4 ref out sample busy vlogic=1.8
+xcore avdd avss power_on power_on_b wake wake_b in1 in2 in3 in4 ref out demtra_core
+xcontrol dvdd dvss en tick clk power_on power_on_b wake wake_b sample busy demtra_control vlogic={vlogic}
 .ends demtra
