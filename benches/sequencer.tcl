@@ -1,0 +1,110 @@
+# Sequencer bench: the reset test in Icarus, then benches/sequencer.sp in ngspice and its checks.
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts sequencer.tcl]
+
+proc fail {message} {
+    puts stderr "sequencer: $message"
+    exit 1
+}
+
+proc need {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set"
+    }
+    return $::env($name)
+}
+
+set folder [need SIGNOFF_DIR]
+set header [need SIGNOFF_HEADER]
+set kit_cells [file join [need PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+foreach path [list $header $kit_cells [file join $root build demtra_sequencer.vvp] \
+        [file join $root build demtra_model.osdi]] {
+    if {![file readable $path]} {
+        fail "$path is missing"
+    }
+}
+file mkdir $folder
+cd $folder
+
+# RESET TEST IN ICARUS
+file delete -force reset.vvp reset.log
+if {[catch {exec iverilog -g2012 -o reset.vvp [file join $root benches sequencer_reset.sv] \
+        [file join $root rtl demtra_sequencer.sv] >& reset_build.log} message]} {
+    fail "iverilog: $message (see $folder/reset_build.log)"
+}
+if {[catch {exec vvp -n reset.vvp > reset.log 2>@1} message]} {
+    fail "vvp: $message (see $folder/reset.log)"
+}
+set text [read [set handle [open reset.log]]]
+close $handle
+if {[catch {demtra::sequencer::reset_figure $text} unknown_outputs]} {
+    fail "$unknown_outputs (see $folder/reset.log)"
+}
+foreach line [split $text \n] {
+    if {[string match "unknown: *" $line]} {
+        puts $line
+    }
+}
+puts "unknown_outputs = $unknown_outputs"
+
+# DECK
+# One flat deck, as signoff builds for its own benches: the corner's header, the kit's cells,
+# then benches/sequencer.sp with its includes in line and $ROOT given.
+proc contents {path} {
+    if {![file readable $path]} {
+        fail "$path is missing"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return [string map [list {$ROOT} $::root] $text]
+}
+
+set bench [file join $root benches sequencer.sp]
+set lines [split [contents $bench] \n]
+set deck [lindex $lines 0]\n
+append deck ".include $header\n.include $kit_cells\n"
+foreach line [lrange $lines 1 end] {
+    if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> path]} {
+        append deck [contents [file join [file dirname $bench] $path]] \n
+    } else {
+        append deck $line \n
+    }
+}
+set handle [open sequencer_run.sp w]
+puts -nonewline $handle $deck
+close $handle
+
+# NGSPICE
+file delete -force sequencer.dat
+set status [catch {exec ngspice -b sequencer_run.sp > sequencer.log 2>@1} message]
+set handle [open sequencer.log]
+set log [read $handle]
+close $handle
+if {$status} {
+    fail "ngspice: $message (see $folder/sequencer.log)"
+}
+foreach line [split $log \n] {
+    if {[regexp -nocase {^\s*(error|fatal)|simulation interrupted|timestep too small|aborted} $line]} {
+        fail "ngspice: $line (see $folder/sequencer.log)"
+    }
+}
+
+# CHECKS
+if {[catch {
+    set waves [demtra::sequencer::read_waveforms sequencer.dat]
+    set result [demtra::sequencer::check $waves]
+    set worst [demtra::sequencer::worst_held [dict get $result held]]
+} message]} {
+    fail $message
+}
+foreach frame [dict get $result held] {
+    lassign $frame rise x error
+    puts [format "frame from %s us, x %+.3f: held value off by %.3f mV" \
+        [demtra::sequencer::us $rise] $x [expr {$error*1e3}]]
+}
+foreach line [dict get $result failures] {
+    puts "failed: $line"
+}
+puts [format "held_error_mv = %.4f" [expr {1e3*$worst}]]
+puts "failures = [llength [dict get $result failures]]"
