@@ -442,6 +442,105 @@ The attenuator's own bench (mirror_ratio, extracted block) was also run at ss 1.
 50 C, ff 1.62 V at 0 C and 50 C, and ss 1.98 V and 0 C with low passives. Its ratio spread
 stayed between 0.019 and 0.024% against 0.9%.
 
+Sequencer bench
+---------------
+
+The logic of the whole IP is its own subcircuit, demtra_control in cells/demtra.spice: the
+kit input buffers, the XSPICE bridges, the sequencer in Icarus through d_cosim and the kit
+output drivers. demtra places it beside demtra_core, so the frame benches and the sequencer
+bench simulate the same logic netlist. The sequencer bench drives the Verilog-A model of the
+core (gain 0.45 V, every other parameter at its default) and the host sampler of the frame
+bench, with the same photodiode, reference and logic input stimulus. It is run with
+``signoff sim signoff/demtra.toml sequencer``. It has no corners, because the logic is RTL
+and the core is a behavioural model.
+
+The run has eight ticks on the 1 MHz clock. en is low for the first microsecond, as the port
+table requires.
+
+.. list-table:: Stimulus of the sequencer bench
+   :header-rows: 1
+
+   * - Tick (us)
+     - Case
+     - x
+   * - 10.3
+     - full frame
+     - -0.8
+   * - 80.3
+     - full frame, unequal pairs (19, 2, 5 and 16 uA)
+     - 0
+   * - 110.3
+     - tick inside the frame from 80.3 us, to be ignored
+     -
+   * - 150.3
+     - full frame
+     - +0.8
+   * - 220.3
+     - clock stopped from 226.7 to 231.7 us, en low from 228.3 to 230.3 us while wake is high
+     -
+   * - 240.3
+     - full frame after en returns
+     - +0.4
+   * - 310.3
+     - clock stopped from 363.7 to 367.7 us, en low from 364.3 to 366.3 us while sample is high
+     -
+   * - 380.3
+     - full frame after en returns
+     - -0.4
+
+The Tcl checks (scripts/sequencer.tcl) find every edge at half the supply and count clock
+edges between them. A failure is counted for each of these that does not hold:
+
+- In a full frame, each of power_on, wake, sample and busy has exactly one rise and one
+  fall, each less than 100 ns after a clock edge. wake and busy rise with power_on, wake is
+  high for 10 clocks, sample rises 50 clocks after power_on and is high for 2 clocks, and
+  power_on and busy fall exactly one clock after sample.
+- Each power_on rise comes 2 or 3 clocks after a tick, and each tick with the sequencer idle
+  starts a frame. A tick inside a frame therefore cannot start a second frame, and one that
+  restarted the count would move the edges of its frame.
+- The held value on the host capacitor, 1 us after sample falls, is within 2 mV of
+  ref + 0.45 V x, with x taken from the four input currents. The tolerance is about twice
+  the largest charge injection of the host's switch in this bench.
+- When en falls mid-frame with the clock stopped, every output that is high falls within
+  100 ns, with no clock edge. Nothing rises again until the next tick, and that tick starts
+  a frame.
+- wake, sample and busy do not move while power_on is low.
+
+A stimulus that leaves a case out (no ignored tick, no cut while wake or sample is high, a
+clock that runs while en falls, fewer than three values of x), a missing edge, a missing or
+garbled table and a failed ngspice run all stop the command with an error and no count.
+
+The reset test (benches/sequencer_reset.sv) starts the sequencer in Icarus with every flop
+and input unknown. It checks the four outputs once en has fallen, before any clock, after
+each of five clock edges with en low (tick still unknown for the first three), after en
+rises, through a whole frame, and once en falls in the middle of a second frame. Each
+unknown output at a check counts once. Removing the clear of power_on gave 13 unknown
+outputs, and a clear that waits for the clock gave 4.
+
+.. list-table:: Sequencer bench, ``signoff sim signoff/demtra.toml sequencer``
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - sequencer.failures
+     - 0
+   * - sequencer.unknown_outputs
+     - 0
+   * - held value against ref + 0.45 V x, x = -0.8 / 0 / +0.8 / +0.4 / -0.4 (mV)
+     - -0.86 / -0.34 / +0.23 / -0.13 / -0.63
+   * - wall time of the command (s)
+     - 38 to 50
+
+The planted fault sample_with_power_off (the frame ends on the clock edge that ends the
+sample) gives 5 failures, one for each full frame, with power_on falling 0 clocks after
+sample.
+
+The command writes one flat deck in its run folder from the corner's header, the kit's
+standard cells and benches/sequencer.sp with its includes in line. The header from signoff
+carries neither the compiled model from [spice] osdi nor the kit's standard cells, so the
+deck loads the model with pre_osdi and the command includes sky130_fd_sc_hd.spice from the
+PDK itself. $ROOT is replaced by the project's root on the way.
+
 Design failures
 ---------------
 

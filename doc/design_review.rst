@@ -59,7 +59,7 @@ First reading
        host's switch opens, and each ns of skew costs about 0.2% FS.
      - serious
      - power_on falls one clock after sample.
-     - frame bench; the sequencer's own bench (not built yet)
+     - frame bench; sequencer_bench row, caught by the planted fault sample_with_power_off
    * - R7
      - The wake-up budget was tight, and larger loop devices slow the gate nodes.
      - minor
@@ -143,7 +143,7 @@ Second reading
      - minor
      - en low clears sample and power_on at once, without a clock, and a frame that en cuts
        short is void.
-     - the sequencer's own bench (not built yet)
+     - sequencer_bench row
 
 Cases of a later reading of the plan
 ------------------------------------
@@ -188,7 +188,7 @@ the circuit as built.
      - serious
      - en low clears power_on, wake and sample asynchronously. A frame that en cuts short is
        void.
-     - the sequencer's own bench (not built yet)
+     - sequencer_bench and sequencer_reset rows
 
 Review of the first landing
 ---------------------------

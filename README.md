@@ -74,10 +74,16 @@ caught: wrong_gate (MB2 on MA1's node, in the schematic and the layout script al
 pair_balance row, and copy_on_main (the attenuator's output drain joined to its input
 drains) by LVS.
 
+The sequencer's own bench came after that CI run. It runs the sequencer's RTL through the
+logic subcircuit of the IP into the Verilog-A model of the core, with a reset test in
+Icarus, at tt only. `signoff sim signoff/demtra.toml sequencer` gives 0 failures
+(sequencer_bench) and 0 unknown outputs (sequencer_reset) in under a minute. The planted
+logic fault sample_with_power_off (power_on falling on the same clock edge as sample) gave
+5 failures when the command was run on a patched copy.
+
 Every row that is not met, and every part of the specification that is not built yet (the
-Verilog-A model and its long records, the sequencer's own bench, reset test and flow, the
-datasheet, and two of the four planted faults), is listed with its reason in
-`signoff/pending`, which CI prints.
+Verilog-A model and its long records, the sequencer's flow, the datasheet, and one of the
+four planted faults), is listed with its reason in `signoff/pending`, which CI prints.
 
 ## Pins
 
@@ -127,11 +133,11 @@ at.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit per block; demtra_core and demtra are the analog and whole-IP tops |
+| cells/ | one SPICE subcircuit per block; demtra_core and demtra are the analog and whole-IP tops, and demtra_control (in demtra.spice) is the logic |
 | rtl/ | demtra_sequencer in SystemVerilog |
-| benches/ | one ngspice deck per bench, with the shared stimulus in benches/include |
+| benches/ | one ngspice deck per bench, with the shared stimulus in benches/include, and the sequencer bench's command and reset test |
 | layout/ | one Magic Tcl script per drawn cell |
-| scripts/ | Tcl measurements that a deck cannot make itself (least-squares fit), and the layout picture script |
+| scripts/ | Tcl measurements that a deck cannot make itself (least-squares fit, the sequencer bench's checks), and the layout picture script |
 | design/ | design records outside CI (pair characterisation, crossings) |
 | tests/ | tcltest cases and planted faults |
 | signoff/ | the sign-off configurations (models, and one per drawn cell), the locked limits and the pending list |
