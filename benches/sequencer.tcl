@@ -1,6 +1,7 @@
 # Sequencer bench: the reset test in Icarus, then benches/sequencer.sp in ngspice and its checks.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts sequencer.tcl]
+source [file join $root scripts deck.tcl]
 
 proc fail {message} {
     puts stderr "sequencer: $message"
@@ -47,47 +48,15 @@ foreach line [split $text \n] {
 }
 puts "unknown_outputs = $unknown_outputs"
 
-# DECK
+# DECK AND NGSPICE
 # One flat deck, as signoff builds for its own benches: the corner's header, the kit's cells,
 # then benches/sequencer.sp with its includes in line and $ROOT given.
-proc contents {path} {
-    if {![file readable $path]} {
-        fail "$path is missing"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return [string map [list {$ROOT} $::root] $text]
-}
-
-set bench [file join $root benches sequencer.sp]
-set lines [split [contents $bench] \n]
-set deck [lindex $lines 0]\n
-append deck ".include $header\n.include $kit_cells\n"
-foreach line [lrange $lines 1 end] {
-    if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> path]} {
-        append deck [contents [file join [file dirname $bench] $path]] \n
-    } else {
-        append deck $line \n
-    }
-}
-set handle [open sequencer_run.sp w]
-puts -nonewline $handle $deck
-close $handle
-
-# NGSPICE
 file delete -force sequencer.dat
-set status [catch {exec ngspice -b sequencer_run.sp > sequencer.log 2>@1} message]
-set handle [open sequencer.log]
-set log [read $handle]
-close $handle
-if {$status} {
-    fail "ngspice: $message (see $folder/sequencer.log)"
-}
-foreach line [split $log \n] {
-    if {[regexp -nocase {^\s*(error|fatal)|simulation interrupted|timestep too small|aborted} $line]} {
-        fail "ngspice: $line (see $folder/sequencer.log)"
-    }
+if {[catch {
+    set deck [demtra::deck::flatten [file join $root benches sequencer.sp] [list $header $kit_cells] $root]
+    demtra::deck::run sequencer_run $deck
+} message]} {
+    fail $message
 }
 
 # CHECKS
