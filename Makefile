@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/demtra.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sequencer model layout flow test signoff sim check pair crossings clean
+.PHONY: all sequencer model layout flow test signoff sim check records plots pair crossings clean
 
 all: sequencer model layout
 
@@ -55,6 +55,16 @@ signoff: all
 
 # EVERYTHING CI RUNS
 check: all test signoff
+
+# LONG RECORDS AND PLOTS
+# Both read the last sign-off run of the models configuration, so `make signoff` comes first.
+RUN := build/signoff/demtra/spec
+
+records: model
+	tclsh scripts/records.tcl $(RUN) doc/records.rst
+
+plots:
+	tclsh scripts/plots.tcl $(RUN) doc
 
 # LOOP DEVICE CHARACTERISATION
 # A design record, outside CI: the translinear pair at three corners.

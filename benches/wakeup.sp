@@ -44,6 +44,7 @@ cloadc out_minus 0 2p
 set num_threads=1
 save avdd out_x0 out_plus out_minus power_on xdutb.xloops.g1 xdutb.xloops.g2 xdutb.xloops.g3 xdutb.xloops.g4 xdutb.xloops.xnorm.sa xdutb.xloops.itail
 tran 20n 225u 0 100n
+wrdata wakeup.dat out_x0 out_plus out_minus power_on
 
 * POWER_ON EDGE
 let n = length(time) - 1
@@ -74,6 +75,18 @@ else
     let {$label} = final
     let k = k + 1
   end
+
+* VALUES AT THE EDGE
+* The model fit starts its first-order lag from these.
+  let start = -1000
+  meas tran start find v(out_x0) at=$&t_on
+  echo "out_x0_start_v = $&start"
+  let start = -1000
+  meas tran start find v(out_plus) at=$&t_on
+  echo "out_plus_start_v = $&start"
+  let start = -1000
+  meas tran start find v(out_minus) at=$&t_on
+  echo "out_minus_start_v = $&start"
 
 * SETTLING, LAST ENTRY INTO THE 0.1% BAND
 * The search ends at the final point, where the error is zero by definition.

@@ -3,7 +3,7 @@ package provide demtra::fit 1.0
 
 namespace eval demtra::fit {
     namespace export read_table line inl_pct_fs worst_abs sum_change_pct_fs polynomial\
-        residuals inl_difference_pct_fs settle_time lag_time_constant
+        residuals inl_difference_pct_fs settle_time lag_time_constant rising_edge
 }
 
 # TABLE READING
@@ -252,4 +252,17 @@ proc demtra::fit::lag_time_constant {start final settle tolerance} {
         error "a step of $step inside a band of $band gives no time constant"
     }
     return [expr {$settle/log($step/$band)}]
+}
+
+# FIRST RISING CROSSING OF A LEVEL, INTERPOLATED
+proc demtra::fit::rising_edge {times values level} {
+    set previous_time {}
+    foreach time $times value $values {
+        if {$previous_time ne "" && $previous_value < $level && $value >= $level} {
+            return [expr {$previous_time + ($time - $previous_time)*($level - $previous_value)/($value - $previous_value)}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    error "no rising crossing of $level"
 }

@@ -243,3 +243,16 @@ test fit-settle-5 {the lag time constant undoes the settling time} -body {
 test fit-settle-6 {a step inside the band has no time constant} -body {
     demtra::fit::lag_time_constant 0.9995 1.0 10e-6 0.001
 } -returnCodes error -match glob -result {*no time constant*}
+
+# EDGES
+test fit-edge-1 {a rising ramp crosses half way at its known time} -body {
+    near [demtra::fit::rising_edge {0 1e-6 2e-6 3e-6} {0 0 1.8 1.8} 0.9] 1.5e-6 1e-12
+} -result 1
+
+test fit-edge-2 {a falling edge is not taken for a rising one} -body {
+    near [demtra::fit::rising_edge {0 1e-6 2e-6 3e-6 4e-6} {1.8 0 0 1.8 1.8} 0.9] 2.5e-6 1e-12
+} -result 1
+
+test fit-edge-3 {a record with no rising crossing fails} -body {
+    demtra::fit::rising_edge {0 1e-6 2e-6} {1.8 1.8 0} 0.9
+} -returnCodes error -match glob -result {no rising crossing*}
