@@ -26,7 +26,7 @@ proc write {path text} {
 
 proc gnuplot {name script} {
     set path [file join $::work $name.gp]
-    write $path "set terminal pngcairo size 900,420 font 'sans,10'\nset output '[file join $::output $name.png]'\n$script"
+    write $path "set terminal pngcairo noenhanced size 900,420 font 'sans,10'\nset output '[file join $::output $name.png]'\n$script"
     if {[catch {exec gnuplot $path 2>@1} message]} {
         fail "gnuplot $name: $message"
     }
@@ -84,7 +84,7 @@ set rows [table [file join $run sum_scale tt sum_scale.dat] 6]
 set text ""
 foreach row $rows {
     lassign $row x middle - low - high
-    if {[lsearch -real {-0.4 -0.2 0 0.2 0.4} [format %.2f $x]] < 0} continue
+    if {[lsearch -exact -real {-0.4 -0.2 0 0.2 0.4} [format %.2f $x]] < 0} continue
     append text [format "# x = %.2f\n14 %.4f\n28 0\n56 %.4f\n\n\n" $x [expr {1e3*($low - $middle)}] [expr {1e3*($high - $middle)}]]
 }
 write [file join $work sum.dat] $text

@@ -84,7 +84,8 @@ if {[catch {
         set handle [open sweep_parameters.spice w]
         puts $handle [format ".param gain=%s offset=%s a2=%s a3=%s tau=%s v_off=%s" \
             {*}[lmap name {gain offset a2 a3 tau v_off} {dict get $values $name}]]
-        puts $handle ".param sum_ua=42 x_from=-1 x_to=1 x_step=$step"
+        # The end is set a tenth of a step past +1, so rounding cannot drop the last point.
+        puts $handle ".param sum_ua=42 x_from=-1 x_to=[expr {1.0 + $step/10.0}] x_step=$step"
         close $handle
         file delete -force model_transfer.dat
         demtra::deck::run sweep [demtra::deck::flatten [file join $root model transfer.sp] \
