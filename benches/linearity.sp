@@ -25,6 +25,10 @@ xpd4 in4 vpd low photodiode
 xdut avdd 0 power_on power_on_b wake wake_b in1 in2 in3 in4 ref out demtra_core
 cload out 0 2p
 
+* Each sweep point starts from the last one, so it is held to a tighter tolerance than
+* a cold start would reach anyway.
+.option reltol=1e-5
+
 .control
 set num_threads=1
 dc vx -0.8 0.8 0.05

@@ -22,6 +22,10 @@ xdut in out vcasn 0 demtra_mirror
 vout_meter load out 0
 xload load load sa sa sky130_fd_pr__pfet_01v8_hvt w=700 l=0.5 nf=14 ad=203 as=203 pd=708.12 ps=809.28
 
+* Each sweep point starts from the last one, so it is held to a tighter tolerance than
+* a cold start would reach anyway.
+.option reltol=1e-5
+
 .control
 set num_threads=1
 save i(vin_meter) i(vout_meter) in out vcasn xdut.main

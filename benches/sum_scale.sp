@@ -42,6 +42,10 @@ xpd4c c4 vpd low56 photodiode
 xdutc avdd 0 power_on power_on_b wake wake_b c1 c2 c3 c4 ref out56 demtra_core
 cloadc out56 0 2p
 
+* Each sweep point starts from the last one, so it is held to a tighter tolerance than
+* a cold start would reach anyway.
+.option reltol=1e-5
+
 .control
 set num_threads=1
 dc vx -0.4 0.4 0.05
