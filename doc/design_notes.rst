@@ -524,7 +524,7 @@ edges between them. A failure is counted for each of these that does not hold:
 
 - In a full frame, each of power_on, wake, sample and busy has exactly one rise and one
   fall, each less than 100 ns after a clock edge. wake and busy rise with power_on, wake is
-  high for 10 clocks, sample rises 50 clocks after power_on and is high for 2 clocks, and
+  high for 10 clocks, sample rises 50 clocks after power_on and is high for 3 clocks, and
   power_on and busy fall exactly one clock after sample.
 - Each power_on rise comes 2 or 3 clocks after a tick, and each tick with the sequencer idle
   starts a frame. A tick inside a frame therefore cannot start a second frame, and one that

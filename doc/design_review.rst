@@ -166,7 +166,8 @@ the circuit as built.
      - serious
      - The frame bench connects the host's 2 pF through a transmission gate of kit
        transistors driven by sample, precharged to the opposite extreme before each frame.
-       Two sample clocks are enough (0.019% FS left at tt), so SAMPLE_CYCLES stays at 2.
+       Two sample clocks were enough (0.019% FS left at tt) until Rf was doubled, after
+       which the extracted circuit left 0.117% FS at ss_cold, so SAMPLE_CYCLES is now 3.
      - host_kick row (at most 0.1% FS) at every corner; function rows
    * - P2
      - Every bench drove I1 = I2 and I3 = I4, so an output device on the wrong gate node of

@@ -3,7 +3,7 @@
 
 module demtra_sequencer #(
     parameter int SETTLE_CYCLES = 50,
-    parameter int SAMPLE_CYCLES = 2,
+    parameter int SAMPLE_CYCLES = 3,  // the third lets out recover from the host capacitor at ss_cold
     parameter int WAKE_CYCLES   = 10
 ) (
     input  logic clk,

@@ -13,7 +13,7 @@ namespace eval demtra::sequencer {
     # CLOCK COUNTS OF A NORMAL FRAME
     variable wake_clocks 10
     variable sample_start_clocks 50
-    variable sample_clocks 2
+    variable sample_clocks 3
     variable power_off_clocks 1
     variable synchroniser_clocks {2 3}
 

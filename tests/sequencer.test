@@ -137,7 +137,7 @@ proc sequencer {options} {
 }
 
 proc nominal {} {
-    return {wake 10 start 50 width 2 off 1 clear async retrigger 0 queue {}}
+    return {wake 10 start 50 width 3 off 1 clear async retrigger 0 queue {}}
 }
 
 # TABLE
@@ -270,7 +270,7 @@ test sequencer-4 {power_on falling two clocks after sample is caught too} -body 
 } -result {5 1}
 
 test sequencer-5 {power_on falling before sample, edges swapped, is caught} -body {
-    # First frame: sample falls at 65 us and power_on at 66 us; swap them.
+    # First frame: sample falls at 66 us and power_on at 67 us; swap them.
     set edges [sequencer [nominal]]
     set sample_fall [lindex [dict get $edges sample] 1]
     set power_fall [lindex [dict get $edges power_on] 1]
@@ -281,10 +281,10 @@ test sequencer-5 {power_on falling before sample, edges swapped, is caught} -bod
         [expr {[llength $found] >= 1}]
 } -result {1 1}
 
-test sequencer-6 {a sample one clock wide is caught} -body {
-    set found [failures [sequencer [dict replace [nominal] width 1]]]
+test sequencer-6 {a sample one clock short is caught} -body {
+    set found [failures [sequencer [dict replace [nominal] width 2]]]
     lsort -unique [lmap line $found {regsub {^frame from \S+ us: } $line ""}]
-} -result {{sample stayed high by 1 clocks, not 2}}
+} -result {{sample stayed high by 2 clocks, not 3}}
 
 test sequencer-7 {a wake pulse twice as long is caught} -body {
     set found [failures [sequencer [dict replace [nominal] wake 20]]]
@@ -303,10 +303,10 @@ test sequencer-9 {a tick that restarts the frame stretches the window and is cau
 } -result {{frame from 83.005 us: wake has 6 edges, not one rise and one fall}}
 
 test sequencer-10 {a tick inside a frame that starts another one after it is caught} -body {
-    # The frame from 83 us ends at 136 us, and the inner tick at 110.3 us starts one at 137 us.
+    # The frame from 83 us ends at 137 us, and the inner tick at 110.3 us starts one at 138 us.
     set found [failures [sequencer [dict replace [nominal] queue {100 120}]]]
-    lsearch -inline -glob $found "power_on rose at 137.005 us*"
-} -result {power_on rose at 137.005 us with no tick 2 or 3 clocks before it}
+    lsearch -inline -glob $found "power_on rose at 138.005 us*"
+} -result {power_on rose at 138.005 us with no tick 2 or 3 clocks before it}
 
 # EN FALLING MID-FRAME
 test sequencer-11 {a clear that waits for a clock edge is caught} -body {

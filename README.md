@@ -95,7 +95,7 @@ listed with its reason in `signoff/pending`, which CI prints.
 | en | input | enable, active high; low clears the sequencer and powers the analog down at once, with no clock |
 | tick | input | frame start, rising edge, asynchronous to clk |
 | clk | input | 1 MHz clock |
-| sample | output | high for two clocks at the end of the settled window; the host holds on its falling edge |
+| sample | output | high for three clocks at the end of the settled window; the host holds on its falling edge |
 | busy | output | high from the synchronised tick until power-down |
 | avdd, avss | supply | analog, 1.62 to 1.98 V |
 | dvdd, dvss | supply | sequencer and drivers, same voltage as avdd |
