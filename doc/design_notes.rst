@@ -572,6 +572,53 @@ carries neither the compiled model from [spice] osdi nor the kit's standard cell
 deck loads the model with pre_osdi and the command includes sky130_fd_sc_hd.spice from the
 PDK itself. $ROOT is replaced by the project's root on the way.
 
+Verilog-A model
+---------------
+
+model/demtra_model.va is the analog core as the host sees it. It reads the four pin
+currents, forms x = ((I1 - I4) + (I2 - I3)) / (I1 + I2 + I3 + I4), and drives
+
+    out = ref + offset + gain x + a2 x^2 + a3 x^3
+
+through one first-order lag of time constant tau while power_on is high. While power_on is
+low the lag relaxes to v_off and out is released, so the host capacitor holds its charge.
+The lag is written with ddt alone, because OpenVAF compiles cross, timer and transition
+but gets them wrong. The input pins sit at one V_GS (0.65 V through 1 kohm).
+
+The model bench (benches/model.tcl, a command bench) fits the model at the corner it runs in:
+
+- It runs the linearity and wakeup decks as they are, on the corner's netlist (extracted
+  attenuators and normalizer), and takes gain, offset, a2 and a3 from a cubic least-squares
+  fit of the 33 linearity points.
+- The slowest wakeup case sets tau. v_off is that case's output at the power_on edge, and
+  tau is chosen so that a first-order step from there enters the same 0.1% band at the same
+  time: tau = t_settle / ln(|final - v_off| / (0.001 |final|)).
+- It writes the parameters, runs the compiled model over the same 33 points and through the
+  same power_on edge, and prints the largest difference between the two residual curves,
+  each from its own fitted line (model.inl_difference_pct_fs).
+
+The model's square term is judged on its own. A gain difference between the 12 and 34
+sides of the loop shows up as a2, and our row side_balance holds the residue of a2 x^2 from
+its line to 0.1% FS, the budget line for fold mirrors and drain voltages. The planted fault
+mb3_fingers gives MB3 12 fingers in place of 14 in the schematic and in the layout script
+(the extracted cell still matches its schematic). With it, ``signoff sim signoff/demtra.toml
+model --corner tt`` on a patched copy gave a2 = -16.3 mV, offset 17 mV and side_balance
+0.757% FS, so the row catches it (the nonlinearity also rose to 0.83% FS).
+
+The long records use the compiled model (``make records``, after ``make signoff``): the
+full sweep from x = -1 to +1 in 5 mV output steps at each corner, and the gaze-error budget.
+Both are written to doc/records.rst, misses included.
+
+Host capacitor kick
+-------------------
+
+The host precharges its 2 pF to the far end of the range, so when sample rises out takes a
+charge of up to 1.4 pC and must settle again before the hold. With Rf doubled and Cf halved
+the extracted circuit left 0.117% FS at ss_cold after two clocks (0.063% FS on the
+schematic), against our own 0.1% FS. We give sample a third clock (SAMPLE_CYCLES = 3)
+rather than change the amplifier, whose margin and noise rows are met as it is. The frame
+is 1 us longer.
+
 Design failures
 ---------------
 
@@ -616,3 +663,15 @@ Pair balance at a crossing
    transistors and low passives, and 0.108% FS at ff_hot, against our own 0.1% FS row
    (schematic). MB ran at twice MA's current density. Halving the tail, described above,
    brought it to 0.004 to 0.038% FS at every corner and crossing.
+
+Every DC sweep point started cold
+   Each point of the linearity, sum_scale and mirror_ratio sweeps took about 1,000 Newton
+   iterations with gmin stepping (7 s a point on the extracted circuit), even with a 1 nA
+   step. No device was to blame. In ngspice's hsa compatibility mode, which the kit needs
+   for its per-finger widths, a DC sweep solves every point as a fresh operating point and
+   never starts from the previous one. The spe mode turns on the same width rule and keeps
+   the warm start. With it and reltol 1e-5 in the sweep decks, the extracted linearity
+   sweep went from 222 s to 27 s, and out moved by at most 0.16 uV. At tt on the schematic
+   every bench printed the same figures in both modes (linearity within 0.00001% FS, the 30
+   mismatch samples, sum_scale, frame at ss_cold, startup, pairs, powerdown, noise, tia_loop
+   and wakeup).
