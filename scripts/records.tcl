@@ -170,10 +170,13 @@ puts $handle "Model records
 =============
 
 This file is written by \`\`make records\`\` (scripts/records.tcl) and committed as it comes out,
-misses included. It was written on $today UTC from the sign-off run whose figures are dated
-$stamp UTC (the model parameters fitted by its model bench at each corner, extracted
-normalizer and attenuators, and its sum_rejection, nonlinearity_mismatch and output_noise
-figures).
+misses included.
+
+- Written: $today UTC.
+- From: the sign-off run of signoff/demtra.toml whose figures are dated $stamp UTC. Its
+  model bench fitted the parameters at each corner on the extracted normalizer and
+  attenuators, and its sum_rejection, nonlinearity_mismatch and output_noise figures enter
+  the budget.
 
 Full sweep
 ----------
@@ -202,11 +205,13 @@ Gaze-error budget
 The geometry is that of \"Smart Contact Lens Applied to Gaze Tracking\" (Massin et al., IEEE
 Sensors Journal, 2021), Sections II-A to II-C: eye radius 13.1 mm, a Lambertian source 13 mm
 in front of the cornea apex, four photodiodes at 45 degrees on a circle of 8 mm diameter, and
-gaze over +-16 degrees. Eq. (5) is taken with its angles in three dimensions. Over +-16
-degrees x spans [format %.3f [demtra::gaze::normalized_input -16]] to [format %.3f [demtra::gaze::normalized_input 16]], so after the start-up
-calibration of Section II-E (offset at 0, gain from +-16 degrees) 1% FS of output error is
-[format %.3f [expr {$per_fs/100.0}]] degrees. The geometry's own bend is left out, because the paper removes it with
-a look-up table (Section II-D).
+gaze over +-16 degrees. Eq. (5) is taken with its angles in three dimensions. The start-up
+calibration of Section II-E takes the offset at 0 and the gain from +-16 degrees. The
+geometry's own bend is left out, because the paper removes it with a look-up table
+(Section II-D).
+
+- x over +-16 degrees: [format %.3f [demtra::gaze::normalized_input -16]] to [format %.3f [demtra::gaze::normalized_input 16]]
+- gaze error for 1% FS of output error: [format %.3f [expr {$per_fs/100.0}]] degrees
 
 .. list-table:: Gaze error over +-16 degrees
    :header-rows: 1

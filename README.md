@@ -106,17 +106,21 @@ that en cuts short (en falling before busy does) is void.
 ## Use
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command),
-ngspice 45 with XSPICE and its Icarus co-simulation library (ivlng), Icarus Verilog, Magic,
-netgen, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` (with its OpenROAD and Yosys), Tcl
-8.6 with tcltest, GNU make, and the SKY130 PDK under `$PDK_ROOT`. The
-layout pictures also need the KLayout Python module (`$PYTHON_EXE`). Only a last line of
+ngspice 45 with XSPICE and its Icarus co-simulation library (ivlng), Icarus Verilog, OpenVAF,
+Magic, netgen, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` (with its OpenROAD and Yosys),
+Tcl 8.6 with tcltest, GNU make, and the SKY130 PDK under `$PDK_ROOT`. The layout pictures also
+need the KLayout Python module (`$PYTHON_EXE`), and the datasheet plots need gnuplot (Debian's
+gnuplot-nox), neither of which CI uses. Only a last line of
 SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that everything that failed
 is on the pending list.
 
 | Command | What it runs |
 |---|---|
 | `make sim` | the main bench (linearity) at the typical corner, with its mismatch samples |
-| `make check` | everything CI runs: the build (sequencer and layouts), the Tcl tests and `signoff run` on every configuration in signoff/ |
+| `make check` | everything CI runs: the build (sequencer, model and layouts), the Tcl tests and `signoff run` on every configuration in signoff/ |
+| `make model` | the Verilog-A model compiled by OpenVAF to build/demtra_model.osdi |
+| `make records` | the long records on the model, from the last `make signoff`: the full sweep in 5 mV steps and the gaze-error budget, written to doc/records.rst (not in CI) |
+| `make plots` | the datasheet plots from the last `make signoff`, written to doc/ by gnuplot (not in CI) |
 | `make layout` | the Magic Tcl scripts, writing build/layout/CELL.gds |
 | `make flow` | the sequencer through the OpenROAD flow on sky130hd into build/flow, printing the worst setup and hold slack and the routing violations |
 | `make test` | the tcltest cases alone |
@@ -137,11 +141,12 @@ at.
 |---|---|
 | cells/ | one SPICE subcircuit per block; demtra_core and demtra are the analog and whole-IP tops, and demtra_control (in demtra.spice) is the logic |
 | rtl/ | demtra_sequencer in SystemVerilog |
+| model/ | the Verilog-A model of the analog core and its two decks (transfer and wake-up) |
 | flow/ | the sequencer's OpenROAD flow: configuration, constraints, run script and final timing |
 | benches/ | one ngspice deck per bench, with the shared stimulus in benches/include, and the sequencer bench's command and reset test |
 | layout/ | one Magic Tcl script per drawn cell |
-| scripts/ | Tcl measurements that a deck cannot make itself (least-squares fit, the sequencer bench's checks), and the layout picture script |
+| scripts/ | Tcl measurements that a deck cannot make itself (least-squares and cubic fits, settling, the sequencer bench's checks, the gaze geometry), the records and plot scripts, and the layout picture script |
 | design/ | design records outside CI (pair characterisation, crossings) |
 | tests/ | tcltest cases and planted faults |
 | signoff/ | the sign-off configurations (models, and one per drawn cell), the locked limits and the pending list |
-| doc/ | design review, design notes, and a page with a picture for each drawn cell |
+| doc/ | datasheet, design review, design notes, model records, a page for each drawn cell, and the plots |
