@@ -603,7 +603,35 @@ its line to 0.1% FS, the budget line for fold mirrors and drain voltages. The pl
 mb3_fingers gives MB3 12 fingers in place of 14 in the schematic and in the layout script
 (the extracted cell still matches its schematic). With it, ``signoff sim signoff/demtra.toml
 model --corner tt`` on a patched copy gave a2 = -16.3 mV, offset 17 mV and side_balance
-0.757% FS, so the row catches it (the nonlinearity also rose to 0.83% FS).
+0.757% FS, so the row catches it (the nonlinearity also rose to 0.83% FS). The CI run of
+2026-12-23 caught it again at every corner.
+
+.. list-table:: Model bench, CI run of 2026-12-23, extracted attenuators and normalizer
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - nonlinearity, transistors / model (% FS)
+     - 0.0511 / 0.0488
+     - 0.0273 / 0.0252
+     - 0.0687 / 0.0674
+   * - residuals against each other (% FS)
+     - 0.0029
+     - 0.0021
+     - 0.0035
+   * - side_balance (% FS)
+     - 0.0004
+     - 0.0009
+     - 0.0000
+   * - wake-up, transistors / model (us)
+     - 40.24 / 40.24
+     - 35.84 / 35.84
+     - 43.25 / 43.25
+
+The model is not better than its cubic: past x = +-0.8, where it was not fitted, the full
+sweep in doc/records.rst shows twice the nonlinearity of the fitted range.
 
 The long records use the compiled model (``make records``, after ``make signoff``): the
 full sweep from x = -1 to +1 in 5 mV output steps at each corner, and the gaze-error budget.
@@ -617,7 +645,8 @@ charge of up to 1.4 pC and must settle again before the hold. With Rf doubled an
 the extracted circuit left 0.117% FS at ss_cold after two clocks (0.063% FS on the
 schematic), against our own 0.1% FS. We give sample a third clock (SAMPLE_CYCLES = 3)
 rather than change the amplifier, whose margin and noise rows are met as it is. The frame
-is 1 us longer.
+is 1 us longer. In the CI run of 2026-12-23 the kick is 0.005 / 0.002 / 0.006% FS at tt /
+ss_cold / ff_hot (extracted), and the average current at 500 Hz is 0.334 uA.
 
 Design failures
 ---------------

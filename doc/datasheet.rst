@@ -1,0 +1,549 @@
+Demtra datasheet
+================
+
+Demtra is an analog front end on SKY130 for the wireless ASIC of an eye-tracking scleral
+contact lens. Four photodiode currents of 2 to 20 uA each come in, and one voltage goes out
+to the host's sampling capacitor:
+
+    x   = ((I1 - I4) + (I2 - I3)) / (I1 + I2 + I3 + I4)
+    out = 0.9 V + 0.45 V x
+
+The output depends on the ratio of the currents and not on their sum, so a change of
+illumination or of lens placement does not move it. The host calibrates offset and gain at
+start-up, so every error figure below is taken after a straight-line fit.
+
+Demtra is duty-cycled. A sequencer wakes the analog once per frame tick, waits for it to
+settle, strobes the sample and powers it down again, so at a 500 Hz frame rate the analog
+draws about 0.3 uA on average.
+
+Block diagram
+-------------
+
+::
+
+    in1..in4 --> demtra_mirror x4 --> demtra_normalizer --> demtra_tia --> out
+                 100:1, nfet_01v8     pfet_01v8_hvt loop    two-stage Miller, Rf
+                         ^                    ^                   ^
+                         +------ demtra_bias (beta multiplier, start-up) ------+
+    en, tick, clk --> demtra_sequencer --> power_on, wake --> analog blocks
+                                       --> sample, busy   --> host
+
+- demtra_mirror: a 100:1 cascode attenuator in nfet_01v8, the ratio set by finger count (100
+  input fingers around one output finger at their centroid). The input pin sits at one V_GS.
+- demtra_normalizer: a subthreshold translinear loop of four pfet_01v8_hvt input devices (MA)
+  on a common source node held below avdd by a flipped voltage follower, and four output
+  devices (MB) that share the tail current. Each loop device is in its own n-well tied to its
+  source. Cascoded fold mirrors turn the pair currents into I34 - I12.
+- demtra_tia: a two-stage Miller amplifier with a res_high_po feedback resistor (2.15 Mohm)
+  and a MIM capacitor across it, holding its summing node at ref.
+- demtra_bias: a weak-inversion beta multiplier (K = 8, res_high_po) with its start-up,
+  giving the tail, the amplifier bias and the attenuators' cascode voltage. Rb and Rf are the
+  same resistor type, so the gain follows UT and not the resistor corner.
+- demtra_sequencer: one SystemVerilog module on the 1 MHz clock, with kit standard cells
+  (sky130_fd_sc_hd) between it and the analog.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - in1..in4
+     - current input
+     - photodiode anodes, 2 to 20 uA sunk to avss, pin at one V_GS (about 0.6 V)
+   * - ref
+     - input
+     - 0.9 V mid-scale reference, gate load only
+   * - out
+     - output
+     - 0.45 to 1.35 V into the host's 2 pF sampling capacitor
+   * - en
+     - input
+     - enable, active high; low clears the sequencer and powers the analog down at once, with
+       no clock. It must be low while the supplies come up.
+   * - tick
+     - input
+     - frame start, rising edge, asynchronous to clk
+   * - clk
+     - input
+     - 1 MHz clock
+   * - sample
+     - output
+     - high for three clocks at the end of the settled window; the host holds on its falling
+       edge
+   * - busy
+     - output
+     - high from the synchronised tick until power-down
+   * - avdd, avss
+     - supply
+     - analog, 1.62 to 1.98 V
+   * - dvdd, dvss
+     - supply
+     - sequencer and drivers, at the same voltage as avdd
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Range
+   * - supply (avdd = dvdd)
+     - 1.62 to 1.98 V
+   * - temperature
+     - 0 to 50 C
+   * - photocurrent, each input
+     - 2 to 20 uA, with 100 pF and 200 Mohm of photodiode at the pin
+   * - normalized input x
+     - -0.8 to +0.8 for the nonlinearity figure, -1 to +1 in range
+   * - clk
+     - 1 MHz, 50% duty
+   * - frame rate
+     - one frame takes about 57 clocks, so up to about 17 kHz; the average current is given
+       at 500 Hz
+   * - load on out
+     - 2 pF, switched by the host with sample
+
+Frame timing
+------------
+
+A rising tick is taken through a two-flop synchroniser, so power_on, wake and busy rise two
+or three clocks after it. wake is high for the first 10 clocks. It shorts the tail node to
+the follower's node and holds each loop gate node low through a current-limited pull-down,
+so every gate node approaches its operating point from below. sample rises 50 clocks after
+power_on and stays high for 3 clocks. power_on and busy fall one clock after sample, so the
+amplifier is still powered when the host holds. Ticks that arrive while busy are ignored. A
+frame that en cuts short is void.
+
+.. image:: sequencer.png
+
+One frame of the sequencer bench (CI run of 2026-12-23): the sequencer in Icarus through
+d_cosim and kit cells, driving the compiled model in place of the analog, and the host
+capacitor, which is precharged to the far end before the sample and holds after it.
+
+Results
+-------
+
+Every figure below names its run. The main results come from the clean-clone CI run of
+2026-12-23 (``signoff run`` on each configuration in signoff/, SIGNOFF PASS on all three).
+In that run the attenuators (demtra_mirror) and the normalizer (demtra_normalizer) are their
+Magic layouts, extracted with capacitance only, and the bias, the amplifier and the kit
+cells around the sequencer are schematics with estimated wire loads. signoff's own table
+marks these rows "on the schematic", because not every block is drawn. The schematic
+figures come from ``signoff sim signoff/demtra.toml BENCH --schematic`` on the same commit,
+and the model figures from the model bench of the CI run. Corners: tt (1.8 V, 27 C), ss_cold
+(ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 50 C, low resistors
+and capacitors). Figures in % FS are taken after a straight-line fit, where FS is twice the
+fitted gain (0.9 V nominal).
+
+.. list-table:: Extracted attenuators and normalizer, CI run of 2026-12-23
+   :header-rows: 1
+   :widths: 34 16 12 12 12 14
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Bench
+   * - nonlinearity, x = -0.8 to +0.8 at 42 uA (% FS)
+     - at most 0.4
+     - 0.051
+     - 0.027
+     - 0.069
+     - linearity
+   * - nonlinearity, worst of 30 mismatch samples (% FS)
+     - at most 0.8
+     - 0.266
+     -
+     -
+     - linearity
+   * - output change, sum from 14 to 56 uA, x = -0.4 to +0.4 (% FS)
+     - at most 0.5
+     - 0.281
+     - 0.363
+     - 0.237
+     - sum_scale
+   * - wake-up to 0.1%, lowest currents (us)
+     - at most 50
+     - 40.2
+     - 35.8
+     - 43.2
+     - wakeup
+   * - average analog current at 500 Hz (uA)
+     - at most 3
+     - 0.334
+     -
+     -
+     - frame_current
+   * - power-down current (nA)
+     - at most 100
+     - 0.044
+     - 0.230
+     - 0.089
+     - powerdown
+   * - amplifier phase margin, host's 2 pF (deg)
+     - at least 55
+     - 74.4
+     - 78.7
+     - 69.9
+     - tia_loop
+   * - amplifier phase margin, host released (deg)
+     - none
+     - 83.3
+     - 86.4
+     - 80.0
+     - tia_loop
+   * - sa follower phase margin (deg)
+     - at least 45
+     - 78.6
+     - 78.3
+     - 77.9
+     - tia_loop
+   * - bias start-up to 1% (us)
+     - at most 25
+     - 6.07
+     - 6.95
+     - 5.49
+     - startup
+   * - whole IP over three frames, uncalibrated (% FS)
+     - at most 10 (5 at tt)
+     - 0.13
+     - 3.44
+     - 2.77
+     - frame
+   * - host capacitor kick left at the hold (% FS)
+     - at most 0.1 (ours)
+     - 0.005
+     - 0.002
+     - 0.006
+     - frame
+   * - x = 0 with unequal pairs, 19, 2, 5 and 16 uA (% FS)
+     - at most 0.1 (ours)
+     - 0.017
+     - 0.003
+     - 0.035
+     - pairs
+   * - output noise to 1 MHz, .noise estimate (uV rms)
+     - none
+     - 999
+     - 908
+     - 1077
+     - noise
+
+The uncalibrated frame error at ss_cold and ff_hot is the gain's temperature drift (the gain
+follows UT), which the start-up calibration removes.
+
+.. list-table:: Schematic, ``signoff sim --schematic`` of 2026-12-23
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Row
+     - tt
+     - ss_cold
+     - ff_hot
+     - Bench
+   * - nonlinearity (% FS)
+     - 0.046
+     - 0.012
+     - 0.073
+     - linearity
+   * - nonlinearity, worst of 30 mismatch samples (% FS)
+     - 0.279
+     -
+     -
+     - linearity
+   * - output change with the sum (% FS)
+     - 0.296
+     - 0.389
+     - 0.241
+     - sum_scale
+   * - wake-up to 0.1% (us)
+     - 38.1
+     - 34.9
+     - 40.5
+     - wakeup
+   * - average analog current at 500 Hz (uA)
+     - 0.333
+     -
+     -
+     - frame_current
+   * - power-down current (nA)
+     - 0.041
+     - 0.030
+     - 0.086
+     - powerdown
+   * - amplifier phase margin, host's 2 pF (deg)
+     - 79.1
+     - 83.5
+     - 74.4
+     - tia_loop
+   * - sa follower phase margin (deg)
+     - 76.5
+     - 74.3
+     - 79.2
+     - tia_loop
+   * - bias start-up (us)
+     - 6.07
+     - 6.95
+     - 5.49
+     - startup
+   * - whole IP over three frames (% FS)
+     - 0.11
+     - 3.42
+     - 2.78
+     - frame
+   * - host capacitor kick (% FS)
+     - 0.002
+     - 0.003
+     - 0.003
+     - frame
+   * - unequal pairs (% FS)
+     - 0.012
+     - 0.014
+     - 0.038
+     - pairs
+   * - output noise, .noise estimate (uV rms)
+     - 990
+     - 904
+     - 1062
+     - noise
+
+The drawn cells on their own (configurations of kind analog in the same CI run, DRC clean
+in both decks and LVS matched):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - Row on the block alone
+     - tt
+     - ss_cold
+     - ff_hot
+   * - demtra_mirror
+     - 26,206
+     - attenuation ratio spread, 2 to 20 uA, at most 0.9%
+     - 0.019
+     - 0.025
+     - 0.020
+   * - demtra_normalizer
+     - 27,963
+     - pair balance, at most 0.1% FS
+     - 0.035
+     - 0.036
+     - 0.038
+
+The sequencer, in the same CI run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Result
+   * - self-checking bench around the model (failed checks)
+     - 0
+     - 0
+   * - reset test in Icarus (unknown outputs)
+     - 0
+     - 0
+   * - setup slack, worst of the slow and fast corners, 5% derate (ns)
+     - at least 0
+     - 19.254
+   * - hold slack, same (ns)
+     - at least 0
+     - 0.108
+   * - routing violations
+     - 0
+     - 0
+
+.. image:: transfer.png
+
+Transfer and residual from the fitted line at the three corners, extracted attenuators and
+normalizer, CI run of 2026-12-23.
+
+.. image:: sum.png
+
+Output change against the input sum at fixed ratios, tt, extracted, same run. The largest
+change over x = -0.4 to +0.4 is the sum_rejection figure.
+
+.. image:: wakeup.png
+
+Wake-up at tt, extracted, same run, with the 0.1% band of the x = +0.5 case on the right.
+The first microseconds are the bias start-up and the wake pulse (sb tied to sa, gate nodes
+held low).
+
+Model
+-----
+
+The Verilog-A model (model/demtra_model.va, compiled by OpenVAF) gives
+
+    out = ref + offset + gain x + a2 x^2 + a3 x^3
+
+through a first-order lag of time constant tau after power_on rises. The model bench fits it
+at each corner to the linearity and wakeup benches on the same netlists, and runs the
+compiled model over the same points. Model bench of the CI run of 2026-12-23:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter or figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - gain (V)
+     - 0.4465
+     - 0.4105
+     - 0.4778
+   * - offset against ref (mV)
+     - 0.38
+     - 0.47
+     - 0.22
+   * - a2 (mV)
+     - 0.009
+     - 0.018
+     - 0.000
+   * - a3 (mV)
+     - 2.30
+     - 1.08
+     - 3.37
+   * - tau (us)
+     - 5.94
+     - 5.37
+     - 6.31
+   * - nonlinearity, transistors / model (% FS)
+     - 0.051 / 0.049
+     - 0.027 / 0.025
+     - 0.069 / 0.067
+   * - model against transistors, at most 0.1 (% FS)
+     - 0.0029
+     - 0.0021
+     - 0.0035
+   * - wake-up, transistors / model (us)
+     - 40.24 / 40.24
+     - 35.84 / 35.84
+     - 43.25 / 43.25
+
+The full sweep in 5 mV output steps from x = -1 to +1 (``make records``, doc/records.rst)
+gives at most 0.068% FS over x = -0.8 to +0.8 (ff_hot) and 0.14% FS over the whole range,
+where the cubic is used past the points that it was fitted on.
+
+Noise
+-----
+
+The output noise is an estimate from ``.noise`` of the powered circuit at x = 0, integrated
+from 1 Hz to 1 MHz: 999 uV rms at tt (908 at ss_cold, 1077 at ff_hot), extracted, CI run of
+2026-12-23. ngspice has no periodic noise analysis and its devices are silent in transient,
+so the noise of the sampled value is not simulated. The host's own sampling (kT/C of 2 pF is
+about 45 uV rms) and any averaging it does are not included.
+
+Gaze-error budget
+-----------------
+
+doc/records.rst turns the error figures into degrees of gaze over +-16 degrees, with the
+geometry of "Smart Contact Lens Applied to Gaze Tracking" (Massin et al., IEEE Sensors
+Journal, 2021, Sections II-A to II-C) and the calibration of its Section II-E. Over that
+range x spans -0.42 to +0.42, so 1% FS of output error is about 0.76 degrees.
+
+.. list-table:: From the CI run of 2026-12-23 and the model
+   :header-rows: 1
+
+   * - Term
+     - Gaze error (degrees)
+   * - transfer nonlinearity after calibration, worst corner (model)
+     - 0.008
+   * - sum term, 0.363% FS at ss_cold (extracted)
+     - 0.274
+   * - mismatch, worst of 30 samples, 0.266% FS (extracted)
+     - 0.201
+   * - noise, 3 sigma of the .noise estimate at ff_hot
+     - 0.297
+   * - total, worst cases added
+     - 0.78
+   * - total, root sum of squares
+     - 0.45
+
+Changes from the 0.35 um design
+-------------------------------
+
+Demtra carries the barycenter circuit of "Smart Contact Lens Applied to Gaze Tracking"
+(Massin et al., IEEE Sensors Journal, 2021, Section V) from a 0.35 um process to SKY130. The
+changes and their reasons:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 25 30
+
+   * - Item
+     - 0.35 um design
+     - Demtra
+     - Reason
+   * - process and supply
+     - 0.35 um CMOS at 1.8 V
+     - SKY130 at 1.62 to 1.98 V, 0 to 50 C
+     - the lens ASIC moves to SKY130
+   * - attenuators
+     - 100:1 cascode current mirrors
+     - 100:1 cascode mirrors in nfet_01v8, ratio by finger count, the output finger at the
+       centroid of 100 input fingers with dummies, drawn in Magic
+     - kept at 100:1 for the normalizer's current level (20 to 200 nA); finger count and
+       common centroid hold the ratio against gradients and mismatch
+   * - translinear loop
+     - subthreshold MOS translinear multiplier and divider
+     - PMOS loop, each device in its own n-well tied to its source, with sa held below avdd
+       by a flipped voltage follower
+     - SKY130 NMOS share the substrate, so body effect would break a loop built from them;
+       one V_SG on the input side leaves the attenuators their headroom at 1.62 V
+   * - loop device type
+     - (one threshold)
+     - pfet_01v8_hvt, 1400/0.5 (MA) and 700/0.5 (MB)
+     - pfet_01v8 stays in moderate inversion at these currents and misses the sum term
+       (0.84% FS at ss_cold even at 2800/0.5, schematic); the hvt device is the same 1.8 V
+       PMOS with a higher threshold and meets it
+   * - output
+     - output current with a 300 nA offset, a 1 Mohm poly resistor and a unity-gain buffer
+     - two-stage Miller transimpedance amplifier with Rf of 2.15 Mohm res_high_po and Cf of
+       0.18 pF MIM, summing node at ref
+     - the output is a voltage centred at 0.9 V with no offset current, and the amplifier
+       drives the host's 2 pF directly
+   * - bias
+     - beta multiplier above threshold, 450 nA
+     - weak-inversion beta multiplier, 210 nA, with a start-up gated by power_on
+     - Rb and Rf of one resistor type make the gain 2 (Rf/Rb) UT ln K, which tracks UT only
+   * - operation
+     - computing unit powered continuously
+     - duty-cycled by a sequencer, analog on for about 57 us per frame
+     - the average current at 500 Hz falls to about 0.3 uA; wake-up is designed to 50 us
+   * - clock and ADC
+     - on-chip oscillator and 12-bit SAR ADC
+     - 1 MHz clock from the host, no ADC
+     - the ADC is later work; the host samples out
+
+Layout
+------
+
+The attenuator is drawn once and placed four times. Its 100 input fingers and one output
+finger form a 7 by 15 array with the output finger at the centre and dummies at the ends,
+with a row of cascode fingers beside it. In the normalizer each MA/MB pair is drawn
+MA MB MB MA from halves, each half in its own n-well and tap ring tied to its source, with
+the fold and I34 mirrors interdigitated and the follower's MIM over the array. Both layouts
+are made by Magic Tcl scripts from the kit's device generators (layout/).
+
+.. image:: demtra_mirror.png
+
+.. image:: demtra_normalizer.png
+
+Sign-off and open items
+-----------------------
+
+The project's sign-off is the ``signoff`` command. Only a last line of SIGNOFF PASS is a
+sign-off. The CI run of 2026-12-23 ended in SIGNOFF PASS on signoff/demtra.toml,
+signoff/demtra_mirror.toml and signoff/demtra_normalizer.toml, and its four planted faults
+(wrong_gate, mb3_fingers, sample_with_power_off and copy_on_main) were caught. It took
+39.3 minutes on 8 cores, longer than the 30 minutes we aim at. The bias and the amplifier
+are not drawn yet, so their figures still come from schematics with estimated wire loads.

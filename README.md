@@ -22,14 +22,16 @@ and powers the analog down again. It runs from 1.62 to 1.98 V and 0 to 50 C.
 
 ## Results
 
-The figures come from the clean-clone CI run of 2026-12-22 (`signoff run` on each
-configuration, 30 mismatch samples and the planted faults included), unless the table says
-otherwise. The attenuators (demtra_mirror) and the normalizer (demtra_normalizer) are drawn,
-and every bench simulates them as extracted by Magic (capacitance only). The bias, the
-amplifier and the kit cells around the sequencer are simulated from their schematics, with
-estimated wire loads. No figure comes from a model. Corners: tt (1.8 V, 27 C), ss_cold (ss,
-1.62 V, 0 C, high resistors and capacitors), ff_hot (ff, 1.98 V, 50 C, low resistors and
-capacitors).
+The figures come from the clean-clone CI run of 2026-12-23 (`signoff run` on each
+configuration, 30 mismatch samples and the planted faults included), which ended in SIGNOFF
+PASS on all three configurations. The attenuators (demtra_mirror) and the normalizer
+(demtra_normalizer) are drawn, and every bench simulates them as extracted by Magic
+(capacitance only). The bias, the amplifier and the kit cells around the sequencer are
+simulated from their schematics, with estimated wire loads, so signoff's own table marks the
+rows "on the schematic". The model rows come from the Verilog-A model fitted in the same
+run. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors),
+ff_hot (ff, 1.98 V, 50 C, low resistors and capacitors). doc/datasheet.rst has the same
+figures with the schematic ones beside them, and the plots.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -38,28 +40,29 @@ capacitors).
 | nonlinearity, stretch | linearity | at most 0.2% FS | 0.051 | | | met |
 | output change, sum from 14 to 56 uA | sum_scale | at most 0.5% FS | 0.281 | 0.363 | 0.237 | met |
 | wake-up to 0.1% | wakeup | at most 50 us | 40.2 | 35.8 | 43.2 | met |
-| average supply current at 500 Hz | frame_current | at most 3 uA | 0.33 | | | met |
+| average supply current at 500 Hz | frame_current | at most 3 uA | 0.334 | | | met |
 | power-down current | powerdown | at most 100 nA | 0.044 | 0.230 | 0.089 | met |
-| amplifier phase margin, host's 2 pF | tia_loop | at least 55 deg | 74.4 | 78.7 | 69.9 | met (see below) |
-| sa follower phase margin | tia_loop | at least 45 deg | 78.6 | 78.3 | 77.9 | met (see below) |
-| bias start-up | startup | at most 25 us | 6.1 | 6.9 | 5.5 | met |
-| whole IP over three frames, uncalibrated | frame | at most 10% FS (5 at tt) | 0.17 | 3.55 | 2.77 | met |
-| host capacitor kick left at the hold | frame | at most 0.1% FS | 0.040 | 0.117 | 0.011 | missed at ss_cold |
-| x = 0 with unequal pairs (19, 2, 5, 16 uA) | pairs | at most 0.1% FS | 0.017 | 0.003 | 0.035 | met |
+| amplifier phase margin, host's 2 pF | tia_loop | at least 55 deg | 74.4 | 78.7 | 69.9 | met |
+| sa follower phase margin | tia_loop | at least 45 deg | 78.6 | 78.3 | 77.9 | met |
+| bias start-up | startup | at most 25 us | 6.07 | 6.95 | 5.49 | met |
+| whole IP over three frames, uncalibrated | frame | at most 10% FS (5 at tt) | 0.13 | 3.44 | 2.77 | met |
+| host capacitor kick left at the hold (ours) | frame | at most 0.1% FS | 0.005 | 0.002 | 0.006 | met |
+| x = 0 with unequal pairs, 19, 2, 5, 16 uA (ours) | pairs | at most 0.1% FS | 0.017 | 0.003 | 0.035 | met |
+| model against transistors, nonlinearity | model | at most 0.1% FS | 0.0029 | 0.0021 | 0.0035 | met |
+| side balance, model's square term (ours) | model | at most 0.1% FS | 0.0004 | 0.0009 | 0.0000 | met |
+| sequencer bench, failed checks | sequencer | 0 | 0 | | | met |
+| sequencer reset test, unknown outputs | sequencer | 0 | 0 | | | met |
+| setup slack, slow and fast corners, 5% derate | flow | at least 0 ns | 19.254 | | | met |
+| hold slack, same | flow | at least 0 ns | 0.108 | | | met |
+| routing violations | flow | 0 | 0 | | | met |
 | output noise to 1 MHz, estimate from .noise | noise | none | 999 uV | 908 uV | 1077 uV | estimate |
 
-In that CI run both tia_loop runs at tt and ss_cold were killed for lack of memory, because
-the bench held seven extracted cores side by side (the run at ff_hot gave 69.9 degrees for
-the amplifier and 77.9 for the follower). The bench now runs its cases in turn on one core.
-The tia_loop figures above come from `signoff sim signoff/demtra.toml tia_loop` on that
-bench, with the same extracted cells. The amplifier keeps 80.0 to 86.4 degrees with the
-host's capacitor released.
-
-host_kick is our own row. It is missed at ss_cold since Rf was doubled, and it stands in
-`signoff/pending`. The uncalibrated frame error at ss_cold and ff_hot is the gain's
-temperature drift (the gain follows UT), which start-up calibration removes. ngspice has no
-periodic noise analysis, so the noise figure is a `.noise` estimate of the powered amplifier
-at x = 0.
+The amplifier keeps 80.0 to 86.4 degrees with the host's capacitor released. The
+uncalibrated frame error at ss_cold and ff_hot is the gain's temperature drift (the gain
+follows UT), which start-up calibration removes. ngspice has no periodic noise analysis, so
+the noise figure is a `.noise` estimate of the powered circuit at x = 0. The sequencer and
+flow rows have no corners: the sequencer bench runs the RTL around the model, and the flow
+times its own slow and fast corners.
 
 The drawn cells are signed off on their own in configurations of kind analog:
 
@@ -69,21 +72,18 @@ The drawn cells are signed off on their own in configurations of kind analog:
 | demtra_normalizer | 27,963 | clean | match | pair balance, at most 0.1% FS | 0.035 | 0.036 | 0.038 |
 
 The layouts are drawn by layout/demtra_mirror.tcl and layout/demtra_normalizer.tcl, and
-pictured in doc/demtra_mirror.png and doc/demtra_normalizer.png. The planted faults are
-caught: wrong_gate (MB2 on MA1's node, in the schematic and the layout script alike) by the
-pair_balance row, and copy_on_main (the attenuator's output drain joined to its input
+pictured in doc/demtra_mirror.png and doc/demtra_normalizer.png. The four planted faults
+are caught in the same run: wrong_gate (MB2 on MA1's node, schematic and layout script) by
+the pair_balance row, mb3_fingers (MB3 with 12 fingers, schematic and layout script) by the
+side_balance row on the model, sample_with_power_off (power_on falling with sample) by the
+sequencer bench, and copy_on_main (the attenuator's output drain joined to its input
 drains) by LVS.
 
-The sequencer's own bench came after that CI run. It runs the sequencer's RTL through the
-logic subcircuit of the IP into the Verilog-A model of the core, with a reset test in
-Icarus, at tt only. `signoff sim signoff/demtra.toml sequencer` gives 0 failures
-(sequencer_bench) and 0 unknown outputs (sequencer_reset) in under a minute. The planted
-logic fault sample_with_power_off (power_on falling on the same clock edge as sample) gave
-5 failures when the command was run on a patched copy.
-
-Every row that is not met, and every part of the specification that is not built yet (the
-Verilog-A model and its long records, the datasheet, and one of the four planted faults), is
-listed with its reason in `signoff/pending`, which CI prints.
+The long records on the model (`make records`) are in doc/records.rst: the full sweep in
+5 mV output steps stays within 0.068% FS over x = -0.8 to +0.8 at every corner, and the
+gaze-error budget comes to 0.78 degrees with the worst cases added (0.45 degrees root sum of
+squares) over +-16 degrees. `signoff/pending`, which CI prints, lists whatever is not met
+or not built yet, with its reason. It is empty at this commit.
 
 ## Pins
 
@@ -130,10 +130,10 @@ is on the pending list.
 A layout picture is made with `$PYTHON_EXE scripts/layout_png.py build/layout/CELL.gds doc/CELL.png`.
 
 `.ci/run` installs what is missing and then calls `make check`. On a clean clone with 8 cores
-the CI run of 2026-12-22 took 51.6 minutes, almost all of it in `signoff run
-signoff/demtra.toml`, where every bench now simulates the four extracted attenuators (222
-transistors each) and the extracted normalizer. That is longer than the 30 minutes we aim
-at.
+the CI run of 2026-12-23 took 39.3 minutes, 29 of them in the benches of `signoff run
+signoff/demtra.toml` and 9 in its planted faults. That is longer than the 30 minutes we aim
+at. The transient benches of the whole IP (frame, 16 to 20 minutes a corner, and
+frame_current, 15 minutes, with the extracted cells) set the length.
 
 ## Layout of the repository
 
