@@ -2,17 +2,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts fit.tcl]
 source [file join $root scripts deck.tcl]
 
-proc fail {message} {
-    puts stderr "model: $message"
-    exit 1
-}
-
-proc need {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set"
-    }
-    return $::env($name)
-}
+proc fail {message} {demtra::deck::stop model $message}
+proc need {name} {demtra::deck::environment model $name}
 
 # Waveform columns of wrdata: time and value for each vector.
 proc columns {path count} {

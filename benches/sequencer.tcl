@@ -3,17 +3,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts sequencer.tcl]
 source [file join $root scripts deck.tcl]
 
-proc fail {message} {
-    puts stderr "sequencer: $message"
-    exit 1
-}
-
-proc need {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set"
-    }
-    return $::env($name)
-}
+proc fail {message} {demtra::deck::stop sequencer $message}
+proc need {name} {demtra::deck::environment sequencer $name}
 
 set folder [need SIGNOFF_DIR]
 set header [need SIGNOFF_HEADER]

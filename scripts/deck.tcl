@@ -3,6 +3,20 @@ package provide demtra::deck 1.0
 
 namespace eval demtra::deck {}
 
+# STOPS
+# A script that cannot go on says why on stderr and exits 1, so that no figure is printed.
+proc demtra::deck::stop {who message} {
+    puts stderr "$who: $message"
+    exit 1
+}
+
+proc demtra::deck::environment {who name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        stop $who "$name is not set"
+    }
+    return $::env($name)
+}
+
 proc demtra::deck::contents {path root} {
     if {![file readable $path]} {
         error "$path is missing"

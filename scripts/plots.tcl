@@ -2,11 +2,9 @@
 # Usage: tclsh scripts/plots.tcl RUN_FOLDER OUTPUT_FOLDER
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts fit.tcl]
+source [file join $root scripts deck.tcl]
 
-proc fail {message} {
-    puts stderr "plots: $message"
-    exit 1
-}
+proc fail {message} {demtra::deck::stop plots $message}
 
 if {[llength $argv] != 2} {
     fail "usage: tclsh scripts/plots.tcl RUN_FOLDER OUTPUT_FOLDER"

@@ -5,10 +5,7 @@ source [file join $root scripts fit.tcl]
 source [file join $root scripts deck.tcl]
 source [file join $root scripts gaze.tcl]
 
-proc fail {message} {
-    puts stderr "records: $message"
-    exit 1
-}
+proc fail {message} {demtra::deck::stop records $message}
 
 if {[llength $argv] != 2} {
     fail "usage: tclsh scripts/records.tcl RUN_FOLDER RECORD_FILE"
