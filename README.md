@@ -22,9 +22,10 @@ and powers the analog down again. It runs from 1.62 to 1.98 V and 0 to 50 C.
 
 ## Results
 
-The figures come from the clean-clone CI run of 2026-12-23 (`signoff run` on each
-configuration, 30 mismatch samples and the planted faults included), which ended in SIGNOFF
-PASS on all three configurations. The attenuators (demtra_mirror) and the normalizer
+The figures come from the clean-clone CI run of 2026-12-23 at 00:24 UTC (`signoff run` on
+each configuration, 30 mismatch samples and the planted faults included), which ended in
+SIGNOFF PASS on all three configurations. A second clean-clone run at 01:18 UTC, after the
+benches were put longest first, gave the same figures to the last digit of values.csv. The attenuators (demtra_mirror) and the normalizer
 (demtra_normalizer) are drawn, and every bench simulates them as extracted by Magic
 (capacitance only). The bias, the amplifier and the kit cells around the sequencer are
 simulated from their schematics, with estimated wire loads, so signoff's own table marks the
@@ -130,9 +131,9 @@ is on the pending list.
 A layout picture is made with `$PYTHON_EXE scripts/layout_png.py build/layout/CELL.gds doc/CELL.png`.
 
 `.ci/run` installs what is missing and then calls `make check`. On a clean clone with 8 cores
-the CI run of 2026-12-23 took 39.3 minutes, 29 of them in the benches of `signoff run
-signoff/demtra.toml` and 9 in its planted faults. That is longer than the 30 minutes we aim
-at. The transient benches of the whole IP (frame, 16 to 20 minutes a corner, and
+the CI run of 2026-12-23 at 01:18 UTC took 34.2 minutes, 26 of them in the benches of
+`signoff run signoff/demtra.toml` and 7 in its planted faults (39.3 minutes at 00:24, before
+the longest benches were put first). That is longer than the 30 minutes we aim at. The transient benches of the whole IP (frame, 16 to 20 minutes a corner, and
 frame_current, 15 minutes, with the extracted cells) set the length.
 
 ## Layout of the repository
