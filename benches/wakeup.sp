@@ -78,15 +78,15 @@ else
 
 * VALUES AT THE EDGE
 * The model fit starts its first-order lag from these.
-  let start = -1000
-  meas tran start find v(out_x0) at=$&t_on
-  echo "out_x0_start_v = $&start"
-  let start = -1000
-  meas tran start find v(out_plus) at=$&t_on
-  echo "out_plus_start_v = $&start"
-  let start = -1000
-  meas tran start find v(out_minus) at=$&t_on
-  echo "out_minus_start_v = $&start"
+  foreach case x0 plus minus
+    let start = -1000
+    meas tran start find v(out_{$case}) at=$&t_on
+    if start < -999
+      echo "wakeup: no value of out_{$case} at the power_on edge"
+    else
+      echo "out_{$case}_start_v = $&start"
+    end
+  end
 
 * SETTLING, LAST ENTRY INTO THE 0.1% BAND
 * The search ends at the final point, where the error is zero by definition.
