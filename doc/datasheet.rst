@@ -130,7 +130,7 @@ Results
 
 Every figure below names its run. The main results come from the clean-clone CI run of
 2026-12-23 at 00:24 UTC (``signoff run`` on each configuration in signoff/, SIGNOFF PASS on
-all three). A second clean-clone run at 01:18 UTC gave the same figures.
+all three). Two later clean-clone runs, at 01:18 and 02:38 UTC, gave the same figures.
 In that run the attenuators (demtra_mirror) and the normalizer (demtra_normalizer) are their
 Magic layouts, extracted with capacitance only, and the bias, the amplifier and the kit
 cells around the sequencer are schematics with estimated wire loads. signoff's own table
@@ -545,7 +545,7 @@ Sign-off and open items
 The project's sign-off is the ``signoff`` command. Only a last line of SIGNOFF PASS is a
 sign-off. The CI run of 2026-12-23 ended in SIGNOFF PASS on signoff/demtra.toml,
 signoff/demtra_mirror.toml and signoff/demtra_normalizer.toml, and its four planted faults
-(wrong_gate, mb3_fingers, sample_with_power_off and copy_on_main) were caught. The second
-run, at 01:18 UTC with the same result, took 34.2 minutes on 8 cores, longer than the 30
+(wrong_gate, mb3_fingers, sample_with_power_off and copy_on_main) were caught. The last
+run, at 02:38 UTC with the same result, took 31.9 minutes on 8 cores, longer than the 30
 minutes we aim at. The bias and the amplifier
 are not drawn yet, so their figures still come from schematics with estimated wire loads.

@@ -24,8 +24,8 @@ and powers the analog down again. It runs from 1.62 to 1.98 V and 0 to 50 C.
 
 The figures come from the clean-clone CI run of 2026-12-23 at 00:24 UTC (`signoff run` on
 each configuration, 30 mismatch samples and the planted faults included), which ended in
-SIGNOFF PASS on all three configurations. A second clean-clone run at 01:18 UTC, after the
-benches were put longest first, gave the same figures to the last digit of values.csv. The attenuators (demtra_mirror) and the normalizer
+SIGNOFF PASS on all three configurations. Two later clean-clone runs, at 01:18 and 02:38
+UTC, gave the same figures to the last digit of values.csv. The attenuators (demtra_mirror) and the normalizer
 (demtra_normalizer) are drawn, and every bench simulates them as extracted by Magic
 (capacitance only). The bias, the amplifier and the kit cells around the sequencer are
 simulated from their schematics, with estimated wire loads, so signoff's own table marks the
@@ -65,7 +65,8 @@ the noise figure is a `.noise` estimate of the powered circuit at x = 0. The seq
 flow rows have no corners: the sequencer bench runs the RTL around the model, and the flow
 times its own slow and fast corners.
 
-The drawn cells are signed off on their own in configurations of kind analog:
+The drawn cells are signed off on their own in configurations of kind analog, in the same run,
+on their extracted layouts:
 
 | Cell | Area (um2) | DRC | LVS | Row on the block alone | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -80,7 +81,8 @@ side_balance row on the model, sample_with_power_off (power_on falling with samp
 sequencer bench, and copy_on_main (the attenuator's output drain joined to its input
 drains) by LVS.
 
-The long records on the model (`make records`) are in doc/records.rst: the full sweep in
+The long records on the model (`make records`, from the model parameters of the same run)
+are in doc/records.rst: the full sweep in
 5 mV output steps stays within 0.068% FS over x = -0.8 to +0.8 at every corner, and the
 gaze-error budget comes to 0.78 degrees with the worst cases added (0.45 degrees root sum of
 squares) over +-16 degrees. `signoff/pending`, which CI prints, lists whatever is not met
@@ -131,7 +133,7 @@ is on the pending list.
 A layout picture is made with `$PYTHON_EXE scripts/layout_png.py build/layout/CELL.gds doc/CELL.png`.
 
 `.ci/run` installs what is missing and then calls `make check`. On a clean clone with 8 cores
-the CI run of 2026-12-23 at 01:18 UTC took 34.2 minutes, 26 of them in the benches of
+the CI run of 2026-12-23 at 02:38 UTC took 31.9 minutes, 24 of them in the benches of
 `signoff run signoff/demtra.toml` and 7 in its planted faults (39.3 minutes at 00:24, before
 the longest benches were put first). That is longer than the 30 minutes we aim at. The transient benches of the whole IP (frame, 16 to 20 minutes a corner, and
 frame_current, 15 minutes, with the extracted cells) set the length.
