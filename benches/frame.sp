@@ -13,7 +13,9 @@ xref ref 0 reference
 * en is held low for the first microsecond, because the sequencer's flops start unknown
 * in Icarus and only the falling edge of en clears them.
 ven en_source 0 pwl(0 0 1u 0 1.01u {vdd})
-vtick tick_source 0 pulse(0 {vdd} 20.3u 10n 10n 10u 100u)
+* Frames come 64 us apart, 10 us after the analog has powered down, to keep the run short.
+* The wakeup bench times the start from a long power-down.
+vtick tick_source 0 pulse(0 {vdd} 5.3u 10n 10n 10u 64u)
 vclk clk_source 0 pulse(0 {vdd} 0 10n 10n 490n 1u)
 xen en_source dvdd 0 en en_b logic_input
 xtick tick_source dvdd 0 tick tick_b logic_input
@@ -22,11 +24,11 @@ xclk clk_source dvdd 0 clk clk_b logic_input
 * PHOTOCURRENTS
 * x = -0.8, then x = 0 with unequal pairs (19, 2, 5 and 16 uA), then x = +0.8. The unequal
 * pairs make a swapped gate within a pair show, as x would read 0.29.
-* The levels move at 90 and 190 us, while the analog is powered down.
-vlevel1 level1 0 pwl(0 2.1 90u 2.1 91u 19 190u 19 191u 18.9)
-vlevel2 level2 0 pwl(0 2.1 90u 2.1 91u 2 190u 2 191u 18.9)
-vlevel3 level3 0 pwl(0 18.9 90u 18.9 91u 5 190u 5 191u 2.1)
-vlevel4 level4 0 pwl(0 18.9 90u 18.9 91u 16 190u 16 191u 2.1)
+* The levels move at 64 and 128 us, while the analog is powered down.
+vlevel1 level1 0 pwl(0 2.1 64u 2.1 65u 19 128u 19 129u 18.9)
+vlevel2 level2 0 pwl(0 2.1 64u 2.1 65u 2 128u 2 129u 18.9)
+vlevel3 level3 0 pwl(0 18.9 64u 18.9 65u 5 128u 5 129u 2.1)
+vlevel4 level4 0 pwl(0 18.9 64u 18.9 65u 16 128u 16 129u 2.1)
 xpd1 in1 vpd level1 photodiode
 xpd2 in2 vpd level2 photodiode
 xpd3 in3 vpd level3 photodiode
@@ -38,8 +40,8 @@ xdut avdd 0 dvdd 0 en tick clk in1 in2 in3 in4 ref out sample busy demtra vlogic
 * 2 pF behind a transmission gate of about 2 kohm. The host precharges it to the far end of
 * the range some 10 us before each sample and then lets it float, so out takes the full kick
 * when sample rises, and the held value stays put after sample falls.
-vprecharge precharge 0 pwl(0 1.26 190u 1.26 191u 0.54)
-vcharge charge_source 0 pulse(0 {vdd} 30.3u 10n 10n 40u 100u)
+vprecharge precharge 0 pwl(0 1.26 128u 1.26 129u 0.54)
+vcharge charge_source 0 pulse(0 {vdd} 15.3u 10n 10n 40u 64u)
 xcharge charge_source dvdd 0 charge charge_b logic_input
 xsample_inv sample 0 0 dvdd dvdd sample_b sky130_fd_sc_hd__inv_1
 xsample_n out sample hold 0 sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
@@ -51,7 +53,7 @@ chost hold 0 2p
 .control
 set num_threads=1
 save out hold sample charge dvdd xdut.power_on
-tran 50n 285u 0 50n
+tran 50n 192u 0 50n
 
 * SEQUENCER TIMING
 let half = v(dvdd)[0]/2

@@ -14,7 +14,7 @@ xref ref 0 reference
 * en is held low for the first microsecond, because the sequencer's flops start unknown
 * in Icarus and only the falling edge of en clears them.
 ven en_source 0 pwl(0 0 1u 0 1.01u {vdd})
-vtick tick_source 0 pwl(0 0 10.3u 0 10.31u {vdd} 20.3u {vdd} 20.31u 0)
+vtick tick_source 0 pwl(0 0 3.3u 0 3.31u {vdd} 13.3u {vdd} 13.31u 0)
 vclk clk_source 0 pulse(0 {vdd} 0 10n 10n 490n 1u)
 xen en_source dvdd 0 en en_b logic_input
 xtick tick_source dvdd 0 tick tick_b logic_input
@@ -33,10 +33,12 @@ cload out 0 2p
 .control
 set num_threads=1
 save i(vavdd) tick dvdd xdut.power_on
-tran 50n 240u 0 50n
+tran 50n 115u 0 50n
 
 * WINDOW
-* A value of 1 left in a charge or current measure means that it did not run.
+* A value of 1 left in a charge or current measure means that it did not run. The power-down
+* current is read 20 to 50 us after power_on falls. It is still falling then, so the rest of
+* the 2 ms frame is taken at a current higher than the real one.
 let half = v(dvdd)[0]/2
 let tick_rise = -1
 let power_on_fall = -1
@@ -47,9 +49,10 @@ meas tran tick_rise when v(tick)=$&half rise=1
 meas tran power_on_fall when v(xdut.power_on)=$&half fall=1
 if tick_rise > 0 & power_on_fall > 0
   let window_end = power_on_fall + 10u
-  let idle_start = 240u - 50u
+  let idle_start = power_on_fall + 20u
+  let idle_end = power_on_fall + 50u
   meas tran window_integral integ i(vavdd) from=$&tick_rise to=$&window_end
-  meas tran idle_average avg i(vavdd) from=$&idle_start to=240u
+  meas tran idle_average avg i(vavdd) from=$&idle_start to=$&idle_end
 end
 
 * AVERAGE OVER A 2 MS FRAME

@@ -38,10 +38,10 @@ set num_threads=1
 op
 let output_a_na = i(vsuma) * 1e9
 let output_b_na = i(vsumb) * 1e9
-let imbalance_pct_fs = abs(i(vsuma) - i(vsumb)) / 210e-9 * 100
+let imbalance_pct_ik = abs(i(vsuma) - i(vsumb)) / 210e-9 * 100
 echo "output_a_na = $&output_a_na"
 echo "output_b_na = $&output_b_na"
 echo "sa_v = $&v(xduta.sa)"
-echo "imbalance_pct_fs = $&imbalance_pct_fs"
+echo "imbalance_pct_ik = $&imbalance_pct_ik"
 .endc
 .end

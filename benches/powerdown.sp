@@ -1,12 +1,14 @@
-Demtra analog supply current with the analog powered down
+Demtra analog supply current with the analog powered down after a frame
 .include ../cells/demtra_core.spice
 .include include/stimulus.spice
 
 * SUPPLIES AND CONTROLS
+* One frame's worth of power_on (54 us, wake for the first 10), then powered down for the
+* rest of a 2 ms frame at 500 Hz.
 vavdd avdd 0 {vdd}
 vvpd vpd 0 {vdd}
-von on_source 0 0
-vwake wake_source 0 0
+von on_source 0 pwl(0 0 10u 0 10.01u {vdd} 64u {vdd} 64.01u 0)
+vwake wake_source 0 pwl(0 0 10u 0 10.01u {vdd} 20u {vdd} 20.01u 0)
 xon on_source avdd 0 power_on power_on_b logic_input
 xwake wake_source avdd 0 wake wake_b logic_input
 xref ref 0 reference
@@ -26,9 +28,23 @@ cload out 0 2p
 .control
 set num_threads=1
 save i(vsense) out
-tran 100n 150u
-meas tran supply avg i(vsense) from=100u to=150u
-let supply_na = supply*1e9
-echo "supply_na = $&supply_na"
+tran 1u 2010u
+
+* SETTLED CURRENT
+* The current left by a frame falls for about a millisecond after power-down, as charge
+* leaves the wells and gates. The row reads the last 0.5 ms before the next frame would start,
+* and the 0.5 ms before that shows how far it has settled.
+let supply = -1
+let earlier = -1
+meas tran supply avg i(vsense) from=1510u to=2010u
+meas tran earlier avg i(vsense) from=1010u to=1510u
+if supply < 0 | earlier < 0
+  echo "powerdown: supply current not measured"
+else
+  let supply_na = supply*1e9
+  let earlier_na = earlier*1e9
+  echo "earlier_na = $&earlier_na"
+  echo "supply_na = $&supply_na"
+end
 .endc
 .end

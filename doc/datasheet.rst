@@ -334,7 +334,7 @@ in both decks and LVS matched):
      - 0.020
    * - demtra_normalizer
      - 27,963
-     - pair balance, at most 0.1% FS
+     - pair balance, at most 0.1% of Ik (0.05% FS)
      - 0.035
      - 0.036
      - 0.038

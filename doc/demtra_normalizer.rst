@@ -164,12 +164,13 @@ one with 105 nA into every input, so x = 0 in both. Each copy has a 210 nA tail 
 reference from bench sources, and sum is held at 0.9 V as the amplifier would hold it. The row
 is the difference of the two output currents over the tail current (the output at x = 1).
 
-The row allows 0.1% FS, the share of the nonlinearity budget held by the loop law. An output
+The row is given in % of Ik, which is half of full scale, so its 0.1% is 0.05% FS. That is the
+share of the nonlinearity budget held by the loop law. An output
 gate tied to the other input of its pair moves the figure far beyond it.
 
 DRC is clean in both decks and LVS matches. The row is met at every corner:
 
-.. list-table:: pair_balance (% FS), ``signoff run`` and ``signoff sim --schematic`` of the analog configuration
+.. list-table:: pair_balance (% of Ik), ``signoff run`` and ``signoff sim --schematic`` of the analog configuration
    :header-rows: 1
 
    * - Corner
@@ -191,7 +192,7 @@ DRC is clean in both decks and LVS matches. The row is met at every corner:
 
 MB is half the width of MA, so the tail (210 nA) is half the input sum at 42 uA and MB_i runs
 at the current density of MA_i. With a 420 nA tail MB ran at twice that density, the division
-rested on the exponential law alone, and the row read 0.159 to 0.243% FS on the layout and
+rested on the exponential law alone, and the row read 0.159 to 0.243% of Ik on the layout and
 the schematic alike.
 
 The whole circuit with the extracted normalizer and attenuators is judged in the models

@@ -648,6 +648,44 @@ rather than change the amplifier, whose margin and noise rows are met as it is. 
 is 1 us longer. In the CI run of 2026-12-23 the kick is 0.005 / 0.002 / 0.006% FS at tt /
 ss_cold / ff_hot (extracted), and the average current at 500 Hz is 0.334 uA.
 
+Shorter whole-IP runs
+---------------------
+
+The frame and frame_current benches clock the sequencer with real 10 ns edges, so ngspice
+takes about 60 time points a microsecond whether the analog is powered or not. At tt the
+first 20 us of the frame bench, all powered down, cost 40 s and the next 56 us, powered,
+91 s (private runs of the bench's own deck with ``rusage``, schematic bias and amplifier).
+Dropping the 50 ns step limit changed neither the time nor a figure, so the powered-down
+time itself had to shrink.
+
+- frame: the ticks come 64 us apart instead of 100 us, so each frame starts 10 us after the
+  last one powers down, and the first tick comes at 5.3 us. The levels, the precharge and
+  the host strobe keep their place within each frame. The run ends at 192 us instead of
+  285 us. At tt every printed value stayed the same to four digits (error 0.1297% FS, kick
+  0.0047% FS), and the run took 6.5 min instead of 8.7 min on a loaded machine.
+- frame_current: the tick comes at 3.3 us, and the power-down current is averaged 20 to
+  50 us after power_on falls instead of 123 to 173 us. It is still falling there, so the
+  rest of the 2 ms frame is taken at a higher current than the real one. The run ends at
+  115 us instead of 240 us. At tt the average went from 0.334 to 0.336 uA (1.8 nA of
+  power-down current against 0.25 nA), and the run took 4.1 min instead of about 8.
+
+The wakeup bench still times the start from a long power-down, since a frame after a 10 us
+gap finds its nodes nearer their working points than a frame at 500 Hz would.
+
+Power-down after a frame
+------------------------
+
+The powerdown bench first held power_on low from the start, so it measured a circuit that had
+never run. After a frame the analog current falls for about a millisecond as charge leaves
+the wells and gates (from 5.7 nA 6 to 36 us after power-down to 0.07 nA after 0.8 ms at
+tt). The bench now runs one frame's worth of power_on (54 us, wake for the first 10 us),
+powers down, and averages the last 0.5 ms of the 2 ms frame, which is the state that the
+next frame starts from at 500 Hz. With ``tran 1u`` the run takes under a minute. On the
+schematic bias and amplifier with the extracted attenuators and normalizer
+(``signoff sim``, 2026-12-23), the figure is 0.056 / 0.248 / 0.098 nA at tt / ss_cold /
+ff_hot, against 0.044 / 0.230 / 0.089 nA from a cold start, and the 0.5 ms before it was
+within 3% at ss_cold and 11% at tt.
+
 Design failures
 ---------------
 

@@ -88,7 +88,7 @@ First reading
      - The attenuator area did not add up (101 fingers of 50 um2 are 5,050 um2 of gate).
      - minor
      - Area recomputed with the larger fingers of R16.
-     - layout (not drawn yet)
+     - layout/demtra_mirror.tcl (26,206 um2 drawn, 7 x 15 array of 7/20 um fingers)
    * - R12
      - A frame_current bench that clocks the sequencer through a whole 2 ms frame would take
        20 to 40 CPU-minutes.

@@ -71,7 +71,7 @@ on their extracted layouts:
 | Cell | Area (um2) | DRC | LVS | Row on the block alone | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | demtra_mirror | 26,206 | clean | match | attenuation ratio spread, 2 to 20 uA, at most 0.9% | 0.019 | 0.025 | 0.020 |
-| demtra_normalizer | 27,963 | clean | match | pair balance, at most 0.1% FS | 0.035 | 0.036 | 0.038 |
+| demtra_normalizer | 27,963 | clean | match | pair balance, at most 0.1% of Ik (0.05% FS) | 0.035 | 0.036 | 0.038 |
 
 The layouts are drawn by layout/demtra_mirror.tcl and layout/demtra_normalizer.tcl, and
 pictured in doc/demtra_mirror.png and doc/demtra_normalizer.png. The four planted faults
