@@ -49,9 +49,22 @@ sim: all
 	$(SIGNOFF) sim $(CONFIG) linearity --corner tt
 
 # EVERY CONFIGURATION
-# One that fails does not stop the others, but still fails the target.
+# The configurations run side by side, since the short analog ones fill the cores that the
+# long whole-IP benches of the models configuration leave idle. Each log is printed whole
+# once all have ended. One that fails does not stop the others, but still fails the target.
+LOGS := build/signoff-logs
+
 signoff: all
-	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	rm -rf $(LOGS) && mkdir -p $(LOGS)
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( $(SIGNOFF) run $$config > $(LOGS)/$$name.log 2>&1; echo $$? > $(LOGS)/$$name.status ) & \
+	done; wait
+	status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "== signoff run $$config"; cat $(LOGS)/$$name.log; \
+	    test "$$(cat $(LOGS)/$$name.status 2>/dev/null)" = 0 || status=1; \
+	done; exit $$status
 
 # EVERYTHING CI RUNS
 check: all test signoff
