@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/demtra.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sequencer model layout flow test signoff sim check records plots pair crossings clean
+.PHONY: all sequencer model layout flow test signoff sim check records plots pair crossings blink clean
 
 all: sequencer model layout
 
@@ -88,6 +88,16 @@ pair:
 # Also a design record outside CI: short benches at supply, temperature and passive crossings.
 crossings: all
 	tclsh design/crossings.tcl
+
+# BLINK
+# A design record outside CI: the whole IP over a lit, a dark and a lit frame at each corner.
+blink: all
+	mkdir -p build && rm -f build/blink.log
+	for corner in tt ss_cold ff_hot; do \
+	    $(SIGNOFF) sim design/blink.toml blink --corner $$corner --out build/signoff/blink_$$corner \
+	        >> build/blink.log 2>&1 || { cat build/blink.log; exit 1; }; \
+	done
+	cat build/blink.log
 
 clean:
 	rm -rf build
