@@ -8,7 +8,7 @@ proc need {name} {demtra::deck::environment sequencer $name}
 
 set folder [need SIGNOFF_DIR]
 set header [need SIGNOFF_HEADER]
-set kit_cells [file join [need PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+set kit_cells [need SIGNOFF_NETLIST]
 foreach path [list $header $kit_cells [file join $root build demtra_sequencer.vvp] \
         [file join $root build demtra_model.osdi]] {
     if {![file readable $path]} {
@@ -40,8 +40,8 @@ foreach line [split $text \n] {
 puts "unknown_outputs = $unknown_outputs"
 
 # DECK AND NGSPICE
-# One flat deck, as signoff builds for its own benches: the corner's header, the kit's cells,
-# then benches/sequencer.sp with its includes in line and $ROOT given.
+# One flat deck, as signoff builds for its own benches: the corner's header, the kit's cells
+# as signoff extracted them, then benches/sequencer.sp with its includes in line and $ROOT given.
 file delete -force sequencer.dat
 if {[catch {
     set deck [demtra::deck::flatten [file join $root benches sequencer.sp] [list $header $kit_cells] $root]
