@@ -1,0 +1,404 @@
+# Rb SEGMENT
+# Length of each of the four res_high_po_0p35 strips (um), as in the schematic.
+set rb_length 84.1
+
+# Start from an empty cell, never from a .mag left in the run folder.
+drc off
+snap internal
+file delete -force demtra_bias.mag
+load demtra_bias
+
+# DRAWING HELPERS
+# Coordinates are in um, rounded to the 5 nm grid.
+proc grid {v} {
+    return [format %.3f [expr {round($v * 200) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+proc via1 {x y} {
+    set x [grid $x]
+    set y [grid $y]
+    box values [grid [expr {$x - 0.13}]]um [grid [expr {$y - 0.13}]]um \
+        [grid [expr {$x + 0.13}]]um [grid [expr {$y + 0.13}]]um
+    sky130::via1_draw
+}
+
+proc via2 {x y} {
+    set x [grid $x]
+    set y [grid $y]
+    box values [grid [expr {$x - 0.14}]]um [grid [expr {$y - 0.14}]]um \
+        [grid [expr {$x + 0.14}]]um [grid [expr {$y + 0.14}]]um
+    sky130::via2_draw
+}
+
+# Via1 on first metal, then second metal over to a via2 0.6 um away, so the
+# two cuts never stack.
+proc stack {x y direction} {
+    via1 $x $y
+    set y2 [expr {$y + 0.6 * $direction}]
+    rect m2 [expr {$x - 0.14}] $y [expr {$x + 0.14}] $y2
+    via2 $x $y2
+    return $y2
+}
+
+proc pin {channel net x y} {
+    lappend ::pins($channel) [list $net $x $y]
+}
+
+proc move_to {name x y} {
+    select cell $name
+    set b [box values]
+    move e [expr {round($x * 200) - ([lindex $b 0] + [lindex $b 2]) / 2}]i
+    move n [expr {round($y * 200) - ([lindex $b 1] + [lindex $b 3]) / 2}]i
+    select clear
+}
+
+# DEVICE PLACEMENT
+# The kit generator draws each device in its own guard ring. The device is
+# moved so that its origin lands on (x, y).
+proc place {name type x y w l nf} {
+    box position 0 0
+    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf guard 1 viagb 100
+    move_to $name $x $y
+
+    set pitch [expr {$l + 0.29}]
+    set gate_gap [expr {[string match p* $type] ? 0.32 : 0.275}]
+    set ring_gap [expr {[string match p* $type] ? 0.83 : 0.785}]
+    set ::dev($name) [dict create x $x y $y w $w l $l nf $nf pitch $pitch \
+        gate_y [expr {$y + $w / 2.0 + $gate_gap}] \
+        ring_x [expr {$nf / 2.0 * $pitch + 0.57}] \
+        ring_y [expr {$w / 2.0 + $ring_gap}]]
+}
+
+proc strip_x {name k} {
+    dict with ::dev($name) {}
+    return [expr {$x + ($k - $nf / 2.0) * $pitch}]
+}
+
+# ROW DEVICE HOOKUP
+# Even strips are the generator's outer strips, odd strips the inner ones.
+# Strips of one net are joined by a second-metal bar, and each bar is taken
+# to third metal over a strip of the other net, away from its own via1s.
+proc hookup {name channel direction outer gate inner body} {
+    dict with ::dev($name) {}
+    set nets [list $outer $inner]
+
+    if {$w >= 1.5} {
+        foreach parity {0 1} bar_y {0.35 -0.35} {
+            set bar_y [expr {$y + $bar_y}]
+            set xs {}
+            for {set k $parity} {$k <= $nf} {incr k 2} {
+                via1 [strip_x $name $k] $bar_y
+                lappend xs [strip_x $name $k]
+            }
+            set via_x [strip_x $name [expr {1 - $parity}]]
+            lappend xs $via_x
+            rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.13}] [expr {$bar_y - 0.15}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 0.13}] [expr {$bar_y + 0.15}]
+            via2 $via_x $bar_y
+            pin $channel [lindex $nets $parity] $via_x $bar_y
+        }
+    } else {
+        foreach k {0 1} {
+            set strip [strip_x $name $k]
+            pin $channel [lindex $nets $k] $strip [stack $strip $y $direction]
+        }
+    }
+
+    # gate pads to a via just outside the ring on the right
+    set gate_x [expr {$x + $ring_x + 0.45}]
+    set left [expr {[strip_x $name 0] + 0.165}]
+    rect m1 $left [expr {$gate_y - 0.115}] [expr {$gate_x + 0.1}] [expr {$gate_y + 0.115}]
+    pin $channel $gate $gate_x [stack $gate_x $gate_y $direction]
+
+    # ring tap to a via just outside it on the left
+    set body_x [expr {$x - $ring_x - 0.45}]
+    set body_y [expr {$y - $ring_y}]
+    rect m1 [expr {$body_x - 0.1}] [expr {$body_y - 0.115}] [expr {$x - $ring_x + 0.2}] [expr {$body_y + 0.115}]
+    pin $channel $body $body_x [stack $body_x $body_y $direction]
+}
+
+# A device entry is {name type w l nf outer gate inner body}, or {gap um}.
+proc device_half {device} {
+    lassign $device name type w l nf
+    return [expr {$nf / 2.0 * ($l + 0.29) + 0.57}]
+}
+
+proc row_width {devices gap} {
+    set width 0
+    foreach device $devices {
+        if {[lindex $device 0] eq "gap"} {
+            set width [expr {$width + [lindex $device 1]}]
+        } else {
+            set width [expr {$width + 2 * [device_half $device] + $gap}]
+        }
+    }
+    return [expr {$width - $gap}]
+}
+
+proc half_height {devices} {
+    set tallest 0
+    foreach device $devices {
+        if {[lindex $device 0] ne "gap"} {
+            set tallest [expr {max($tallest, [lindex $device 2] / 2.0)}]
+        }
+    }
+    return $tallest
+}
+
+proc row {channel direction x y gap devices} {
+    foreach device $devices {
+        if {[lindex $device 0] eq "gap"} {
+            set x [expr {$x + [lindex $device 1]}]
+            continue
+        }
+        lassign $device name type w l nf outer gate inner body
+        set half [device_half $device]
+        set x [expr {$x + $half}]
+        place $name $type [grid $x] $y $w $l $nf
+        hookup $name $channel $direction $outer $gate $inner $body
+        set x [expr {$x + $half + $gap}]
+    }
+    return $x
+}
+
+# PMOS MIRROR ROW
+# The six units on pg are split into single fingers and placed in mirror
+# order, so every unit shares one centroid. The five cascodes follow as units
+# of two fingers, drain inside, in the same mirror order.
+set units {
+    xmc1  {vcasn pg avdd avdd}
+    xmo2a {tax pg avdd avdd}
+    xmo1a {nox pg avdd avdd}
+    xmt1a {tx pg avdd avdd}
+    xmp2a {ngx pg avdd avdd}
+    xmp1a {pgx pg avdd avdd}
+}
+set cascodes {
+    xmo2b {tax pg itia avdd}
+    xmo1b {nox pg inorm avdd}
+    xmt1b {tx pg itail avdd}
+    xmp2b {ngx pg ng avdd}
+    xmp1b {pgx pg pg avdd}
+}
+set mirror_dummy {pfet_01v8 12.5 2 1 avdd avdd avdd avdd}
+set cascode_dummy {pfet_01v8 25 1 2 avdd avdd avdd avdd}
+
+set rows(p) [list [list xdp1 {*}$mirror_dummy]]
+foreach finger {1 2} {
+    set order [expr {$finger == 1 ? [dict keys $units] : [lreverse [dict keys $units]]}]
+    foreach name $order {
+        lappend rows(p) [list ${name}_$finger pfet_01v8 12.5 2 1 {*}[dict get $units $name]]
+    }
+}
+lappend rows(p) [list xdp2 {*}$mirror_dummy] [list xdp3 {*}$cascode_dummy]
+foreach unit {1 2} {
+    set order [expr {$unit == 1 ? [dict keys $cascodes] : [lreverse [dict keys $cascodes]]}]
+    foreach name $order {
+        lappend rows(p) [list ${name}_$unit pfet_01v8 25 1 2 {*}[dict get $cascodes $name]]
+    }
+}
+lappend rows(p) [list xdp4 {*}$cascode_dummy]
+
+# BETA MULTIPLIER ROW
+# Each pair is one row of nine: four units of the K = 8 device, the unit
+# device in the centre, four more, and a dummy at each end. The schematic's
+# finger widths are kept, 10 um (xmn2a) against 2 x 5 um (xmn1a), because
+# Rb was trimmed on them and 5 um units move Iref by 4%.
+set rows(n) [list [list xdna1 nfet_01v8 10 2 1 avss avss avss avss]]
+foreach unit {1 2 3 4 center 5 6 7 8} {
+    if {$unit eq "center"} {
+        lappend rows(n) {xmn1a nfet_01v8 5 2 2 avss ng nx avss}
+    } else {
+        lappend rows(n) [list xmn2a_$unit nfet_01v8 10 2 1 px ng rs avss]
+    }
+}
+lappend rows(n) {xdna2 nfet_01v8 10 2 1 avss avss avss avss} {xdnb1 nfet_01v8 20 0.5 1 avss avss avss avss}
+foreach unit {1 2 3 4 center 5 6 7 8} {
+    if {$unit eq "center"} {
+        lappend rows(n) {xmn1b nfet_01v8 10 0.5 2 nx ng ng avss}
+    } else {
+        lappend rows(n) [list xmn2b_$unit nfet_01v8 20 0.5 1 pg ng px avss]
+    }
+}
+lappend rows(n) {xdnb2 nfet_01v8 20 0.5 1 avss avss avss avss}
+
+# START-UP, POWER-DOWN AND VCASN ROW
+set rows(s) {
+    {xmd1 pfet_01v8 1 0.5 1 pg power_on avdd avdd}
+    {xmc4 pfet_01v8 1 0.5 1 vcasn power_on avdd avdd}
+    {xms1 pfet_01v8 1 0.5 1 su1 power_on_b avdd avdd}
+    {xms2 pfet_01v8 0.5 20 1 su2 ng su1 avdd}
+    {xms3 pfet_01v8 0.5 20 1 su3 ng su2 avdd}
+    {xms4 pfet_01v8 0.5 20 1 su4 ng su3 avdd}
+    {xms5 pfet_01v8 0.5 20 1 st ng su4 avdd}
+    {gap 1.5}
+    {xms6 nfet_01v8 5 2 2 avss ng st avss}
+    {xms7 nfet_01v8 1 0.5 1 st power_on_b avss avss}
+    {xms8 nfet_01v8 0.5 4 1 pg st avss avss}
+    {xmd2 nfet_01v8 1 0.5 1 ng power_on_b avss avss}
+    {xmc2 nfet_01v8 0.5 18 1 vcasn vcasn vcs avss}
+    {xmc3 nfet_01v8 2 0.5 1 vcs power_on avss avss}
+}
+
+# FLOORPLAN
+# Top to bottom: channel p, PMOS row, NMOS row, channel n, channel s, small
+# row, Rb, channel r. Each row takes its pins straight to its own channel.
+set gap 2.2
+set track_pitch 0.8
+set cell_left 0
+set widths {}
+foreach name {p n s} {
+    lappend widths [row_width $rows($name) $gap]
+}
+set rb_width [expr {$rb_length + 5.7}]
+lappend widths $rb_width
+set core_width [tcl::mathfunc::max {*}$widths]
+
+proc nets_of {devices} {
+    set nets {}
+    foreach device $devices {
+        if {[lindex $device 0] ne "gap"} {
+            lappend nets {*}[lrange $device 5 8]
+        }
+    }
+    return [lsort -unique $nets]
+}
+set tracks(p) [nets_of $rows(p)]
+set tracks(n) [nets_of $rows(n)]
+set tracks(s) [nets_of $rows(s)]
+set tracks(r) {rs avss}
+
+set top 0
+set channel_y(p) [expr {$top - 1.0}]
+set half [half_height $rows(p)]
+set row_y(p) [expr {$channel_y(p) - $track_pitch * ([llength $tracks(p)] - 1) - 1.5 - $half - 1.2}]
+set half_n [half_height $rows(n)]
+set row_y(n) [expr {$row_y(p) - $half - 1.2 - 2.5 - $half_n - 0.9}]
+set channel_y(n) [expr {$row_y(n) - $half_n - 1.6 - 1.5}]
+set channel_y(s) [expr {$channel_y(n) - $track_pitch * [llength $tracks(n)] - 1.5}]
+set half_s [half_height $rows(s)]
+set row_y(s) [expr {$channel_y(s) - $track_pitch * ([llength $tracks(s)] - 1) - 1.5 - $half_s - 1.2}]
+set row_y(r) [expr {$row_y(s) - $half_s - 1.2 - 2.5 - 3.0 - 0.9}]
+set channel_y(r) [expr {$row_y(r) - 3.0 - 1.6 - 1.5}]
+
+set right {}
+foreach name {p n s} direction {1 -1 1} {
+    set x [expr {$cell_left + 2.0 + ($core_width - [row_width $rows($name) $gap]) / 2.0}]
+    lappend right [row $name $direction $x $row_y($name) $gap $rows($name)]
+}
+
+# Rb
+# Six strips in one guard ring, turned to lie along x: a dummy, the four
+# segments in series (rs, rb1, rb2, rb3, avss) and a dummy. Both dummies and
+# the avss end are tied to avss. Each end takes two risers 1.2 um apart, so
+# rs never shares a track with avss.
+set rb_x [expr {$cell_left + 2.0 + $core_width / 2.0}]
+box position 0 0
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrb l $rb_length nx 6
+select cell xrb
+clockwise 90
+select clear
+move_to xrb $rb_x $row_y(r)
+set rb_end [expr {$rb_length / 2.0 + 0.9975}]
+set strip_y {}
+for {set k 0} {$k < 6} {incr k} {
+    lappend strip_y [expr {$row_y(r) + 2.075 - 0.83 * $k}]
+}
+set left_end [expr {$rb_x - $rb_end}]
+set right_end [expr {$rb_x + $rb_end}]
+foreach {end first second} [list $right_end 1 2 $left_end 2 3 $right_end 3 4 $left_end 4 5] {
+    rect m1 [expr {$end - 0.125}] [lindex $strip_y $first] [expr {$end + 0.125}] [lindex $strip_y $second]
+}
+pin r rs [expr {$left_end - 0.6}] [stack [expr {$left_end - 0.6}] [lindex $strip_y 1] -1]
+foreach {end k} [list $left_end 0 $left_end 5 $right_end 0 $right_end 5] {
+    set x [expr {$end + 0.6}]
+    pin r avss $x [stack $x [lindex $strip_y $k] -1]
+}
+lappend right [expr {$rb_x + $rb_end + 3.0}]
+
+# CHANNELS
+set track_y [dict create]
+set track_left [dict create]
+foreach channel {p n s r} {
+    set index 0
+    foreach net $tracks($channel) {
+        dict set track_y $channel $net [expr {$channel_y($channel) - $track_pitch * $index}]
+        incr index
+    }
+}
+
+# Nets that reach more than one channel join on a third-metal spine at the right.
+set spine {}
+foreach net [lsort -unique [concat $tracks(p) $tracks(n) $tracks(s) $tracks(r)]] {
+    set count 0
+    foreach channel {p n s r} {
+        if {$net in $tracks($channel)} {incr count}
+    }
+    if {$count > 1} {lappend spine $net}
+}
+set spine_left [expr {[tcl::mathfunc::max {*}$right] + 2.0}]
+set spine_x [dict create]
+set index 0
+foreach net $spine {
+    dict set spine_x $net [expr {$spine_left + $track_pitch * $index}]
+    incr index
+}
+
+foreach channel {p n s r} {
+    set span [dict create]
+    foreach item $pins($channel) {
+        lassign $item net x y
+        set level [dict get $track_y $channel $net]
+        rect m3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $level
+        via2 $x $level
+        dict lappend span $net $x
+    }
+    foreach net $tracks($channel) {
+        set xs [dict get $span $net]
+        if {[dict exists $spine_x $net]} {lappend xs [dict get $spine_x $net]}
+        set level [dict get $track_y $channel $net]
+        rect m2 $cell_left [expr {$level - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$level + 0.15}]
+        if {![dict exists $track_left $net]} {
+            dict set track_left $net $level
+        }
+    }
+}
+
+# SPINE
+foreach net $spine {
+    set x [dict get $spine_x $net]
+    set ys {}
+    foreach channel {p n s r} {
+        if {[dict exists $track_y $channel $net]} {
+            set level [dict get $track_y $channel $net]
+            lappend ys $level
+            via2 $x $level
+        }
+    }
+    rect m3 [expr {$x - 0.15}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.15}] [tcl::mathfunc::max {*}$ys]
+}
+
+# PORTS
+# Each label sits at the left end of the port's first track.
+set index 1
+foreach net {avdd avss power_on power_on_b itail inorm itia vcasn} {
+    set y [dict get $track_left $net]
+    box values [grid $cell_left]um [grid [expr {$y - 0.15}]]um [grid [expr {$cell_left + 0.3}]]um [grid [expr {$y + 0.15}]]um
+    label $net center metal2
+    port make $index
+    incr index
+}
+
+# OUTPUT
+select top cell
+puts "demtra_bias: [expr {[box width] * 0.005}] x [expr {[box height] * 0.005}] um"
+drc on
+gds write demtra_bias.gds
+quit -noprompt
