@@ -704,3 +704,32 @@ Every DC sweep point started cold
    every bench printed the same figures in both modes (linearity within 0.00001% FS, the 30
    mismatch samples, sum_scale, frame at ss_cold, startup, pairs, powerdown, noise, tia_loop
    and wakeup).
+
+demtra_bias
+-----------
+
+The bias is drawn in layout/demtra_bias.tcl and signed off extracted in its own analog
+configuration. doc/demtra_bias.rst has the floorplan and the figures.
+
+Matched units moved Iref
+   We first drew xmn2a and xmn2b as eight copies of their partner's unit (two 5 um fingers
+   and two 10 um fingers), so that all nine units of each row were equal. With those fingers
+   in the schematic, Iref fell from 210.0 to 201.4 nA at tt (``signoff sim signoff/demtra.toml
+   startup --corner tt``, schematic, 2026-12-23). The kit's model of a 5 um finger is not
+   that of a 10 um one, and Rb was set on the 10 um fingers. We kept the schematic's finger
+   widths, so each unit of xmn2a is one 10 um finger placed about the two 5 um fingers of
+   xmn1a, and Iref is unchanged.
+
+Off-grid via cuts
+   The first drawing gave Magic's "Via1 width must be at least 0.26um" on the Rb risers,
+   whose centres (half the strip length plus 0.9975 um) lie off the 5 nm grid, so each edge
+   rounded on its own and gave 0.255 um cuts. The via procedures now round the centre before
+   they size the cut.
+
+Start-up after a fast ramp on the layout
+   The 10 us ramp case went from 6.89 us on the schematic to 13.18 us extracted at ss_cold
+   (``signoff run signoff/demtra_bias.toml``, 2026-12-23). The ramp couples into ng of the
+   dead loop through 49 fF to avdd and 40 fF to pg, so ng ends the ramp at 0.40 V instead of
+   0.34 V, xms6 holds st down longer and the injector acts about 5 us later. The row (25 us)
+   is met with a margin of almost 2 at every corner and crossing, so we left the wiring as it
+   is. Which shapes carry the two couplings was not analysed.
