@@ -147,7 +147,8 @@ own guard ring, and the wiring is painted, in the manner of demtra_normalizer.
   on the right.
 - Rb lies along the bottom as six strips of res_high_po_0p35 in one guard ring. The four inner
   strips are joined in series by first-metal jumpers at alternate ends, and the two outer
-  strips are dummies with both ends on avss.
+  strips are dummies with both ends on avss. The jumpers carry the labels rb1 to rb3, so the
+  extracted netlist keeps the schematic's names for the series nodes.
 - Every dummy transistor has gate, drain, source and body on its rail, so LVS drops it and the
   schematic has none.
 - Each row takes its pins on metal 3 straight to its own channel of metal 2 tracks, and nets

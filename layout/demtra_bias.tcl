@@ -313,8 +313,15 @@ for {set k 0} {$k < 6} {incr k} {
 }
 set left_end [expr {$rb_x - $rb_end}]
 set right_end [expr {$rb_x + $rb_end}]
-foreach {end first second} [list $right_end 1 2 $left_end 2 3 $right_end 3 4 $left_end 4 5] {
-    rect m1 [expr {$end - 0.125}] [lindex $strip_y $first] [expr {$end + 0.125}] [lindex $strip_y $second]
+foreach {end first second net} [list $right_end 1 2 rb1 $left_end 2 3 rb2 $right_end 3 4 rb3 $left_end 4 5 avss] {
+    set y1 [lindex $strip_y $first]
+    set y2 [lindex $strip_y $second]
+    rect m1 [expr {$end - 0.125}] $y1 [expr {$end + 0.125}] $y2
+    if {$net ne "avss"} {
+        set y [expr {($y1 + $y2) / 2.0}]
+        box values [grid [expr {$end - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$end + 0.1}]]um [grid [expr {$y + 0.1}]]um
+        label $net center metal1
+    }
 }
 pin r rs [expr {$left_end - 0.6}] [stack [expr {$left_end - 0.6}] [lindex $strip_y 1] -1]
 foreach {end k} [list $left_end 0 $left_end 5 $right_end 0 $right_end 5] {
