@@ -282,6 +282,18 @@ mirrors, the normalizer and the bias extracted and the amplifier from its schema
    * - wakeup, ss_cold (us)
      - 36.10
      - 35.8
+   * - wakeup, ff_hot (us)
+     - 43.24
+     - 43.2
+   * - powerdown, tt (nA)
+     - 0.077
+     - 0.044
+   * - powerdown, ss_cold (nA)
+     - 0.060
+     - 0.230
    * - powerdown, ff_hot (nA)
      - 0.127
      - 0.089
+
+The power-down figures are a few hundred picoamperes at most against 100 nA, and they move with
+the junction areas of the drawn fingers.
