@@ -295,5 +295,5 @@ mirrors, the normalizer and the bias extracted and the amplifier from its schema
      - 0.127
      - 0.089
 
-The power-down figures are a few hundred picoamperes at most against 100 nA, and they move with
-the junction areas of the drawn fingers.
+The power-down figures stay below 0.25 nA against 100 nA with either bias. We did not trace
+where their small differences come from.
