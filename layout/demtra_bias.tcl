@@ -270,9 +270,15 @@ proc nets_of {devices} {
     }
     return [lsort -unique $nets]
 }
-set tracks(p) [nets_of $rows(p)]
+set tracks(p) [concat [lsearch -all -inline -not -exact [nets_of $rows(p)] avdd] avdd]
 set tracks(n) [nets_of $rows(n)]
-set tracks(s) [nets_of $rows(s)]
+
+# ng keeps avss between itself and pg or avdd in the small row's channel and on the spine,
+# because coupling into ng during a fast supply ramp delays the start-up.
+set tracks(s) {power_on power_on_b su1 su2 su3 su4 st pg vcs vcasn ng avss avdd}
+if {[lsort $tracks(s)] ne [nets_of $rows(s)]} {
+    error "tracks of the small row do not match its nets"
+}
 set tracks(r) {rs avss}
 
 set top 0
@@ -350,6 +356,7 @@ foreach net [lsort -unique [concat $tracks(p) $tracks(n) $tracks(s) $tracks(r)]]
     }
     if {$count > 1} {lappend spine $net}
 }
+set spine [concat [lsearch -all -inline -not -regexp $spine {^(avss|ng)$}] avss ng]
 set spine_left [expr {[tcl::mathfunc::max {*}$right] + 2.0}]
 set spine_x [dict create]
 set index 0
