@@ -154,6 +154,10 @@ own guard ring, and the wiring is painted, in the manner of demtra_normalizer.
 - Each row takes its pins on metal 3 straight to its own channel of metal 2 tracks, and nets
   that reach more than one channel (avdd, avss, ng, pg, rs, vcasn) join on a metal 3 spine at
   the right edge.
+- avdd takes the track nearest the row in the channels of the PMOS row and the small row, so
+  its many risers cross no other track. In the small row's channel and on the spine, ng lies
+  next to avss and away from pg and avdd. Both keep a fast supply ramp from coupling into ng
+  (see Verification).
 
 The cell is 166.2 um by 102.7 um (17,063 um2).
 
@@ -167,11 +171,11 @@ device capacitance not included):
      - Total (fF)
      - Largest parts (fF)
    * - pg
-     - 317
-     - 70 to avdd, 40 to ng, 40 to px, 38 to avss, 28 to pgx
+     - 312
+     - 68 to avdd, 40 to px, 39 to avss, 28 to pgx, 24 to ng
    * - ng
-     - 256
-     - 84 to avss, 49 to avdd, 40 to pg, 27 to px
+     - 247
+     - 86 to avss, 41 to avdd, 27 to px, 24 to pg, 17 to ngx
    * - px
      - 118
      - 40 to pg, 31 to avss, 27 to ng, 20 to rs
@@ -179,11 +183,11 @@ device capacitance not included):
      - 79
      - 42 to avss, 20 to px, 10 to ng
    * - vcasn
-     - 77
-     - 26 to avss, 11 to avdd, 11 to vcs
+     - 81
+     - 19 to avss, 18 to avdd, 13 to ng, 11 to vcs
    * - itail, inorm, itia
-     - 41, 42, 42
-     - 7 to 16 to avdd, about 8 to 9 to each neighbouring track
+     - 39, 36, 40
+     - about 4 to avdd, 8 to 9 to each neighbouring track, 6 to pg
 
 The gates on pg (about 800 um2) and on ng (about 330 um2) hold far more capacitance than the
 wiring, but the couplings of ng to avdd and to pg matter at start-up (see Verification).
@@ -213,33 +217,32 @@ The run of 2026-12-23 ended in SIGNOFF PASS. The row allows 25 us.
      - Worst, schematic
      - Iref, extracted (nA)
    * - tt
-     - 6.90
-     - 9.26
-     - 9.26
+     - 6.67
+     - 8.84
+     - 8.84
      - 6.04
      - 210.0
    * - ss_cold
-     - 8.21
-     - 13.18
-     - 13.18
+     - 7.86
+     - 10.86
+     - 10.86
      - 6.89
      - 177.2
    * - ff_hot
-     - 5.83
-     - 7.73
-     - 7.73
+     - 5.65
+     - 7.56
+     - 7.56
      - 5.48
      - 252.1
 
 Iref is the same on the layout and the schematic within 0.1%. The start-up after a fast ramp
-is slower on the layout. At the end of the 10 us ramp at ss_cold, ng of the dead loop sits at
-0.40 V on the layout against 0.34 V on the schematic, because the ramp couples into ng through
-its 49 fF to avdd and 40 fF to pg. xms6 then holds st down for longer, and the injector acts
-about 5 us later. With either capacitor taken out of the extracted netlist, the same deck
-gave 10.5 us or 11.0 us.
+is slower on the layout, because the ramp couples into ng of the dead loop (41 fF to avdd and
+24 fF to pg). At the end of the 10 us ramp at ss_cold, ng sits at 0.39 V on the layout
+against 0.34 V on the schematic, xms6 holds st down for longer, and the injector acts later.
+The track order described above brought this case down from 13.18 us in the first drawing.
 
 Outside CI, the same bench on the extracted block at the crossings of design/crossings.toml
-(``signoff sim design/crossings.toml startup``, 2026-12-23) gave 9.2 to 11.6 us:
+(``signoff sim design/crossings.toml startup``, 2026-12-23) gave 9.1 to 10.1 us:
 
 .. list-table:: bias_startup at the crossings (us), extracted
    :header-rows: 1
@@ -248,19 +251,19 @@ Outside CI, the same bench on the extracted block at the crossings of design/cro
      - Worst
      - Iref (nA)
    * - ss, 1.62 V, 50 C
-     - 10.81
+     - 10.12
      - 229.9
    * - ff, 1.62 V, 0 C
-     - 11.61
+     - 10.11
      - 186.5
    * - ff, 1.62 V, 50 C
-     - 9.61
+     - 9.18
      - 211.8
    * - ss, 1.62 V, 0 C, low passives
-     - 11.58
+     - 9.30
      - 239.4
    * - ff, 1.98 V, 50 C, high passives
-     - 9.23
+     - 9.05
      - 186.8
 
 With the block's [[cell]] entry in the models configuration, every bench there simulates the
@@ -274,16 +277,16 @@ mirrors, the normalizer and the bias extracted and the amplifier from its schema
      - Extracted bias
      - Schematic bias (CI run of 2026-12-23)
    * - startup, tt (us)
-     - 9.26
+     - 8.84
      - 6.07
    * - wakeup, tt (us)
      - 40.24
      - 40.2
    * - wakeup, ss_cold (us)
-     - 36.10
+     - 36.18
      - 35.8
    * - wakeup, ff_hot (us)
-     - 43.24
+     - 43.25
      - 43.2
    * - powerdown, tt (nA)
      - 0.077

@@ -727,9 +727,12 @@ Off-grid via cuts
    they size the cut.
 
 Start-up after a fast ramp on the layout
-   The 10 us ramp case went from 6.89 us on the schematic to 13.18 us extracted at ss_cold
-   (``signoff run signoff/demtra_bias.toml``, 2026-12-23). The ramp couples into ng of the
-   dead loop through 49 fF to avdd and 40 fF to pg, so ng ends the ramp at 0.40 V instead of
-   0.34 V, xms6 holds st down longer and the injector acts about 5 us later. The row (25 us)
-   is met with a margin of almost 2 at every corner and crossing, so we left the wiring as it
-   is. Which shapes carry the two couplings was not analysed.
+   In the first drawing the 10 us ramp case went from 6.89 us on the schematic to 13.18 us
+   extracted at ss_cold (``signoff run signoff/demtra_bias.toml``, 2026-12-23). The ramp
+   coupled into ng of the dead loop through 49 fF to avdd and 40 fF to pg, so ng ended the
+   ramp at 0.40 V instead of 0.34 V, xms6 held st down longer and the injector acted about
+   5 us later. ngspice on a copy of the run's ss_cold deck, with either capacitor taken out
+   of the extracted netlist, gave 10.5 or 11.0 us. We put avss between ng and pg in the small row's channel and on the
+   spine, and gave avdd the track nearest each PMOS row, so that its risers cross no other
+   track. ng to pg fell to 24 fF and ng to avdd to 41 fF, ng ends the ramp at 0.39 V, and
+   the case now reads 10.86 us at ss_cold.
