@@ -270,11 +270,12 @@ proc nets_of {devices} {
     }
     return [lsort -unique $nets]
 }
+# TRACK ORDER
+# Coupling into ng during a fast supply ramp delays the start-up. avdd takes the track
+# nearest each PMOS row, so its many risers cross no other track, and ng keeps avss
+# between itself and pg or avdd in the small row's channel and on the spine.
 set tracks(p) [concat [lsearch -all -inline -not -exact [nets_of $rows(p)] avdd] avdd]
 set tracks(n) [nets_of $rows(n)]
-
-# ng keeps avss between itself and pg or avdd in the small row's channel and on the spine,
-# because coupling into ng during a fast supply ramp delays the start-up.
 set tracks(s) {power_on power_on_b su1 su2 su3 su4 st pg vcs vcasn ng avss avdd}
 if {[lsort $tracks(s)] ne [nets_of $rows(s)]} {
     error "tracks of the small row do not match its nets"
