@@ -3,7 +3,7 @@ package provide demtra::fit 1.0
 
 namespace eval demtra::fit {
     namespace export read_table line inl_pct_fs worst_abs sum_change_pct_fs polynomial\
-        residuals inl_difference_pct_fs settle_time lag_time_constant rising_edge
+        solve plane plane_pct_fs residuals inl_difference_pct_fs settle_time lag_time_constant rising_edge
 }
 
 # TABLE READING
@@ -114,7 +114,7 @@ proc demtra::fit::sum_change_pct_fs {xs curves} {
 }
 
 # POLYNOMIAL
-# Least squares through the normal equations, solved by elimination with partial pivoting.
+# Least squares through the normal equations.
 # Result: coefficients c0 .. c(degree) of y = c0 + c1 x + c2 x^2 + ...
 proc demtra::fit::polynomial {xs ys degree} {
     set count [llength $xs]
@@ -139,6 +139,16 @@ proc demtra::fit::polynomial {xs ys degree} {
         lappend matrix $line
     }
 
+    if {[catch {solve $matrix} coefficients]} {
+        error "the x values do not spread enough for degree $degree"
+    }
+    return $coefficients
+}
+
+# NORMAL EQUATIONS
+# matrix: the rows of an augmented square system. Elimination with partial pivoting.
+proc demtra::fit::solve {matrix} {
+    set size [llength $matrix]
     for {set pivot 0} {$pivot < $size} {incr pivot} {
         set best $pivot
         for {set row $pivot} {$row < $size} {incr row} {
@@ -147,7 +157,7 @@ proc demtra::fit::polynomial {xs ys degree} {
             }
         }
         if {abs([lindex $matrix $best $pivot]) < 1e-12} {
-            error "the x values do not spread enough for degree $degree"
+            error "the normal equations are singular"
         }
         set swap [lindex $matrix $pivot]
         lset matrix $pivot [lindex $matrix $best]
@@ -265,4 +275,45 @@ proc demtra::fit::rising_edge {times values level} {
         set previous_value $value
     }
     error "no rising crossing of $level"
+}
+
+# PLANE
+# Least squares of z = c0 + cx x + cy y. Result: c0 cx cy.
+proc demtra::fit::plane {xs ys zs} {
+    set count [llength $xs]
+    if {$count != [llength $ys] || $count != [llength $zs] || $count < 4} {
+        error "a plane needs at least four x, y, z triples of equal count"
+    }
+    set basis [list [lrepeat $count 1.0] $xs $ys]
+    set matrix {}
+    foreach row $basis {
+        set line {}
+        foreach column [concat $basis [list $zs]] {
+            set sum 0.0
+            foreach a $row b $column {
+                set sum [expr {$sum + $a*$b}]
+            }
+            lappend line $sum
+        }
+        lappend matrix $line
+    }
+    if {[catch {solve $matrix} coefficients]} {
+        error "the x and y values do not spread over a plane"
+    }
+    return $coefficients
+}
+
+# RESIDUAL FROM THE FITTED PLANE
+# Largest residual from the plane, in % of the full scale of x's own line (2 x its gain).
+proc demtra::fit::plane_pct_fs {xs ys zs} {
+    lassign [line $xs $zs] slope offset
+    if {$slope == 0} {
+        error "the fitted gain is zero"
+    }
+    lassign [plane $xs $ys $zs] constant x_gain y_gain
+    set residuals {}
+    foreach x $xs y $ys z $zs {
+        lappend residuals [expr {$z - ($constant + $x_gain*$x + $y_gain*$y)}]
+    }
+    return [expr {100.0*[worst_abs $residuals]/(2.0*abs($slope))}]
 }

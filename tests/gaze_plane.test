@@ -1,0 +1,153 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts fit.tcl]
+
+# The bench's grid in the order of its sweep: row by row in y, turning back at each row end.
+proc plane_grid {from to step} {
+    set count [expr {round(($to - $from)/$step)}]
+    set points {}
+    for {set row 0} {$row <= $count} {incr row} {
+        for {set index 0} {$index <= $count} {incr index} {
+            set column [expr {$row % 2 ? $count - $index : $index}]
+            lappend points [list [expr {$from + $column*$step}] [expr {$from + $row*$step}]]
+        }
+    }
+    return $points
+}
+
+# Rows as wrdata writes v(x), v(y) and v(out) of the sweep: t, x, t, y, t, out.
+proc plane_table {points script} {
+    set text ""
+    set step 0
+    foreach point $points {
+        lassign $point x y
+        append text [format " %e  %e  %e  %e  %e  %s\n" $step $x $step $y $step \
+            [apply [list {x y} $script] $x $y]]
+        incr step
+    }
+    return $text
+}
+
+proc plane_run {table} {
+    global root
+    set folder [makeDirectory run_gaze_plane]
+    if {$table ne ""} {
+        makeFile $table gaze_plane.dat $folder
+    }
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) $folder
+    try {
+        return [exec tclsh [file join $root scripts gaze_plane.tcl] 2>@1]
+    } finally {
+        unset ::env(SIGNOFF_DIR)
+        if {$saved ne ""} { array set ::env $saved }
+        removeDirectory run_gaze_plane
+    }
+}
+
+proc plane_figures {output names} {
+    set values {}
+    foreach name $names {
+        if {![regexp -line "^$name = (\\S+)\$" $output -> value]} {
+            error "no $name in: $output"
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+proc plane_near {value expected {tolerance 1e-9}} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+set grid [plane_grid -0.4 0.4 0.1]
+
+# PLANE FIT
+test gaze_plane-fit-1 {a known plane is recovered} -body {
+    set xs [lmap point $grid {lindex $point 0}]
+    set ys [lmap point $grid {lindex $point 1}]
+    set zs [lmap x $xs y $ys {expr {0.9 + 0.45*$x - 0.003*$y}}]
+    lmap value [demtra::fit::plane $xs $ys $zs] expected {0.9 0.45 -0.003} {plane_near $value $expected 1e-12}
+} -result {1 1 1}
+
+# On a square grid x y is orthogonal to 1, x and y, so 0.009 x y stays whole in the
+# residual: 0.009 x 0.16 at the corners, over a full scale of 0.9 V, is 0.16% FS.
+test gaze_plane-fit-2 {a saddle gives its known residual from the plane} -body {
+    set xs [lmap point $grid {lindex $point 0}]
+    set ys [lmap point $grid {lindex $point 1}]
+    set zs [lmap x $xs y $ys {expr {0.9 + 0.45*$x + 0.02*$y + 0.009*$x*$y}}]
+    plane_near [demtra::fit::plane_pct_fs $xs $ys $zs] 0.16 1e-9
+} -result 1
+
+test gaze_plane-fit-3 {y values that do not spread are refused} -body {
+    demtra::fit::plane {-0.4 0 0.4 0.2} {0 0 0 0} {0.72 0.9 1.08 0.99}
+} -returnCodes error -match glob -result {*do not spread over a plane*}
+
+test gaze_plane-fit-4 {lists of unequal length are refused} -body {
+    demtra::fit::plane {-0.4 0 0.4 0.2} {0 0.1 0 0.1} {0.72 0.9 1.08}
+} -returnCodes error -match glob -result {*equal count*}
+
+# GAZE PLANE SCRIPT
+# out = 0.9 + 0.45 x + 0.0045 y + 0.009 x y. x's own line keeps the y term and the saddle,
+# 0.0018 + 0.00144 V at (0.4, 0.4), which is 0.36% FS. The plane removes the y term and
+# leaves 0.16% FS. The y term moves out by 0.0018 V, or 0.2% FS, from y = 0 to +0.4.
+test gaze_plane-1 {a y term and a saddle give their known figures} -body {
+    plane_figures [plane_run [plane_table $grid {format %.9e [expr {0.9 + 0.45*$x + 0.0045*$y + 0.009*$x*$y}]}]] \
+        {gain_v x_line_pct_fs affine_pct_fs cross_pct_fs}
+} -result {0.450000 0.36000 0.16000 0.20000}
+
+test gaze_plane-2 {a y term of the other sign keeps its sign} -body {
+    plane_figures [plane_run [plane_table $grid {format %.9e [expr {0.9 + 0.45*$x - 0.0045*$y + 0.009*$x*$y}]}]] \
+        {x_line_pct_fs affine_pct_fs cross_pct_fs}
+} -result {0.36000 0.16000 -0.20000}
+
+test gaze_plane-3 {an inverted transfer gives the same residuals} -body {
+    plane_figures [plane_run [plane_table $grid {format %.9e [expr {0.9 - 0.45*$x - 0.0045*$y - 0.009*$x*$y}]}]] \
+        {gain_v x_line_pct_fs affine_pct_fs cross_pct_fs}
+} -result {-0.450000 0.36000 0.16000 0.20000}
+
+# A bump of a, -2a and a at x = -0.4, 0 and +0.4 on one row is orthogonal to 1, x and y, so
+# neither fit takes any of it. Bumps of 0.9 and 1.8 mV at the centre of the first and last
+# rows leave 0.1 and 0.2% FS.
+proc bumped {first last} {
+    format {
+        set bump [expr {abs($x) < 1e-9 ? -2.0 : (abs(abs($x) - 0.4) < 1e-9 ? 1.0 : 0.0)}]
+        set size [expr {abs($y + 0.4) < 1e-9 ? %s : (abs($y - 0.4) < 1e-9 ? %s : 0.0)}]
+        format %%.9e [expr {0.9 + 0.45*$x + $bump*$size}]
+    } $first $last
+}
+
+test gaze_plane-4 {the larger bump sets both figures, first row or last} -body {
+    list [plane_figures [plane_run [plane_table $grid [bumped 0.00045 -0.0009]]] {x_line_pct_fs affine_pct_fs}] \
+        [plane_figures [plane_run [plane_table $grid [bumped -0.0009 0.00045]]] {x_line_pct_fs affine_pct_fs}]
+} -result {{0.20000 0.20000} {0.20000 0.20000}}
+
+test gaze_plane-5 {a missing table fails} -body {
+    plane_run ""
+} -returnCodes error -match glob -result {*no table at*}
+
+test gaze_plane-6 {a garbled row fails} -body {
+    set text [plane_table $grid {format %.9e [expr {0.9 + 0.45*$x}]}]
+    plane_run [string map {" 9.000000000e-01" " 9.0000OO000e-01"} $text]
+} -returnCodes error -match glob -result {*is not a number*}
+
+test gaze_plane-7 {a coarser grid fails} -body {
+    plane_run [plane_table [plane_grid -0.4 0.4 0.2] {format %.9e [expr {0.9 + 0.45*$x}]}]
+} -returnCodes error -match glob -result {*not the 81*}
+
+test gaze_plane-8 {two steps on one row fail} -body {
+    set text [plane_table $grid {format %.9e [expr {0.9 + 0.45*$x}]}]
+    plane_run [regsub {^( \S+  \S+  )\S+} $text {\1 9.0e+00}]
+} -returnCodes error -match glob -result {*on one row*}
+
+test gaze_plane-9 {a point off the grid fails} -body {
+    set points [lreplace $grid 40 40 {0.05 0.0}]
+    plane_run [plane_table $points {format %.9e [expr {0.9 + 0.45*$x}]}]
+} -returnCodes error -match glob -result {*not a point of the grid*}
+
+test gaze_plane-10 {a point taken twice fails} -body {
+    set points [lreplace $grid 40 40 [lindex $grid 39]]
+    plane_run [plane_table $points {format %.9e [expr {0.9 + 0.45*$x}]}]
+} -returnCodes error -match glob -result {*twice*}
