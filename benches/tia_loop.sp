@@ -40,15 +40,12 @@ cload out 0 2p
 
 .control
 set num_threads=1
-let worst_pm = 360
-let worst_loaded_pm = 360
-let worst_released_pm = 360
-let worst_follower_pm = 360
 
 * CASES
 * n, z, p: the 42 uA sum at x = -0.8, 0 and +0.8 with the host's 2 pF. nr, pr: the same
 * extremes with the host's switch open (0.2 pF of switch and wire). l, h: 4 x 2 and
-* 4 x 20 uA, where the follower runs slowest and fastest.
+* 4 x 20 uA, where the follower runs slowest and fastest. scripts/tia_loop.tcl reads the
+* loop gain of each case and needs exactly these cases.
 * Every analysis opens a plot of its own, so the bookkeeping stays in the const plot.
 compose pair12 values 2.1 10.5 18.9 2.1 18.9 2 20
 compose pair34 values 18.9 10.5 2.1 18.9 2.1 2 20
@@ -83,27 +80,7 @@ foreach case n z p nr pr l h
     let loop = loop_gain({$voltage_run}.v(xdut.inn), -{$current_run}.i(v.xdut.vprobe))
     let gain_db = db(loop)
     let phase_deg = 180/pi*cph(loop)
-    meas ac crossover when gain_db=0
-    meas ac phase_at_crossover find phase_deg at=crossover
-    let pm = 180 + phase_at_crossover
-    let dc_gain = gain_db[0]
-    let ugf_mhz = crossover/1e6
-    echo "loop_$case: gain $&dc_gain dB, crossover $&ugf_mhz MHz, phase margin $&pm deg"
-    set margin = "$&pm"
-    setplot const
-    let pm = $margin
-    if pm < worst_pm
-      let worst_pm = pm
-    end
-    if capacitance < 1e-12
-      if pm < worst_released_pm
-        let worst_released_pm = pm
-      end
-    else
-      if pm < worst_loaded_pm
-        let worst_loaded_pm = pm
-      end
-    end
+    wrdata loop_{$case}.dat gain_db phase_deg
   end
 
   * SA FOLLOWER LOOP
@@ -121,28 +98,11 @@ foreach case n z p nr pr l h
     let loop = loop_gain({$voltage_run}.v(xdut.fgate), -{$current_run}.i(v.xdut.vfprobe))
     let gain_db = db(loop)
     let phase_deg = 180/pi*cph(loop)
-    meas ac crossover when gain_db=0
-    meas ac phase_at_crossover find phase_deg at=crossover
-    let pm = 180 + phase_at_crossover
-    let dc_gain = gain_db[0]
-    let ugf_mhz = crossover/1e6
-    echo "follower_$case: gain $&dc_gain dB, crossover $&ugf_mhz MHz, phase margin $&pm deg"
-    set margin = "$&pm"
-    setplot const
-    let pm = $margin
-    if pm < worst_follower_pm
-      let worst_follower_pm = pm
-    end
+    wrdata follower_{$case}.dat gain_db phase_deg
   end
 
   setplot const
   let index = index + 1
 end
-
-setplot const
-echo "phase_margin_deg = $&worst_pm"
-echo "phase_margin_loaded_deg = $&worst_loaded_pm"
-echo "phase_margin_released_deg = $&worst_released_pm"
-echo "follower_phase_margin_deg = $&worst_follower_pm"
 .endc
 .end

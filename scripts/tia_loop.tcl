@@ -1,0 +1,35 @@
+# Phase margins of the tia_loop bench, from the loop-gain tables that its deck wrote.
+source [file join [file dirname [info script]] loop.tcl]
+
+# CASES
+# The deck's cases: the amplifier with the host's 2 pF (n, z, p) and with its switch open
+# (nr, pr), the follower at the 42 uA sum and at 4 x 2 and 4 x 20 uA (l, h).
+set amplifier_cases {n loaded z loaded p loaded nr released pr released}
+set follower_cases {n z p l h}
+
+proc case_margin {name} {
+    lassign [demtra::loop::margin [file join $::env(SIGNOFF_DIR) $name.dat]] gain crossover phase margin
+    puts [format "crossover = %e" $crossover]
+    puts [format "phase_at_crossover = %e" $phase]
+    puts [format "%s: gain %g dB, crossover %g MHz, phase margin %g deg" $name $gain [expr {$crossover/1e6}] $margin]
+    return $margin
+}
+
+# MARGINS
+set all {}
+set loaded {}
+set released {}
+foreach {case load} $amplifier_cases {
+    set margin [case_margin loop_$case]
+    lappend all $margin
+    lappend $load $margin
+}
+set follower {}
+foreach case $follower_cases {
+    lappend follower [case_margin follower_$case]
+}
+
+puts [format "phase_margin_deg = %g" [demtra::loop::worst $all]]
+puts [format "phase_margin_loaded_deg = %g" [demtra::loop::worst $loaded]]
+puts [format "phase_margin_released_deg = %g" [demtra::loop::worst $released]]
+puts [format "follower_phase_margin_deg = %g" [demtra::loop::worst $follower]]
