@@ -1,6 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts fit.tcl]
 source [file join $root scripts deck.tcl]
+source [file join $root scripts model_fit.tcl]
 
 proc fail {message} {demtra::deck::stop model $message}
 proc need {name} {demtra::deck::environment model $name}
@@ -59,16 +60,8 @@ set offset [expr {$constant - 0.9}]
 # WAKE-UP FIT
 # The slowest case of the wakeup bench sets the lag, which then starts where that case's
 # output stood at the edge and enters the same 0.1% band at the same time.
-set slowest {}
-foreach case {x0 plus minus} {
-    foreach name [list settle_${case}_us out_${case}_v out_${case}_start_v] {
-        if {![dict exists $wakeup $name]} {
-            fail "the wakeup bench gave no $name"
-        }
-    }
-    if {$slowest eq "" || [dict get $wakeup settle_${case}_us] > [dict get $wakeup settle_${slowest}_us]} {
-        set slowest $case
-    }
+if {[catch {demtra::model::slowest_case $wakeup {x0 plus minus}} slowest]} {
+    fail $slowest
 }
 set transistor_settle [expr {1e-6*[dict get $wakeup settle_${slowest}_us]}]
 set off [dict get $wakeup out_${slowest}_start_v]
@@ -108,12 +101,15 @@ foreach row $model_rows x $xs {
 }
 
 # FIGURES
+if {[catch {demtra::model::quadratic_pct_fs $xs $gain $a2} quadratic]} {
+    fail $quadratic
+}
 puts [format "gain_v = %.6f" $gain]
 puts [format "offset_v = %.5e" $offset]
 puts [format "a2_v = %.5e" $a2]
 puts [format "a3_v = %.5e" $a3]
 puts [format "tau_us = %.4f" [expr {1e6*$tau}]]
-puts [format "quadratic_pct_fs = %.5f" [demtra::fit::inl_pct_fs $xs [lmap x $xs {expr {$gain*$x + $a2*$x*$x}}]]]
+puts [format "quadratic_pct_fs = %.5f" $quadratic]
 puts [format "off_v = %.5f" $off]
 puts [format "transistor_settle_us = %.3f" [expr {1e6*$transistor_settle}]]
 puts [format "model_settle_us = %.3f" [expr {1e6*$model_settle}]]
