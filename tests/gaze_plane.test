@@ -92,21 +92,30 @@ test gaze_plane-fit-4 {lists of unequal length are refused} -body {
 # GAZE PLANE SCRIPT
 # out = 0.9 + 0.45 x + 0.0045 y + 0.009 x y. x's own line keeps the y term and the saddle,
 # 0.0018 + 0.00144 V at (0.4, 0.4), which is 0.36% FS. The plane removes the y term and
-# leaves 0.16% FS. The y term moves out by 0.0018 V, or 0.2% FS, from y = 0 to +0.4.
+# leaves 0.16% FS, and so does the five-point map, whose points all have x y = 0. The y term
+# moves out by 0.0018 V, or 0.2% FS, from y = 0 to +0.4.
 test gaze_plane-1 {a y term and a saddle give their known figures} -body {
     plane_figures [plane_run [plane_table $grid {format %.9e [expr {0.9 + 0.45*$x + 0.0045*$y + 0.009*$x*$y}]}]] \
-        {gain_v x_line_pct_fs affine_pct_fs cross_pct_fs}
-} -result {0.450000 0.36000 0.16000 0.20000}
+        {gain_v x_line_pct_fs affine_pct_fs five_point_pct_fs cross_pct_fs}
+} -result {0.450000 0.36000 0.16000 0.16000 0.20000}
 
 test gaze_plane-2 {a y term of the other sign keeps its sign} -body {
     plane_figures [plane_run [plane_table $grid {format %.9e [expr {0.9 + 0.45*$x - 0.0045*$y + 0.009*$x*$y}]}]] \
-        {x_line_pct_fs affine_pct_fs cross_pct_fs}
-} -result {0.36000 0.16000 -0.20000}
+        {x_line_pct_fs affine_pct_fs five_point_pct_fs cross_pct_fs}
+} -result {0.36000 0.16000 0.16000 -0.20000}
 
-test gaze_plane-3 {an inverted transfer gives the same residuals} -body {
+# 0.009 x^2 leaves 0.009 (0.16 - 0.6/9) V at the ends of x's line, 0.09333% FS, and the same
+# after the plane. The five-point map goes through x = 0 and +-0.4, so it leaves 0.009 x 0.16
+# V at the corners against the middle, 0.16% FS.
+test gaze_plane-3 {a bow in x is fitted better by least squares than by five points} -body {
+    plane_figures [plane_run [plane_table $grid {format %.9e [expr {0.9 + 0.45*$x + 0.009*$x*$x}]}]] \
+        {x_line_pct_fs affine_pct_fs five_point_pct_fs cross_pct_fs}
+} -result {0.09333 0.09333 0.16000 0.00000}
+
+test gaze_plane-4 {an inverted transfer gives the same residuals} -body {
     plane_figures [plane_run [plane_table $grid {format %.9e [expr {0.9 - 0.45*$x - 0.0045*$y - 0.009*$x*$y}]}]] \
-        {gain_v x_line_pct_fs affine_pct_fs cross_pct_fs}
-} -result {-0.450000 0.36000 0.16000 0.20000}
+        {gain_v x_line_pct_fs affine_pct_fs five_point_pct_fs cross_pct_fs}
+} -result {-0.450000 0.36000 0.16000 0.16000 0.20000}
 
 # A bump of a, -2a and a at x = -0.4, 0 and +0.4 on one row is orthogonal to 1, x and y, so
 # neither fit takes any of it. Bumps of 0.9 and 1.8 mV at the centre of the first and last
@@ -119,35 +128,35 @@ proc bumped {first last} {
     } $first $last
 }
 
-test gaze_plane-4 {the larger bump sets both figures, first row or last} -body {
+test gaze_plane-5 {the larger bump sets both figures, first row or last} -body {
     list [plane_figures [plane_run [plane_table $grid [bumped 0.00045 -0.0009]]] {x_line_pct_fs affine_pct_fs}] \
         [plane_figures [plane_run [plane_table $grid [bumped -0.0009 0.00045]]] {x_line_pct_fs affine_pct_fs}]
 } -result {{0.20000 0.20000} {0.20000 0.20000}}
 
-test gaze_plane-5 {a missing table fails} -body {
+test gaze_plane-6 {a missing table fails} -body {
     plane_run ""
 } -returnCodes error -match glob -result {*no table at*}
 
-test gaze_plane-6 {a garbled row fails} -body {
+test gaze_plane-7 {a garbled row fails} -body {
     set text [plane_table $grid {format %.9e [expr {0.9 + 0.45*$x}]}]
     plane_run [string map {" 9.000000000e-01" " 9.0000OO000e-01"} $text]
 } -returnCodes error -match glob -result {*is not a number*}
 
-test gaze_plane-7 {a coarser grid fails} -body {
+test gaze_plane-8 {a coarser grid fails} -body {
     plane_run [plane_table [plane_grid -0.4 0.4 0.2] {format %.9e [expr {0.9 + 0.45*$x}]}]
 } -returnCodes error -match glob -result {*not the 81*}
 
-test gaze_plane-8 {two steps on one row fail} -body {
+test gaze_plane-9 {two steps on one row fail} -body {
     set text [plane_table $grid {format %.9e [expr {0.9 + 0.45*$x}]}]
     plane_run [regsub {^( \S+  \S+  )\S+} $text {\1 9.0e+00}]
 } -returnCodes error -match glob -result {*on one row*}
 
-test gaze_plane-9 {a point off the grid fails} -body {
+test gaze_plane-10 {a point off the grid fails} -body {
     set points [lreplace $grid 40 40 {0.05 0.0}]
     plane_run [plane_table $points {format %.9e [expr {0.9 + 0.45*$x}]}]
 } -returnCodes error -match glob -result {*not a point of the grid*}
 
-test gaze_plane-10 {a point taken twice fails} -body {
+test gaze_plane-11 {a point taken twice fails} -body {
     set points [lreplace $grid 40 40 [lindex $grid 39]]
     plane_run [plane_table $points {format %.9e [expr {0.9 + 0.45*$x}]}]
 } -returnCodes error -match glob -result {*twice*}
