@@ -704,3 +704,119 @@ Every DC sweep point started cold
    every bench printed the same figures in both modes (linearity within 0.00001% FS, the 30
    mismatch samples, sum_scale, frame at ss_cold, startup, pairs, powerdown, noise, tia_loop
    and wakeup).
+
+Gaze plane
+----------
+
+Every x bench holds I1 = I2 and I3 = I4, so y is 0 in all of them, and a y term that
+mismatch adds to out had not been measured. The gaze_plane bench drives the whole analog
+core, built as in the linearity bench, over both axes at a 42 uA sum::
+
+    I1 = S(1 + x + y)/4    I2 = S(1 + x - y)/4    I3 = S(1 - x - y)/4    I4 = S(1 - x + y)/4
+
+so that x = ((I1 - I4) + (I2 - I3))/S and y = ((I1 - I2) + (I4 - I3))/S. x and y run from
+-0.4 to +0.4 in steps of 0.1 (81 points), which keeps abs(x) + abs(y) at most 0.8 and every
+input at 2.1 uA or more. scripts/gaze_plane.tcl fits x's own least-squares line over all 81
+points, which is the start-up calibration taken over every y, and a plane in x and y. Full
+scale is twice the gain of x's line, as in the linearity bench. It prints:
+
+.. list-table:: gaze_plane figures
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - x_line_pct_fs
+     - largest residual from x's own line, the figure of both rows
+   * - affine_pct_fs
+     - largest residual from the plane fitted in x and y
+   * - five_point_pct_fs
+     - largest residual after the five-point map described below
+   * - cross_pct_fs
+     - shift of out along the plane as y goes from 0 to +0.4, signed
+
+The gaze_plane row holds x_line_pct_fs to 0.4% FS at every corner without mismatch, and the
+gaze_plane_mismatch row holds it to 0.8% FS on the worst of 30 fixed-seed mismatch samples
+at tt, as the nonlinearity rows do.
+
+The bench sweeps one source, t, and derives x and y from it, so that the walk goes row by
+row and turns back at each row end. We tried a nested sweep first (vx inside vy). It starts
+every row from a cold operating point with gmin stepping, and at 0.1 steps it took 47 s at tt
+and 65 to 70 s a mismatch sample. At 0.2 steps (25 points) it took 26 to 30 s, and it read
+up to 0.006% FS less than the 81 points on the nominal run and two mismatch samples, because
+the largest residuals do not all sit on the coarse grid. The single walk took 17 s for all
+81 points in its first run at tt, so we kept 0.1 steps. In the 30-sample run below, with
+the machine shared, the 31 runs took 20 to 58 s each (13.0 minutes at one core).
+
+Results
+~~~~~~~
+
+All figures are on the extracted mirrors and normalizer, with the bias and the amplifier
+from their schematics (signoff marks the rows "on the schematic"), from ``signoff sim
+signoff/demtra.toml gaze_plane --corner CORNER --samples 0`` on 2026-12-23 for the
+nominal rows, and from ``signoff sim signoff/demtra.toml gaze_plane --corner tt -j 1`` on
+the same day for the 30 samples.
+
+.. list-table:: gaze_plane bench, % FS
+   :header-rows: 1
+
+   * - Run
+     - x_line_pct_fs
+     - affine_pct_fs
+     - five_point_pct_fs
+     - cross_pct_fs
+   * - tt
+     - 0.01204
+     - 0.01204
+     - 0.01347
+     - 0
+   * - ss_cold
+     - 0.0028
+     - 0.0028
+     - 0.00261
+     - 0
+   * - ff_hot
+     - 0.01889
+     - 0.01889
+     - 0.02239
+     - 0
+   * - tt, 30 mismatch samples
+     - 0.04211 to 0.28895 (sample 27)
+     - 0.03968 to 0.13898 (sample 29)
+     - 0.04955 to 0.16974 (sample 29)
+     - -0.22817 to +0.21033
+
+Without mismatch out does not depend on y, and the plane takes nothing that x's line
+leaves. With mismatch the cross term reaches 0.23% FS and makes most of the x_line figure,
+and the plane leaves at most 0.139% FS, which is the bend of the transfer.
+
+For the datasheet
+~~~~~~~~~~~~~~~~~
+
+Over the gaze plane (x and y from -0.4 to +0.4 at a 42 uA sum), out stays within 0.29% FS of
+the straight line in x on the worst of 30 mismatch samples at tt, and within 0.019% FS at
+every corner without mismatch (extracted mirrors and normalizer). Most of the mismatch figure
+is a term in y, up to 0.23% FS as y goes from 0 to 0.4. A host calibration removes it with an
+affine map taken at five gaze points, the centre and the two ends of each axis. With out
+read at those points, the offset is out at the centre, the gain in x is the difference
+between the x ends over their spacing in x, and the term in y is the difference between the
+y ends over their spacing in y. Applied to the grid with the ends at x or y = +-0.4, this map
+leaves at most 0.17% FS on the worst sample (0.14% FS for a least-squares plane). The host
+needs y to apply the term in y, which the second axis on the shared denominator will give.
+
+Design failures
+~~~~~~~~~~~~~~~
+
+A failed meas in the tia_loop deck
+   The deck found each crossover with ``meas ... when gain_db=0``. A meas that fails keeps
+   the value of the last case, so a loop that never crossed 0 dB would have printed the
+   margin of the case before it. The deck now writes each case's gain and phase, and
+   scripts/tia_loop.tcl finds the crossover and the phase there by the same linear
+   interpolation in frequency, fails when there is no crossing or no table, and takes the
+   worst of each group. At tt every figure, every crossover and every phase at crossover
+   came out the same as before (``signoff sim signoff/demtra.toml tia_loop --corner tt``,
+   values.csv identical). Only the informational line of follower_l moved in its last digit
+   (80.3224 to 80.3223 deg).
+
+Nested sweep restarted cold
+   The first gaze-plane deck nested vx inside vy. Each new row began with gmin stepping,
+   which took more than half of the run time. The single walk described above removed it.
