@@ -803,6 +803,19 @@ y ends over their spacing in y. Applied to the grid with the ends at x or y = +-
 leaves at most 0.17% FS on the worst sample (0.14% FS for a least-squares plane). The host
 needs y to apply the term in y, which the second axis on the shared denominator will give.
 
+Measurement scripts
+~~~~~~~~~~~~~~~~~~~
+
+Two more measurements moved out of their benches into tested Tcl, with the same figures:
+
+- The model bench's square-term figure (quadratic_pct_fs, the side_balance row) and its pick
+  of the slowest wake-up case are procedures in scripts/model_fit.tcl. At tt the twelve
+  figures of ``signoff sim signoff/demtra.toml model --corner tt`` came out the same before
+  and after the move, on 2026-12-23 (quadratic_pct_fs 0.00044, model agreement 0.00289% FS).
+- The tia_loop deck writes the loop gain of each case, and scripts/tia_loop.tcl (with
+  scripts/loop.tcl) finds the crossover and the margin and takes the worst of each group,
+  as described under the design failures below.
+
 Design failures
 ~~~~~~~~~~~~~~~
 
@@ -815,7 +828,9 @@ A failed meas in the tia_loop deck
    worst of each group. At tt every figure, every crossover and every phase at crossover
    came out the same as before (``signoff sim signoff/demtra.toml tia_loop --corner tt``,
    values.csv identical). Only the informational line of follower_l moved in its last digit
-   (80.3224 to 80.3223 deg).
+   (80.3224 to 80.3223 deg). At ss_cold and ff_hot the script gave 78.6628 and 69.9169 deg
+   for the amplifier and 78.3163 and 77.9235 deg for the follower, which round to the
+   figures of the last CI run (same command, 2026-12-23).
 
 Nested sweep restarted cold
    The first gaze-plane deck nested vx inside vy. Each new row began with gmin stepping,
