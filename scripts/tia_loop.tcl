@@ -7,6 +7,8 @@ source [file join [file dirname [info script]] loop.tcl]
 set amplifier_cases {n loaded z loaded p loaded nr released pr released}
 set follower_cases {n z p l h}
 
+# Each case prints crossover and phase_at_crossover under the names that meas gave them when
+# the deck measured them, because signoff reads those lines as figures too.
 proc case_margin {name} {
     lassign [demtra::loop::margin [file join $::env(SIGNOFF_DIR) $name.dat]] gain crossover phase margin
     puts [format "crossover = %e" $crossover]
