@@ -23,7 +23,6 @@ set folder [need SIGNOFF_DIR]
 set header [need SIGNOFF_HEADER]
 set netlist [need SIGNOFF_NETLIST]
 set vdd [need SIGNOFF_VDD]
-set kit_cells [file join [need PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 if {![file readable [file join $root build demtra_model.osdi]]} {
     fail "build/demtra_model.osdi is missing (make model)"
 }
@@ -34,7 +33,7 @@ cd $folder
 # The linearity and wakeup benches as they are, on this corner's netlist.
 file delete -force linearity.dat
 if {[catch {
-    set transistors [list $header $netlist $kit_cells]
+    set transistors [list $header $netlist]
     demtra::deck::run transistor_transfer [demtra::deck::flatten [file join $root benches linearity.sp] $transistors $root]
     set wakeup [demtra::deck::figures [demtra::deck::run transistor_wakeup \
         [demtra::deck::flatten [file join $root benches wakeup.sp] $transistors $root]]]
@@ -82,7 +81,7 @@ close $parameters
 
 file delete -force model_transfer.dat model_wakeup.dat
 if {[catch {
-    set behaviour [list $header $kit_cells [file join $folder model_parameters.spice]]
+    set behaviour [list $header $netlist [file join $folder model_parameters.spice]]
     demtra::deck::run model_transfer [demtra::deck::flatten [file join $root model transfer.sp] $behaviour $root]
     demtra::deck::run model_wakeup [demtra::deck::flatten [file join $root model wakeup.sp] $behaviour $root]
     set model_rows [demtra::fit::read_table model_transfer.dat 2]
