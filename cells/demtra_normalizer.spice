@@ -52,15 +52,15 @@ xpcn vcn vcp vint vint sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122
 xncn vcn vcn avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=7 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * FOLD MIRROR 12
-xf1 f1 d12 avss avss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=5.16 ps=9.16
+xf1 f1 d12 avss avss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 32 um2 against 1/f noise at W/L 2, so it stays in weak inversion and its mismatch stays linear in x
 xf1c d12 vcn f1 avss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=5.16 ps=9.16
-xf2 f2 d12 avss avss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=5.16 ps=9.16
+xf2 f2 d12 avss avss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xf2c sum vcn f2 avss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=5.16 ps=9.16
 
 * FOLD MIRROR 34
-xf3 f3 d34 avss avss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=5.16 ps=9.16
+xf3 f3 d34 avss avss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xf3c d34 vcn f3 avss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=5.16 ps=9.16
-xf4 f4 d34 avss avss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=5.16 ps=9.16
+xf4 f4 d34 avss avss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xf4c p34 vcn f4 avss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=5.16 ps=9.16
 
 * I34 SOURCE MIRROR

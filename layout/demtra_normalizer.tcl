@@ -291,7 +291,7 @@ foreach {first second top} {1 2 d12 3 4 d34} {
         lappend devices [list xf${device}c_$unit nfet_01v8 2 1 1 $drain vcn f$device avss]
     }
     foreach unit {1 1 2 2} device [list $first $second $second $first] {
-        lappend devices [list xf${device}_$unit nfet_01v8 2 2 1 f$device $top avss avss]
+        lappend devices [list xf${device}_$unit nfet_01v8 4 4 1 f$device $top avss avss]
     }
 }
 set row_n_top [expr {[half_width $devices] + 0.9}]

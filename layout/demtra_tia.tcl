@@ -1,0 +1,377 @@
+# FEEDBACK AND COMPENSATION SIZES
+# Rf is rf_strips res_high_po_0p35 strips of rf_length um in series, with a
+# dummy strip at each end. The capacitors are single cap_mim_m3_1 plates.
+set rf_strips 32
+set rf_length 67.0625
+set cf_side 19.4
+set cc_side 15.7
+set rz_length 60
+
+# Start from an empty cell, never from a .mag left in the run folder.
+drc off
+snap internal
+file delete -force demtra_tia.mag
+load demtra_tia
+
+# DRAWING HELPERS
+# Coordinates are in um, rounded to the 5 nm grid.
+proc grid {v} {
+    return [format %.3f [expr {round($v * 200) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+proc via1 {x y} {
+    box values [grid [expr {$x - 0.13}]]um [grid [expr {$y - 0.13}]]um \
+        [grid [expr {$x + 0.13}]]um [grid [expr {$y + 0.13}]]um
+    sky130::via1_draw
+}
+
+proc via2 {x y} {
+    box values [grid [expr {$x - 0.14}]]um [grid [expr {$y - 0.14}]]um \
+        [grid [expr {$x + 0.14}]]um [grid [expr {$y + 0.14}]]um
+    sky130::via2_draw
+}
+
+proc via3 {x y} {
+    box values [grid [expr {$x - 0.16}]]um [grid [expr {$y - 0.16}]]um \
+        [grid [expr {$x + 0.16}]]um [grid [expr {$y + 0.16}]]um
+    sky130::via3_draw
+}
+
+# Via1 on first metal, then second metal over to a via2 0.6 um away, so the
+# two cuts never stack.
+proc stack {x y direction} {
+    via1 $x $y
+    set y2 [expr {$y + 0.6 * $direction}]
+    rect m2 [expr {$x - 0.14}] $y [expr {$x + 0.14}] $y2
+    via2 $x $y2
+    return $y2
+}
+
+proc pin {channel net x y} {
+    lappend ::pins($channel) [list $net $x $y]
+}
+
+# Place a generated cell so that its centre lands on (x, y).
+proc centre {name x y} {
+    select cell $name
+    set b [box values]
+    move e [expr {round($x * 200) - ([lindex $b 0] + [lindex $b 2]) / 2}]i
+    move n [expr {round($y * 200) - ([lindex $b 1] + [lindex $b 3]) / 2}]i
+    select clear
+}
+
+# DEVICE PLACEMENT
+# The kit generator draws each device in its own guard ring.
+proc place {name type x y w l nf args} {
+    box position 0 0
+    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf guard 1 {*}$args
+    centre $name $x $y
+
+    set pitch [expr {$l + 0.29}]
+    set gate_gap [expr {[string match p* $type] ? 0.32 : 0.275}]
+    set ring_gap [expr {[string match p* $type] ? 0.83 : 0.785}]
+    set ::dev($name) [dict create x $x y $y w $w l $l nf $nf pitch $pitch \
+        gate_y [expr {$y + $w / 2.0 + $gate_gap}] \
+        ring_x [expr {$nf / 2.0 * $pitch + 0.57}] \
+        ring_y [expr {$w / 2.0 + $ring_gap}]]
+}
+
+proc strip_x {name k} {
+    dict with ::dev($name) {}
+    return [expr {$x + ($k - $nf / 2.0) * $pitch}]
+}
+
+# Gate pads joined by a first-metal bar out to the gate via on the right.
+proc gate_bar {name x_end} {
+    dict with ::dev($name) {}
+    set left [expr {[strip_x $name 0] + 0.145 + 0.02}]
+    rect m1 $left [expr {$gate_y - 0.115}] $x_end [expr {$gate_y + 0.115}]
+}
+
+# ROW DEVICE HOOKUP
+# Even strips are the generator's drains, odd strips its sources. Strips of
+# one net are joined by a second-metal bar, and each bar is taken to third
+# metal over a strip of the other net, away from its own via1s.
+proc hookup {name channel direction drain gate source body} {
+    dict with ::dev($name) {}
+    set nets [list $drain $source]
+
+    if {$w >= 1.5} {
+        foreach parity {0 1} bar_y {0.35 -0.35} {
+            set bar_y [expr {$y + $bar_y}]
+            set xs {}
+            for {set k $parity} {$k <= $nf} {incr k 2} {
+                via1 [strip_x $name $k] $bar_y
+                lappend xs [strip_x $name $k]
+            }
+            set via_x [strip_x $name [expr {1 - $parity}]]
+            lappend xs $via_x
+            rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.13}] [expr {$bar_y - 0.15}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 0.13}] [expr {$bar_y + 0.15}]
+            via2 $via_x $bar_y
+            pin $channel [lindex $nets $parity] $via_x $bar_y
+        }
+    } else {
+        foreach k {0 1} {
+            set strip [strip_x $name $k]
+            pin $channel [lindex $nets $k] $strip [stack $strip $y $direction]
+        }
+    }
+
+    set gate_x [expr {$x + $ring_x + 0.45}]
+    gate_bar $name [expr {$gate_x + 0.1}]
+    pin $channel $gate $gate_x [stack $gate_x $gate_y $direction]
+
+    set body_x [expr {$x - $ring_x - 0.45}]
+    set body_y [expr {$y - $ring_y}]
+    rect m1 [expr {$body_x - 0.1}] [expr {$body_y - 0.115}] [expr {$x - $ring_x + 0.2}] [expr {$body_y + 0.115}]
+    pin $channel $body $body_x [stack $body_x $body_y $direction]
+}
+
+proc half_width {devices} {
+    set widest 0
+    foreach device $devices {
+        set widest [expr {max($widest, [lindex $device 2] / 2.0)}]
+    }
+    return $widest
+}
+
+proc row {channel direction x y gap devices} {
+    foreach device $devices {
+        lassign $device name type w l nf drain gate source body
+        set pitch [expr {$l + 0.29}]
+        set half [expr {$nf / 2.0 * $pitch + 0.57}]
+        set x [expr {$x + $half}]
+        place $name $type [grid $x] $y $w $l $nf viagb 100
+        hookup $name $channel $direction $drain $gate $source $body
+        set x [expr {$x + $half + $gap}]
+    }
+    return $x
+}
+
+# PMOS ROW
+# The load pair is drawn A B B A from units of half its width, with a dummy
+# at each end tied to avdd, so xm3 and xm4 share one centroid.
+set left 0
+set devices {
+    {xm34_dummy_1 pfet_01v8 2 1 1 avdd avdd avdd avdd}
+    {xm3_1 pfet_01v8 2 1 1 mir mir avdd avdd}
+    {xm4_1 pfet_01v8 2 1 1 first mir avdd avdd}
+    {xm4_2 pfet_01v8 2 1 1 first mir avdd avdd}
+    {xm3_2 pfet_01v8 2 1 1 mir mir avdd avdd}
+    {xm34_dummy_2 pfet_01v8 2 1 1 avdd avdd avdd avdd}
+    {xpd2 pfet_01v8 1 0.5 1 first power_on avdd avdd}
+    {xmo pfet_01v8 5 0.5 10 out first avdd avdd}
+}
+set row_p_half [expr {[half_width $devices] + 1.6}]
+set row_p_y 0
+set row_p_right [row p -1 $left $row_p_y 2.2 $devices]
+
+set tracks(p) {avdd power_on mir first out}
+set channel_p [expr {$row_p_y - $row_p_half - 1.5}]
+
+# NMOS ROW
+# The input pair is drawn the same way, with dummies tied to avss. Its gates
+# (inn) sit next to the left edge, where sum also leaves the cell.
+set tracks(n) {out ref first inn mir tail power_on_b itia avss}
+set channel_n [expr {$channel_p - 0.8 * [llength $tracks(p)] - 1.0}]
+set devices {
+    {xm12_dummy_1 nfet_01v8 5 1 1 avss avss avss avss}
+    {xm1_1 nfet_01v8 5 1 1 mir inn tail avss}
+    {xm2_1 nfet_01v8 5 1 1 first ref tail avss}
+    {xm2_2 nfet_01v8 5 1 1 first ref tail avss}
+    {xm1_2 nfet_01v8 5 1 1 mir inn tail avss}
+    {xm12_dummy_2 nfet_01v8 5 1 1 avss avss avss avss}
+    {xmt nfet_01v8 2 1 2 tail itia avss avss}
+    {xmb nfet_01v8 1 1 1 itia itia avss avss}
+    {xpd1 nfet_01v8 1 0.5 1 itia power_on_b avss avss}
+    {xmk nfet_01v8 2 1 15 out itia avss avss}
+}
+set row_n_top [expr {[half_width $devices] + 1.6}]
+set row_n_bottom [expr {[half_width $devices] + 1.2}]
+set row_n_y [expr {$channel_n - 0.8 * ([llength $tracks(n)] - 1) - 1.5 - $row_n_top}]
+set row_n_right [row n 1 $left $row_n_y 2.2 $devices]
+
+# FEEDBACK RESISTOR
+# One generated array of rf_strips + 2 strips of 0.35 um at a pitch of 0.83 um,
+# turned so the strips run along x. Strip 0 (top) and the last strip are
+# dummies tied to the guard ring. The others are joined end to end into a
+# serpentine: out at the left end of strip 1, sum at the left end of the last
+# active strip, at the bottom corner nearest the cell edge.
+set rf_count [expr {$rf_strips + 2}]
+set rf_half_x [expr {$rf_length / 2.0 + 2.86}]
+set rf_half_y [expr {$rf_count * 0.83 / 2.0 + 0.55}]
+set rf_x [expr {$left + 0.8 + $rf_half_x}]
+set rf_y [expr {$row_n_y - $row_n_bottom - 1.5 - $rf_half_y}]
+box position 0 0
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrf l $rf_length nx $rf_count
+select cell xrf
+clockwise 90
+select clear
+centre xrf $rf_x $rf_y
+
+set pad_x [expr {$rf_length / 2.0 + 1.0}]
+proc strip_y {k} {
+    return [expr {$::rf_y + ($::rf_count - 1) * 0.83 / 2.0 - 0.83 * $k}]
+}
+
+# Dummy strips: both ends to the ring in local interconnect
+set ring_x [expr {$rf_length / 2.0 + 2.645}]
+foreach k [list 0 [expr {$rf_count - 1}]] {
+    set y [strip_y $k]
+    foreach side {-1 1} {
+        set inner [expr {$rf_x + $side * ($pad_x + 0.9)}]
+        set outer [expr {$rf_x + $side * $ring_x}]
+        rect li $inner [expr {$y - 0.085}] $outer [expr {$y + 0.085}]
+    }
+}
+
+# Serpentine links, on first metal across neighbouring pads
+for {set k 1} {$k < $rf_strips} {incr k} {
+    set side [expr {$k % 2 ? 1 : -1}]
+    set x [expr {$rf_x + $side * $pad_x}]
+    rect m1 [expr {$x - 0.4}] [expr {[strip_y [expr {$k + 1}]] - 0.125}] [expr {$x + 0.4}] [expr {[strip_y $k] + 0.125}]
+}
+
+# Ends. out is stepped outside the pad column, so its riser passes the sum pad.
+set end_x [expr {$rf_x - $pad_x}]
+set sum_y [strip_y $rf_strips]
+pin r sum $end_x [stack $end_x $sum_y -1]
+set out_y [strip_y 1]
+set out_x [expr {$rf_x - $rf_half_x - 0.6}]
+via1 $end_x $out_y
+rect m2 $out_x [expr {$out_y - 0.15}] $end_x [expr {$out_y + 0.15}]
+via2 $out_x $out_y
+pin r out $out_x $out_y
+
+# CAPACITORS
+# Both lie over the resistor array, bottom plates (third metal) on out. Each
+# top plate and each bottom plate strip drops on fourth metal to a via3 2 um
+# below its plate, outside the MIM spacing to other third metal, and runs from
+# there on third metal to the channel.
+proc capacitor {name side x top_net bottom_net} {
+    box position 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $side l $side
+    centre $name $x $::rf_y
+    set half [expr {$side / 2.0}]
+    set drop_y [expr {$::rf_y - $half - 2.0}]
+
+    set top_x [expr {$x - $half}]
+    rect m4 [expr {$top_x - 0.2}] $drop_y [expr {$top_x + 0.2}] [expr {$::rf_y - $half + 0.5}]
+    via3 $top_x $drop_y
+    pin r $top_net $top_x $drop_y
+
+    set strip_x [expr {$x + $half + 0.67}]
+    rect m4 [expr {$strip_x - 0.24}] $drop_y [expr {$strip_x + 0.24}] [expr {$::rf_y - $half}]
+    via3 $strip_x $drop_y
+    pin r $bottom_net $strip_x $drop_y
+    return [expr {$x + $half + 0.93}]
+}
+set cf_x [expr {$end_x + 1.0 + $cf_side / 2.0 + 0.93}]
+set cf_right [capacitor xcf $cf_side $cf_x sum out]
+capacitor xcc $cc_side [expr {$cf_right + 1.5 + $cc_side / 2.0 + 0.93}] zero out
+
+# CHANNEL UNDER THE RESISTOR ARRAY
+set tracks(r) {sum out zero first}
+set channel_r [expr {$rf_y - $rf_half_y - 1.5}]
+
+# NULLING RESISTOR
+# One strip along the bottom, zero at its left end under the capacitors and
+# first at its right end.
+set rz_end [expr {$rz_length / 2.0 + 0.9975}]
+set rz_x [expr {$left + 6.0 + $rz_end}]
+set rz_y [expr {$channel_r - 0.8 * ([llength $tracks(r)] - 1) - 2.5}]
+box position 0 0
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrz l $rz_length
+select cell xrz
+clockwise 90
+select clear
+centre xrz $rz_x $rz_y
+foreach net {zero first} end {-1 1} {
+    set x [grid [expr {$rz_x + $end * $rz_end}]]
+    pin r $net $x [stack $x [grid $rz_y] 1]
+}
+
+# CHANNELS
+set track_y [dict create]
+foreach {channel base} [list p $channel_p n $channel_n r $channel_r] {
+    set index 0
+    foreach net $tracks($channel) {
+        dict set track_y $channel $net [expr {$base - 0.8 * $index}]
+        incr index
+    }
+}
+
+# Nets that reach more than one channel join on a third-metal spine.
+set spine {}
+foreach net [lsort -unique [concat $tracks(p) $tracks(n) $tracks(r)]] {
+    set count 0
+    foreach channel {p n r} {
+        if {$net in $tracks($channel)} {incr count}
+    }
+    if {$count > 1} {lappend spine $net}
+}
+set spine_left [expr {max($row_p_right, $row_n_right, $rf_x + $rf_half_x, $rz_x + $rz_end) + 2}]
+set spine_x [dict create]
+set index 0
+foreach net $spine {
+    dict set spine_x $net [expr {$spine_left + 0.8 * $index}]
+    incr index
+}
+
+foreach channel {p n r} {
+    set span [dict create]
+    foreach item $pins($channel) {
+        lassign $item net x y
+        set level [dict get $track_y $channel $net]
+        rect m3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $level
+        via2 $x $level
+        dict lappend span $net $x
+    }
+    foreach net $tracks($channel) {
+        set xs [expr {[dict exists $span $net] ? [dict get $span $net] : {}}]
+        if {[dict exists $spine_x $net]} {lappend xs [dict get $spine_x $net]}
+        if {$xs eq {}} {set xs [list $left [expr {$left + 2}]]}
+        set level [dict get $track_y $channel $net]
+        set track_left [expr {min([tcl::mathfunc::min {*}$xs], $left) - 1.0}]
+        rect m2 $track_left [expr {$level - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$level + 0.15}]
+        dict set label_at $net [list $track_left $level]
+    }
+}
+
+foreach net $spine {
+    set x [dict get $spine_x $net]
+    set ys {}
+    foreach channel {p n r} {
+        if {[dict exists $track_y $channel $net]} {
+            set level [dict get $track_y $channel $net]
+            lappend ys $level
+            via2 $x $level
+        }
+    }
+    rect m3 [expr {$x - 0.15}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.15}] [tcl::mathfunc::max {*}$ys]
+}
+
+# PORTS
+# Each label sits at the left end of its track.
+set ports {avdd avss power_on power_on_b itia ref sum inn out}
+foreach net $ports {
+    lassign [dict get $label_at $net] x y
+    box values [grid $x]um [grid [expr {$y - 0.15}]]um [grid [expr {$x + 0.3}]]um [grid [expr {$y + 0.15}]]um
+    label $net center metal2
+    port make
+}
+
+# OUTPUT
+select top cell
+puts "demtra_tia: [expr {[box width] * 0.005}] x [expr {[box height] * 0.005}] um"
+drc on
+gds write demtra_tia.gds
+quit -noprompt
