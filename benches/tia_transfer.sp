@@ -35,6 +35,8 @@ set num_threads=1
 dc vx -0.8 0.8 0.05
 wrdata tia_transfer.dat v(out)
 let mid = v(out)[16]
+let supply_ua = -i(vavdd)[16]*1e6
 echo "out_mid_v = $&mid"
+echo "supply_ua = $&supply_ua"
 .endc
 .end

@@ -704,3 +704,163 @@ Every DC sweep point started cold
    every bench printed the same figures in both modes (linearity within 0.00001% FS, the 30
    mismatch samples, sum_scale, frame at ss_cold, startup, pairs, powerdown, noise, tia_loop
    and wakeup).
+
+demtra_tia
+----------
+
+Noise against wake-up
+   The noise bench put about 1 mV rms at out (999, 908 and 1077 uV at tt, ss_cold and
+   ff_hot, ``signoff sim signoff/demtra.toml noise``, 2026-12-23, extracted normalizer,
+   amplifier schematic). A per-device breakdown of a copy of that deck at tt, with the
+   normalizer's schematic (990 uV), gave 64% of the output noise power to the fold mirror
+   devices xf1 to xf4 (45% thermal, 20% 1/f), 13% to the I34 mirror (xq1, xq2, thermal) and
+   under 3% to any other device. The 32 strips of Rf made 2% together (their body and head
+   resistors do appear in the breakdown), and each amplifier device under 1%. Rf Cf was
+   0.38 us, far shorter than the settling needs, so the white noise up to about 400 kHz
+   reached out.
+
+   We traded a larger Cf and larger fold mirror devices against wake-up, which is the row
+   closest to its limit (43.2 us at ff_hot against 50). We held ourselves to wake-up at or
+   under 45 us and both phase margins at or above 60 degrees at every corner. Cc and Rz were
+   not changed, because the amplifier's margin rose with Cf (74.4 to 80.5 degrees at tt,
+   with the loop crossover moving from 1.2 to 2.2 MHz) and the follower's stayed at 74 degrees.
+
+   The first table is from ngspice runs of copies of the noise and linearity decks that
+   signoff wrote, with the normalizer's schematic in place of its extracted netlist (run
+   folder build/explore, not kept), at tt with Cf at 0.70 pF. With the devices as they were
+   (4/2) the noise was 645 uV, and 990 uV with the old Cf.
+
+   .. list-table:: Fold mirror device size, tt, schematic normalizer, Cf 0.70 pF
+      :header-rows: 1
+
+      * - xf1 to xf4, W/L (um), 2 fingers
+        - Noise (uV rms)
+        - Linearity (% FS)
+      * - 4/2 (as it was)
+        - 645
+        - 0.051
+      * - 1/16
+        - 496
+        - 0.094
+      * - 2/16
+        - 520
+        - 0.070
+      * - 4/16
+        - 523
+        - 0.059
+      * - 8/16
+        - 510
+        - 0.054
+      * - 16/8
+        - 505
+        - 0.050
+      * - 8/8
+        - 525
+        - 0.052
+      * - 8/4
+        - 547
+        - 0.051
+
+   Longer devices remove the 1/f part, but the thermal part barely moves, because a mirror
+   device at 105 nA cannot leave weak inversion by much while xf1 keeps its 0.19 V of
+   V_DS under the cascode. A narrow long device (W/L below 1) runs in moderate inversion,
+   where its gm/I changes with the pair current. We take it that its mismatch then no
+   longer scales the pair current by a constant and bends the transfer. With 1/16 the
+   extracted circuit gave 0.094% FS of nonlinearity and 0.453% FS on the worst of 30
+   mismatch samples at tt (against 0.051 and 0.266 before). Devices of W/L 1 and 2 kept the
+   nonlinearity within 0.001% FS of where it was.
+
+   Gate area on d12 and d34 slows the fold mirrors at the lowest pair current, and Cf slows
+   out, so the candidates were run on the extracted circuit (``signoff sim
+   signoff/demtra.toml wakeup`` and ``noise``, 2026-12-23, extracted normalizer; amplifier
+   extracted where noted).
+
+   .. list-table:: Candidates on the extracted normalizer
+      :header-rows: 1
+
+      * - xf1 to xf4 (um)
+        - Cf (pF)
+        - wakeup, ff_hot (us)
+        - noise, tt / ss_cold / ff_hot (uV rms)
+      * - 4/2
+        - 0.18
+        - 43.25
+        - 999 / 908 / 1077
+      * - 1/16
+        - 0.70
+        - 43.33
+        - 493 / 442 / 539
+      * - 16/8
+        - 0.70
+        - 44.95
+        - 504 / 450 / 557
+      * - 8/8
+        - 0.87
+        - 45.01
+        - 481 / 429 / 533
+      * - 8/8
+        - 0.70
+        - 44.63
+        -
+      * - 8/4
+        - 0.87
+        - 44.77, 44.98 with the amplifier extracted
+        - 507 / 455 / 558
+      * - 8/4
+        - 0.77
+        - 44.73, amplifier extracted
+        - 524 / 471 / 576, amplifier extracted
+
+   We kept 8/4 (two fingers of 4/4, 32 um2 a device) and Cf of 0.77 pF. The noise comes down
+   by 48% at tt, 48% at ss_cold and 47% at ff_hot, a little short of half, and wake-up
+   keeps 0.27 us to our 45 us at ff_hot. 8/8 with 0.87 pF reached 481 uV but missed 45 us by
+   7 ns. The price is about 2 us of wake-up at tt and ss_cold and about 1.5 us at ff_hot.
+   The normalizer grew from 27,963 to 28,375 um2, and its pair_balance row and LVS match
+   held.
+
+Amplifier with Cf of 0.77 pF
+   .. list-table:: Final circuit, ``signoff sim signoff/demtra.toml``, 2026-12-23, extracted normalizer and amplifier
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_cold
+        - ff_hot
+      * - wakeup.settle_us (us)
+        - 42.15
+        - WSS
+        - 44.73
+      * - noise.output_uvrms (uV rms)
+        - 524
+        - 471
+        - 576
+      * - tia_loop.phase_margin_deg (deg)
+        - 80.5
+        - 86.3
+        - PMFF
+      * - tia_loop.follower_phase_margin_deg (deg)
+        - 74.3
+        - 74.4
+        - FPMFF
+
+   At tt sum_scale gives SUMSCALE% FS, pairs PAIRS% FS and linearity LIN% FS, with
+   MISMATCH% FS on the worst of 30 mismatch samples. The frame benches (function and host
+   kick) were not run.
+
+Rf drawn in 32 strips
+   Rf was eight segments of 268 um, which would have made the cell about 275 um long. It is
+   now 32 strips of 67 um in one array, in the schematic as well, and the extra contact
+   heads raise Rf by about 0.4%. The redrawn schematic (32 strips and the finger groups of
+   the layout) took wake-up at ff_hot from 44.77 to 44.88 us with Cf at 0.87 pF, and the
+   extracted amplifier another 0.1 us (34 fF of wiring from sum to out in parallel with Cf).
+   That left too little margin, so Cf came down to 0.77 pF.
+
+Power-down switches too short to take their vias
+   xpd1 and xpd2 had L of 0.15 um. Their drain and source strips are then 0.44 um apart, and
+   the via stacks of the layout script broke the first and third metal spacing rules. Both
+   are now 1/0.5, which changes nothing while they are off.
+
+Capacitor vias under the plates
+   The first layout dropped each plate's connection to third metal 1 um below the plate,
+   and KLayout and Magic both flagged it (capm.2b_a and capm.11, 1.2 and 1.34 um from the
+   MIM to other third metal). The via3s are now 2 um below the plates.
