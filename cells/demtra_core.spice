@@ -13,9 +13,11 @@ xatt4 in4 g4 vcasn avss demtra_mirror
 xnorm avdd avss power_on power_on_b wake wake_b g1 g2 g3 g4 itail inorm sum follower_drain follower_gate demtra_normalizer
 xtia avdd avss power_on power_on_b itia ref sum inn out demtra_tia
 
-* WIRE ESTIMATES
+* WIRING BETWEEN BLOCKS
+* Estimates for the only long runs between the drawn blocks. Every block carries its own
+* wiring in its extracted netlist, but the core's top level is not drawn.
 cvcasn vcasn avss 100f $ vcasn runs past all four attenuators
-csum sum avss 30f
+csum sum avss 30f $ normalizer output to the amplifier, at 2 Mohm
 .ends demtra_core_loops
 
 * LOOPS CLOSED
