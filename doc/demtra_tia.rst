@@ -48,7 +48,7 @@ Ports
      - metal 2, middle channel
      - ground and substrate
 
-Each label sits at the left end of its track, 1 um outside the devices.
+Each label sits at the left end of its track, 1 um left of the rows.
 
 Devices
 -------

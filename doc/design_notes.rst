@@ -714,16 +714,16 @@ Noise against wake-up
    amplifier schematic). A per-device breakdown of a copy of that deck at tt, with the
    normalizer's schematic (990 uV), gave 64% of the output noise power to the fold mirror
    devices xf1 to xf4 (45% thermal, 20% 1/f), 13% to the I34 mirror (xq1, xq2, thermal) and
-   under 3% to any other device. The 32 strips of Rf made 2% together (their body and head
-   resistors do appear in the breakdown), and each amplifier device under 1%. Rf Cf was
-   0.38 us, far shorter than the settling needs, so the white noise up to about 400 kHz
-   reached out.
+   under 3% to any other device. Rf made 2% (its body and head resistors do appear in the
+   breakdown), and each amplifier device under 1%. Rf Cf was 0.38 us, far shorter than the
+   settling needs, so the white noise up to about 400 kHz reached out.
 
    We traded a larger Cf and larger fold mirror devices against wake-up, which is the row
    closest to its limit (43.2 us at ff_hot against 50). We held ourselves to wake-up at or
    under 45 us and both phase margins at or above 60 degrees at every corner. Cc and Rz were
-   not changed, because the amplifier's margin rose with Cf (74.4 to 80.5 degrees at tt,
-   with the loop crossover moving from 1.2 to 2.2 MHz) and the follower's stayed at 74 degrees.
+   not changed, because the amplifier's margin rose with Cf (74.4 to 80.5 degrees at tt, with
+   the loop crossover moving from 1.2 to 2.2 MHz). The follower's margin fell from 78.6 to
+   74.3 degrees at tt with the larger fold mirror devices.
 
    The first table is from ngspice runs of copies of the noise and linearity decks that
    signoff wrote, with the normalizer's schematic in place of its extracted netlist (run
@@ -773,7 +773,8 @@ Noise against wake-up
    Gate area on d12 and d34 slows the fold mirrors at the lowest pair current, and Cf slows
    out, so the candidates were run on the extracted circuit (``signoff sim
    signoff/demtra.toml wakeup`` and ``noise``, 2026-12-23, extracted normalizer; amplifier
-   extracted where noted).
+   extracted where noted). The wake-up of the first row is from the CI run of 2026-12-23 at
+   00:24 UTC.
 
    .. list-table:: Candidates on the extracted normalizer
       :header-rows: 1
@@ -812,9 +813,9 @@ Noise against wake-up
         - 524 / 471 / 576, amplifier extracted
 
    We kept 8/4 (two fingers of 4/4, 32 um2 a device) and Cf of 0.77 pF. The noise comes down
-   by 48% at tt, 48% at ss_cold and 47% at ff_hot, a little short of half, and wake-up
-   keeps 0.27 us to our 45 us at ff_hot. 8/8 with 0.87 pF reached 481 uV but missed 45 us by
-   7 ns. The price is about 2 us of wake-up at tt and ss_cold and about 1.5 us at ff_hot.
+   by 48% at tt and ss_cold and by 47% at ff_hot, a little short of half, and wake-up keeps
+   0.27 us to our 45 us at ff_hot. 8/8 with 0.87 pF reached 481 uV but missed 45 us by 7 ns.
+   The price is 1.9, 2.7 and 1.5 us of wake-up at tt, ss_cold and ff_hot.
    The normalizer grew from 27,963 to 28,375 um2, and its pair_balance row and LVS match
    held.
 
@@ -828,7 +829,7 @@ Amplifier with Cf of 0.77 pF
         - ff_hot
       * - wakeup.settle_us (us)
         - 42.15
-        - WSS
+        - 38.51
         - 44.73
       * - noise.output_uvrms (uV rms)
         - 524
@@ -837,15 +838,22 @@ Amplifier with Cf of 0.77 pF
       * - tia_loop.phase_margin_deg (deg)
         - 80.5
         - 86.3
-        - PMFF
+        - 75.3
       * - tia_loop.follower_phase_margin_deg (deg)
         - 74.3
         - 74.4
-        - FPMFF
+        - 74.1
 
-   At tt sum_scale gives SUMSCALE% FS, pairs PAIRS% FS and linearity LIN% FS, with
-   MISMATCH% FS on the worst of 30 mismatch samples. The frame benches (function and host
-   kick) were not run.
+   At tt (same command and date) sum_scale gives 0.281% FS, pairs 0.017% FS and linearity
+   0.050% FS, and the model bench 0.0029% FS of model agreement and 0.0003% FS of side
+   balance. The worst of the 30 mismatch samples is 0.327% FS, against 0.266% FS in the CI
+   run before the change. The extracted netlist lists every finger on its own, so the new
+   fold mirror fingers change the draws of every sample, and earlier configurations in these
+   notes gave 0.259 to 0.431% FS. The frame benches (function and host kick) were not run.
+
+   At tt the normalizer now makes 83% of the output noise power (68% thermal, 15% 1/f), the
+   attenuators 9%, the amplifier's transistors 6% and its resistors 2% (per-device breakdown
+   of a copy of the final noise deck, 524 uV).
 
 Rf drawn in 32 strips
    Rf was eight segments of 268 um, which would have made the cell about 275 um long. It is
