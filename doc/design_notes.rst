@@ -847,9 +847,9 @@ Amplifier with Cf of 0.77 pF
    At tt (same command and date) sum_scale gives 0.281% FS, pairs 0.017% FS and linearity
    0.050% FS, and the model bench 0.0029% FS of model agreement and 0.0003% FS of side
    balance. The worst of the 30 mismatch samples is 0.327% FS, against 0.266% FS in the CI
-   run before the change. The extracted netlist lists every finger on its own, so the new
-   fold mirror fingers change the draws of every sample, and earlier configurations in these
-   notes gave 0.259 to 0.431% FS. The frame benches (function and host kick) were not run.
+   run before the change. The netlist now holds the amplifier's fingers as well, so the 30
+   samples are not the same draws as before, and earlier configurations in these notes gave
+   0.259 to 0.431% FS. The frame benches (function and host kick) were not run.
 
    At tt the normalizer now makes 83% of the output noise power (68% thermal, 15% 1/f), the
    attenuators 9%, the amplifier's transistors 6% and its resistors 2% (per-device breakdown
