@@ -203,8 +203,8 @@ set row_n_right [row n 1 $left $row_n_y 2.2 $devices]
 # One generated array of rf_strips + 2 strips of 0.35 um at a pitch of 0.83 um,
 # turned so the strips run along x. Strip 0 (top) and the last strip are
 # dummies tied to the guard ring. The others are joined end to end into a
-# serpentine: out at the left end of strip 1, sum at the left end of the last
-# active strip, at the bottom corner nearest the cell edge.
+# serpentine, with out at the left end of strip 1 and sum at the left end of
+# the last active strip, in the corner nearest the bottom channel.
 set rf_count [expr {$rf_strips + 2}]
 set rf_half_x [expr {$rf_length / 2.0 + 2.86}]
 set rf_half_y [expr {$rf_count * 0.83 / 2.0 + 0.55}]
@@ -222,7 +222,7 @@ proc strip_y {k} {
     return [expr {$::rf_y + ($::rf_count - 1) * 0.83 / 2.0 - 0.83 * $k}]
 }
 
-# Dummy strips: both ends to the ring in local interconnect
+# Dummy strip ends to the ring, in local interconnect
 set ring_x [expr {$rf_length / 2.0 + 2.645}]
 foreach k [list 0 [expr {$rf_count - 1}]] {
     set y [strip_y $k]
@@ -240,7 +240,8 @@ for {set k 1} {$k < $rf_strips} {incr k} {
     rect m1 [expr {$x - 0.4}] [expr {[strip_y [expr {$k + 1}]] - 0.125}] [expr {$x + 0.4}] [expr {[strip_y $k] + 0.125}]
 }
 
-# Ends. out is stepped outside the pad column, so its riser passes the sum pad.
+# Rf ends
+# out is stepped outside the pad column, so its riser passes the sum pad.
 set end_x [expr {$rf_x - $pad_x}]
 set sum_y [strip_y $rf_strips]
 pin r sum $end_x [stack $end_x $sum_y -1]
