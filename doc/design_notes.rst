@@ -849,7 +849,9 @@ Amplifier with Cf of 0.77 pF
    balance. The worst of the 30 mismatch samples is 0.327% FS, against 0.266% FS in the CI
    run before the change. The netlist now holds the amplifier's fingers as well, so the 30
    samples are not the same draws as before, and earlier configurations in these notes gave
-   0.259 to 0.431% FS. The frame benches (function and host kick) were not run.
+   0.259 to 0.431% FS. The startup bench gives 6.07 us at tt and the powerdown bench
+   0.111 nA at ff_hot (0.089 nA before). The frame benches (function, host kick and average
+   current) were not run.
 
    At tt the normalizer now makes 83% of the output noise power (68% thermal, 15% 1/f), the
    attenuators 9%, the amplifier's transistors 6% and its resistors 2% (per-device breakdown
