@@ -18,7 +18,7 @@ xrz first zero avss sky130_fd_pr__res_high_po_0p35 l=60 $ 61 kohm, moves the Mil
 xcc zero out sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF, bottom plate on out
 
 * FEEDBACK
-* Rf is 2.15 Mohm in 32 equal strips, as drawn, so the kit model spreads its poly
+* Rf is 2.16 Mohm in 32 equal strips, as drawn, so the kit model spreads its poly
 * capacitance along the resistor as the layout does.
 xrf1 out f1 avss sky130_fd_pr__res_high_po_0p35 l=67.0625 $ 67 kohm each
 xrf2 f1 f2 avss sky130_fd_pr__res_high_po_0p35 l=67.0625

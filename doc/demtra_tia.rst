@@ -4,7 +4,7 @@ demtra_tia
 The amplifier turns the normalizer's output current (I34 - I12 = -Ik x) into
 out = ref + Rf Ik x. It is a two-stage Miller amplifier with an NMOS input pair (xm1 on inn,
 xm2 on ref), a PMOS mirror load and a PMOS common-source output stage, biased from one
-210 nA unit of demtra_bias on itia. Rf is 2.15 Mohm of res_high_po_0p35 from out to sum, with
+210 nA unit of demtra_bias on itia. Rf is 2.16 Mohm of res_high_po_0p35 from out to sum, with
 Cf of 0.77 pF across it, so Rf Cf is about 1.7 us. The second stage is compensated by Cc
 (0.5 pF MIM) in series with Rz (61 kohm of res_high_po_0p35). sum and inn are separate
 ports, joined in demtra_core, so the tia_loop bench can open the loop between them.
@@ -87,7 +87,7 @@ Devices
    * - xrf1 to xrf32
      - res_high_po_0p35
      - 0.35/67.06 each
-     - Rf, 2.15 Mohm in 32 equal strips, as drawn
+     - Rf, 2.16 Mohm in 32 equal strips, as drawn
    * - xcf
      - cap_mim_m3_1
      - 19.4 x 19.4
