@@ -843,11 +843,22 @@ Amplifier with Cf of 0.77 pF
         - 74.3
         - 74.4
         - 74.1
+      * - linearity.inl_pct_fs (% FS)
+        - 0.050
+        - 0.026
+        - 0.068
+      * - sum_scale.change_pct_fs (% FS)
+        - 0.281
+        - 0.363
+        - 0.237
+      * - pairs.balance_pct_fs (% FS)
+        - 0.017
+        - 0.003
+        - 0.035
 
-   At tt (same command and date) sum_scale gives 0.281% FS, pairs 0.017% FS and linearity
-   0.050% FS, and the model bench 0.0029% FS of model agreement and 0.0003% FS of side
-   balance. The worst of the 30 mismatch samples is 0.327% FS, against 0.266% FS in the CI
-   run before the change. The netlist now holds the amplifier's fingers as well, so the 30
+   At tt (same command and date) the model bench gives 0.0029% FS of model agreement and
+   0.0003% FS of side balance. The worst of the 30 mismatch samples of the linearity bench
+   is 0.327% FS at tt, against 0.266% FS in the CI run before the change. The netlist now holds the amplifier's fingers as well, so the 30
    samples are not the same draws as before, and earlier configurations in these notes gave
    0.259 to 0.431% FS. The startup bench gives 6.07 us at tt and the powerdown bench
    0.111 nA at ff_hot (0.089 nA before). The frame benches (function, host kick and average
