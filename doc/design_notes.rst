@@ -812,12 +812,11 @@ Noise against wake-up
         - 44.73, amplifier extracted
         - 524 / 471 / 576, amplifier extracted
 
-   We kept 8/4 (two fingers of 4/4, 32 um2 a device) and Cf of 0.77 pF. The noise comes down
-   by 48% at tt and ss_cold and by 47% at ff_hot, a little short of half, and wake-up keeps
+   We kept 8/4 (two fingers of 4/4, 32 um2 a device) and Cf of 0.77 pF. The noise comes down by
+   48% at tt and ss_cold and by 47% at ff_hot, a little short of half, and wake-up keeps
    0.27 us to our 45 us at ff_hot. 8/8 with 0.87 pF reached 481 uV but missed 45 us by 7 ns.
-   The price is 1.9, 2.7 and 1.5 us of wake-up at tt, ss_cold and ff_hot.
-   The normalizer grew from 27,963 to 28,375 um2, and its pair_balance row and LVS match
-   held.
+   The price is 1.9, 2.7 and 1.5 us of wake-up at tt, ss_cold and ff_hot. The normalizer grew
+   from 27,963 to 28,375 um2, and its pair_balance row and LVS match held.
 
 Amplifier with Cf of 0.77 pF
    .. list-table:: Final circuit, ``signoff sim signoff/demtra.toml``, 2026-12-23, extracted normalizer and amplifier
@@ -857,12 +856,12 @@ Amplifier with Cf of 0.77 pF
         - 0.035
 
    At tt (same command and date) the model bench gives 0.0029% FS of model agreement and
-   0.0003% FS of side balance. The worst of the 30 mismatch samples of the linearity bench
-   is 0.327% FS at tt, against 0.266% FS in the CI run before the change. The netlist now holds the amplifier's fingers as well, so the 30
-   samples are not the same draws as before, and earlier configurations in these notes gave
-   0.259 to 0.431% FS. The startup bench gives 6.07 us at tt and the powerdown bench
-   0.111 nA at ff_hot (0.089 nA before). The frame benches (function, host kick and average
-   current) were not run.
+   0.0003% FS of side balance. The worst of the 30 mismatch samples of the linearity bench is
+   0.327% FS at tt, against 0.266% FS in the CI run before the change. The netlist now holds
+   the amplifier's fingers as well, so the 30 samples are not the same draws as before, and
+   earlier configurations in these notes gave 0.259 to 0.431% FS. The startup bench gives
+   6.07 us at tt and the powerdown bench 0.111 nA at ff_hot (0.089 nA before). The frame
+   benches (function, host kick and average current) were not run.
 
    At tt the normalizer now makes 83% of the output noise power (68% thermal, 15% 1/f), the
    attenuators 9%, the amplifier's transistors 6% and its resistors 2% (per-device breakdown
@@ -879,7 +878,7 @@ Rf drawn in 32 strips
 Power-down switches too short to take their vias
    xpd1 and xpd2 had L of 0.15 um. Their drain and source strips are then 0.44 um apart, and
    the via stacks of the layout script broke the first and third metal spacing rules. Both
-   are now 1/0.5, which changes nothing while they are off.
+   are now 1/0.5. Neither carries current while the circuit is powered.
 
 Capacitor vias under the plates
    The first layout dropped each plate's connection to third metal 1 um below the plate,
