@@ -34,8 +34,9 @@ Block diagram
   on a common source node held below avdd by a flipped voltage follower, and four output
   devices (MB) that share the tail current. Each loop device is in its own n-well tied to its
   source. Cascoded fold mirrors turn the pair currents into I34 - I12.
-- demtra_tia: a two-stage Miller amplifier with a res_high_po feedback resistor (2.15 Mohm)
-  and a MIM capacitor across it, holding its summing node at ref.
+- demtra_tia: a two-stage Miller amplifier with a res_high_po feedback resistor (2.16 Mohm)
+  and a 0.77 pF MIM capacitor across it, holding its summing node at ref. Rf Cf of about
+  1.7 us limits the noise bandwidth well inside the settling window.
 - demtra_bias: a weak-inversion beta multiplier (K = 8, res_high_po) with its start-up,
   giving the tail, the amplifier bias and the attenuators' cascode voltage. Rb and Rf are the
   same resistor type, so the gain follows UT and not the resistor corner.
@@ -121,27 +122,25 @@ frame that en cuts short is void.
 
 .. image:: sequencer.png
 
-One frame of the sequencer bench (CI run of 2026-12-23): the sequencer in Icarus through
+One frame of the sequencer bench (CI run of 2026-12-23 at 06:21 UTC): the sequencer in Icarus through
 d_cosim and kit cells, driving the compiled model in place of the analog, and the host
 capacitor, which is precharged to the far end before the sample and holds after it.
 
 Results
 -------
 
-Every figure below names its run. The main results come from the clean-clone CI run of
-2026-12-23 at 00:24 UTC (``signoff run`` on each configuration in signoff/, SIGNOFF PASS on
-all three). Two later clean-clone runs, at 01:18 and 02:38 UTC, gave the same figures.
-In that run the attenuators (demtra_mirror) and the normalizer (demtra_normalizer) are their
-Magic layouts, extracted with capacitance only, and the bias, the amplifier and the kit
-cells around the sequencer are schematics with estimated wire loads. signoff's own table
-marks these rows "on the schematic", because not every block is drawn. The schematic
-figures come from ``signoff sim signoff/demtra.toml BENCH --schematic`` on the same commit,
-and the model figures from the model bench of the CI run. Corners: tt (1.8 V, 27 C), ss_cold
-(ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 50 C, low resistors
-and capacitors). Figures in % FS are taken after a straight-line fit, where FS is twice the
-fitted gain (0.9 V nominal).
+Every figure below names its run. The results come from the clean-clone CI run of
+2026-12-23 at 06:21 UTC on commit 2c90218 (``signoff run`` on each configuration in
+signoff/, SIGNOFF PASS on all five). All four analog blocks are their Magic layouts,
+extracted with capacitance only, and signoff extracts the kit cells of the drivers and the
+stimulus from the kit's own layout. The two wire runs between blocks (100 fF on vcasn and
+30 fF on sum, in demtra_core) are estimates, since the core's top level is not drawn. The
+model figures come from the model bench of the same run. Corners: tt (1.8 V, 27 C), ss_cold
+(ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 50 C, low
+resistors and capacitors). Figures in % FS are taken after a straight-line fit, where FS is
+twice the fitted gain (0.9 V nominal).
 
-.. list-table:: Extracted attenuators and normalizer, CI run of 2026-12-23
+.. list-table:: All four analog blocks extracted, CI run of 2026-12-23 at 06:21 UTC
    :header-rows: 1
    :widths: 34 16 12 12 12 14
 
@@ -153,13 +152,13 @@ fitted gain (0.9 V nominal).
      - Bench
    * - nonlinearity, x = -0.8 to +0.8 at 42 uA (% FS)
      - at most 0.4
-     - 0.051
-     - 0.027
-     - 0.069
+     - 0.050
+     - 0.026
+     - 0.068
      - linearity
    * - nonlinearity, worst of 30 mismatch samples (% FS)
      - at most 0.8
-     - 0.266
+     - 0.355
      -
      -
      - linearity
@@ -171,57 +170,57 @@ fitted gain (0.9 V nominal).
      - sum_scale
    * - wake-up to 0.1%, lowest currents (us)
      - at most 50
-     - 40.2
-     - 35.8
-     - 43.2
+     - 42.1
+     - 38.7
+     - 44.7
      - wakeup
    * - average analog current at 500 Hz (uA)
      - at most 3
-     - 0.334
+     - 0.352
      -
      -
      - frame_current
-   * - power-down current (nA)
+   * - power-down current after a frame (nA)
      - at most 100
-     - 0.044
-     - 0.230
-     - 0.089
+     - 0.109
+     - 0.090
+     - 0.160
      - powerdown
    * - amplifier phase margin, host's 2 pF (deg)
      - at least 55
-     - 74.4
-     - 78.7
-     - 69.9
+     - 80.6
+     - 86.5
+     - 75.4
      - tia_loop
    * - amplifier phase margin, host released (deg)
      - none
-     - 83.3
-     - 86.4
-     - 80.0
+     - 96.0
+     - 100.7
+     - 92.1
      - tia_loop
-   * - sa follower phase margin (deg)
+   * - sa follower phase margin, worst of five input cases (deg)
      - at least 45
-     - 78.6
-     - 78.3
-     - 77.9
+     - 74.0
+     - 74.1
+     - 73.8
      - tia_loop
    * - bias start-up to 1% (us)
      - at most 25
-     - 6.07
-     - 6.95
-     - 5.49
+     - 8.84
+     - 10.86
+     - 7.56
      - startup
    * - whole IP over three frames, uncalibrated (% FS)
      - at most 10 (5 at tt)
-     - 0.13
-     - 3.44
-     - 2.77
+     - 0.36
+     - 2.96
+     - 3.24
      - frame
    * - host capacitor kick left at the hold (% FS)
      - at most 0.1 (ours)
-     - 0.005
-     - 0.002
-     - 0.006
+     - 0.062
+     - 0.049
+     - 0.045
      - frame
    * - x = 0 with unequal pairs, 19, 2, 5 and 16 uA (% FS)
      - at most 0.1 (ours)
@@ -231,88 +230,14 @@ fitted gain (0.9 V nominal).
      - pairs
    * - output noise to 1 MHz, .noise estimate (uV rms)
      - none
-     - 999
-     - 908
-     - 1077
+     - 524
+     - 471
+     - 575
      - noise
 
 The uncalibrated frame error at ss_cold and ff_hot is the gain's temperature drift (the gain
-follows UT), which the start-up calibration removes.
-
-.. list-table:: Schematic, ``signoff sim --schematic`` of 2026-12-23
-   :header-rows: 1
-   :widths: 40 15 15 15 15
-
-   * - Row
-     - tt
-     - ss_cold
-     - ff_hot
-     - Bench
-   * - nonlinearity (% FS)
-     - 0.046
-     - 0.012
-     - 0.073
-     - linearity
-   * - nonlinearity, worst of 30 mismatch samples (% FS)
-     - 0.279
-     -
-     -
-     - linearity
-   * - output change with the sum (% FS)
-     - 0.296
-     - 0.389
-     - 0.241
-     - sum_scale
-   * - wake-up to 0.1% (us)
-     - 38.1
-     - 34.9
-     - 40.5
-     - wakeup
-   * - average analog current at 500 Hz (uA)
-     - 0.333
-     -
-     -
-     - frame_current
-   * - power-down current (nA)
-     - 0.041
-     - 0.030
-     - 0.086
-     - powerdown
-   * - amplifier phase margin, host's 2 pF (deg)
-     - 79.1
-     - 83.5
-     - 74.4
-     - tia_loop
-   * - sa follower phase margin (deg)
-     - 76.5
-     - 74.3
-     - 79.2
-     - tia_loop
-   * - bias start-up (us)
-     - 6.07
-     - 6.95
-     - 5.49
-     - startup
-   * - whole IP over three frames (% FS)
-     - 0.11
-     - 3.42
-     - 2.78
-     - frame
-   * - host capacitor kick (% FS)
-     - 0.002
-     - 0.003
-     - 0.003
-     - frame
-   * - unequal pairs (% FS)
-     - 0.012
-     - 0.014
-     - 0.038
-     - pairs
-   * - output noise, .noise estimate (uV rms)
-     - 990
-     - 904
-     - 1062
-     - noise
+follows UT), which the start-up calibration removes. The power-down current is the average
+over the last 0.5 ms of a 2 ms frame after one frame's worth of power_on.
 
 The drawn cells on their own (configurations of kind analog in the same CI run, DRC clean
 in both decks and LVS matched):
@@ -333,11 +258,23 @@ in both decks and LVS matched):
      - 0.025
      - 0.020
    * - demtra_normalizer
-     - 27,963
+     - 28,375
      - pair balance, at most 0.1% of Ik (0.05% FS)
      - 0.035
-     - 0.036
+     - 0.035
      - 0.038
+   * - demtra_tia
+     - 5,366
+     - transfer linearity, -0.8 to +0.8 Ik into sum, at most 0.05% FS
+     - 0.00012
+     - 0.00011
+     - 0.00015
+   * - demtra_bias
+     - 17,063
+     - start-up of itail to 1%, at most 25 us
+     - 8.84
+     - 10.86
+     - 7.56
 
 The sequencer, in the same CI run:
 
@@ -365,8 +302,8 @@ The sequencer, in the same CI run:
 
 .. image:: transfer.png
 
-Transfer and residual from the fitted line at the three corners, extracted attenuators and
-normalizer, CI run of 2026-12-23.
+Transfer and residual from the fitted line at the three corners, extracted, CI run of
+2026-12-23 at 06:21 UTC.
 
 .. image:: sum.png
 
@@ -379,6 +316,56 @@ Wake-up at tt, extracted, same run, with the 0.1% band of the x = +0.5 case on t
 The first microseconds are the bias start-up and the wake pulse (sb tied to sa, gate nodes
 held low).
 
+Gaze plane
+----------
+
+The rows above take x with y = 0. Over the gaze plane, with I_i = S/4 (1 +- x +- y) at a
+42 uA sum and x and y from -0.4 to +0.4 in steps of 0.1, the gaze_plane bench gives the
+error of out after x's own straight line (the start-up calibration, taken over every y):
+
+.. list-table:: gaze_plane bench, extracted, CI run of 2026-12-23
+   :header-rows: 1
+
+   * - Figure (% FS)
+     - Limit (ours)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - error after x's own line, no mismatch
+     - at most 0.4
+     - 0.012
+     - 0.003
+     - 0.019
+   * - error after x's own line, worst of 30 mismatch samples
+     - at most 0.8
+     - 0.274
+     -
+     -
+   * - error after a plane in x and y, worst of 30 samples
+     - none
+     - 0.135
+     -
+     -
+
+Without mismatch out does not depend on y. With mismatch most of the error is a term in y,
+which a host calibration removes with an affine map taken at five gaze points: the centre
+and the two ends of each axis. The offset is out at the centre, the gain in x is the
+difference between the x ends over their spacing in x, and the term in y is the difference
+between the y ends over their spacing in y. Applied to the grid with its ends at x or
+y = +-0.4, this map leaves at most 0.178% FS on the worst sample. The host needs y to apply the
+term in y, which the second axis will give.
+
+Every input dark
+----------------
+
+With every input dark for a frame (an eyelid blink, only the photodiodes' 200 Mohm shunt
+left), the held sample reads 0.9008 V at tt (0.9008 at ss_cold, 0.9007 at
+ff_hot), which is the value of a straight-ahead gaze. The lit frame after it reads the same
+as the lit frame before it to within 21 uV (the three runs of ``make blink``, whole IP with
+its sequencer, extracted, on commit 2c90218, 2026-12-23). Demtra has no light flag yet, so a
+host must find blinks another way, for example from a second sensor or from the gaze
+history.
+
 Model
 -----
 
@@ -388,7 +375,7 @@ The Verilog-A model (model/demtra_model.va, compiled by OpenVAF) gives
 
 through a first-order lag of time constant tau after power_on rises. The model bench fits it
 at each corner to the linearity and wakeup benches on the same netlists, and runs the
-compiled model over the same points. Model bench of the CI run of 2026-12-23:
+compiled model over the same points. Model bench of the CI run of 2026-12-23 at 06:21 UTC:
 
 .. list-table::
    :header-rows: 1
@@ -398,48 +385,51 @@ compiled model over the same points. Model bench of the CI run of 2026-12-23:
      - ss_cold
      - ff_hot
    * - gain (V)
-     - 0.4465
-     - 0.4105
-     - 0.4778
+     - 0.4512
+     - 0.4152
+     - 0.4827
    * - offset against ref (mV)
-     - 0.38
-     - 0.47
-     - 0.22
+     - 0.24
+     - 0.30
+     - 0.19
    * - a2 (mV)
-     - 0.009
-     - 0.018
-     - 0.000
+     - 0.007
+     - 0.014
+     - -0.003
    * - a3 (mV)
      - 2.30
-     - 1.08
-     - 3.37
+     - 1.06
+     - 3.38
    * - tau (us)
-     - 5.94
-     - 5.37
-     - 6.31
+     - 6.39
+     - 6.03
+     - 6.63
    * - nonlinearity, transistors / model (% FS)
-     - 0.051 / 0.049
-     - 0.027 / 0.025
-     - 0.069 / 0.067
+     - 0.050 / 0.048
+     - 0.026 / 0.024
+     - 0.068 / 0.067
    * - model against transistors, at most 0.1 (% FS)
      - 0.0029
      - 0.0021
-     - 0.0035
+     - 0.0034
    * - wake-up, transistors / model (us)
-     - 40.24 / 40.24
-     - 35.84 / 35.84
-     - 43.25 / 43.25
+     - 42.14 / 42.14
+     - 38.69 / 38.68
+     - 44.71 / 44.71
 
 The full sweep in 5 mV output steps from x = -1 to +1 (``make records``, doc/records.rst)
-gives at most 0.068% FS over x = -0.8 to +0.8 (ff_hot) and 0.14% FS over the whole range,
+gives at most 0.069% FS over x = -0.8 to +0.8 (ff_hot) and 0.14% FS over the whole range,
 where the cubic is used past the points that it was fitted on.
 
 Noise
 -----
 
 The output noise is an estimate from ``.noise`` of the powered circuit at x = 0, integrated
-from 1 Hz to 1 MHz: 999 uV rms at tt (908 at ss_cold, 1077 at ff_hot), extracted, CI run of
-2026-12-23. ngspice has no periodic noise analysis and its devices are silent in transient,
+from 1 Hz to 1 MHz: 524 uV rms at tt (471 at ss_cold, 575 at ff_hot),
+extracted, CI run of 2026-12-23 at 06:21 UTC. Most of it comes from the fold mirror
+devices of the normalizer. Cf of 0.77 pF (Rf Cf about 1.7 us) and fold mirror devices of
+8/4 um took it down from about 1 mV rms, at the cost of about 2 us of wake-up (design notes,
+demtra_tia). ngspice has no periodic noise analysis and its devices are silent in transient,
 so the noise of the sampled value is not simulated. The host's own sampling (kT/C of 2 pF is
 about 45 uV rms) and any averaging it does are not included.
 
@@ -451,7 +441,7 @@ geometry of "Smart Contact Lens Applied to Gaze Tracking" (Massin et al., IEEE S
 Journal, 2021, Sections II-A to II-C) and the calibration of its Section II-E. Over that
 range x spans -0.42 to +0.42, so 1% FS of output error is about 0.76 degrees.
 
-.. list-table:: From the CI run of 2026-12-23 and the model
+.. list-table:: From the CI run of 2026-12-23 at 06:21 UTC and the model
    :header-rows: 1
 
    * - Term
@@ -460,14 +450,14 @@ range x spans -0.42 to +0.42, so 1% FS of output error is about 0.76 degrees.
      - 0.008
    * - sum term, 0.363% FS at ss_cold (extracted)
      - 0.274
-   * - mismatch, worst of 30 samples, 0.266% FS (extracted)
-     - 0.201
+   * - mismatch, worst of 30 samples, 0.355% FS (extracted)
+     - 0.268
    * - noise, 3 sigma of the .noise estimate at ff_hot
-     - 0.297
+     - 0.157
    * - total, worst cases added
-     - 0.78
+     - 0.71
    * - total, root sum of squares
-     - 0.45
+     - 0.42
 
 Changes from the 0.35 um design
 -------------------------------
@@ -508,8 +498,8 @@ changes and their reasons:
        PMOS with a higher threshold and meets it
    * - output
      - output current with a 300 nA offset, a 1 Mohm poly resistor and a unity-gain buffer
-     - two-stage Miller transimpedance amplifier with Rf of 2.15 Mohm res_high_po and Cf of
-       0.18 pF MIM, summing node at ref
+     - two-stage Miller transimpedance amplifier with Rf of 2.16 Mohm res_high_po and Cf of
+       0.77 pF MIM, summing node at ref
      - the output is a voltage centred at 0.9 V with no offset current, and the amplifier
        drives the host's 2 pF directly
    * - bias
@@ -528,24 +518,56 @@ changes and their reasons:
 Layout
 ------
 
-The attenuator is drawn once and placed four times. Its 100 input fingers and one output
-finger form a 7 by 15 array with the output finger at the centre and dummies at the ends,
-with a row of cascode fingers beside it. In the normalizer each MA/MB pair is drawn
-MA MB MB MA from halves, each half in its own n-well and tap ring tied to its source, with
-the fold and I34 mirrors interdigitated and the follower's MIM over the array. Both layouts
-are made by Magic Tcl scripts from the kit's device generators (layout/).
+All four analog blocks are drawn by Magic Tcl scripts from the kit's device generators
+(layout/), and every bench simulates them extracted.
+
+- demtra_mirror is drawn once and placed four times. Its 100 input fingers and one output
+  finger form a 7 by 15 array with the output finger at the centre and dummies at the ends,
+  with a row of cascode fingers beside it.
+- In demtra_normalizer each MA/MB pair is drawn MA MB MB MA from halves, each half in its own
+  n-well and tap ring tied to its source, with the fold and I34 mirrors interdigitated and
+  the follower's MIM over the array.
+- In demtra_tia the input pair and its mirror load are each placed A B B A between dummies,
+  Rf is 32 equal strips in one array with a dummy strip at each end, and Cf and Cc are MIM
+  plates over the resistor array.
+- In demtra_bias the K = 8 pair is a one-row common-centroid array with the unit at the
+  centre, the PMOS mirror units on pg are single fingers in one row between dummies, and Rb
+  is four strips between two dummy strips.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+   * - demtra_mirror (four placed)
+     - 376.3 x 69.7
+     - 26,206
+   * - demtra_normalizer
+     - 205.7 x 137.9
+     - 28,375
+   * - demtra_tia
+     - 78.8 x 68.1
+     - 5,366
+   * - demtra_bias
+     - 166.2 x 102.7
+     - 17,063
 
 .. image:: demtra_mirror.png
 
 .. image:: demtra_normalizer.png
 
+.. image:: demtra_tia.png
+
+.. image:: demtra_bias.png
+
 Sign-off and open items
 -----------------------
 
 The project's sign-off is the ``signoff`` command. Only a last line of SIGNOFF PASS is a
-sign-off. The CI run of 2026-12-23 ended in SIGNOFF PASS on signoff/demtra.toml,
-signoff/demtra_mirror.toml and signoff/demtra_normalizer.toml, and its four planted faults
-(wrong_gate, mb3_fingers, sample_with_power_off and copy_on_main) were caught. The last
-run, at 02:38 UTC with the same result, took 31.9 minutes on 8 cores, longer than the 30
-minutes we aim at. The bias and the amplifier
-are not drawn yet, so their figures still come from schematics with estimated wire loads.
+sign-off. The clean-clone CI run of 2026-12-23 at 06:21 UTC ended in SIGNOFF PASS on
+all five configurations (signoff/demtra.toml, and signoff/demtra_bias.toml,
+demtra_mirror.toml, demtra_normalizer.toml and demtra_tia.toml for the drawn blocks), and
+its five planted faults (wrong_gate, mb3_fingers, sample_with_power_off, copy_on_main and
+dummy_gate_on_inn) were caught. It took 20.1 minutes on 8 cores. signoff/pending lists
+what is open.

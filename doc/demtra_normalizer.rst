@@ -88,14 +88,16 @@ its own guard ring, and the wiring is painted.
 - Under the array are a row of PMOS (header, follower, cascode biases and the I34 mirror) and
   a row of NMOS (reference, sinks, cascode bias and both fold mirrors). The I34 mirror and its
   cascodes are drawn as units of two 25 um fingers, interdigitated xq1 xq2 xq1 xq2 xq1 xq2.
-  Each fold mirror device (nf = 2 in the schematic) is drawn as two single-finger units of
-  2 um, and each mirror is placed A B B A: xf1c xf2c xf2c xf1c, then xf1 xf2 xf2 xf1, and the
-  same for xf3 and xf4.
+  Each fold mirror device (nf = 2 in the schematic) is drawn as two single-finger units, of
+  2/1 um for the cascodes and 4/4 um for the mirror devices, and each mirror is placed
+  A B B A: xf1c xf2c xf2c xf1c, then xf1 xf2 xf2 xf1, and the same for xf3 and xf4. The
+  mirror devices are 8/4 um rather than 4/2 um to lower their 1/f noise (design notes,
+  demtra_tia).
 - Each row takes its pins on metal 3 straight to its own channel of metal 2 tracks. Nets that
   reach more than one channel, leave the array on a bus or come from the capacitor join on a
   metal 3 spine at the right edge.
 
-The cell is 205.7 um by 135.9 um (27,963 um2).
+The cell is 205.7 um by 137.9 um (28,375 um2).
 
 The loop device size and the compensation are variables at the top of the script:
 
@@ -125,7 +127,8 @@ Each device is drawn as two halves, so both finger counts must be even, and MA a
 the same finger width. A change of size must be made in the schematic too.
 
 Extracted wiring capacitance (``signoff extract``, capacitance only, device capacitance not
-included):
+included), read from the layout before the fold mirror devices grew to 8/4 um, so the parts
+to d12 and d34 may have moved a little:
 
 .. list-table::
    :header-rows: 1
@@ -165,12 +168,12 @@ reference from bench sources, and sum is held at 0.9 V as the amplifier would ho
 is the difference of the two output currents over the tail current (the output at x = 1).
 
 The row is given in % of Ik, which is half of full scale, so its 0.1% is 0.05% FS. That is the
-share of the nonlinearity budget held by the loop law. An output
-gate tied to the other input of its pair moves the figure far beyond it.
+share of the nonlinearity budget held by the loop law. An output gate tied to the other input
+of its pair moves the figure far beyond it.
 
 DRC is clean in both decks and LVS matches. The row is met at every corner:
 
-.. list-table:: pair_balance (% of Ik), ``signoff run`` and ``signoff sim --schematic`` of the analog configuration
+.. list-table:: pair_balance (% of Ik), clean-clone CI run of 2026-12-23 at 06:21 UTC (extracted) and ``signoff sim --schematic`` of the analog configuration on the same commit
    :header-rows: 1
 
    * - Corner
@@ -179,11 +182,11 @@ DRC is clean in both decks and LVS matches. The row is met at every corner:
      - sa (V)
    * - tt
      - 0.035
-     - 0.036
+     - 0.035
      - 1.507
    * - ss_cold
-     - 0.036
-     - 0.036
+     - 0.035
+     - 0.035
      - 1.349
    * - ff_hot
      - 0.038

@@ -592,7 +592,7 @@ The model bench (benches/model.tcl, a command bench) fits the model at the corne
   fit of the 33 linearity points.
 - The slowest wakeup case sets tau. v_off is that case's output at the power_on edge, and
   tau is chosen so that a first-order step from there enters the same 0.1% band at the same
-  time: tau = t_settle / ln(|final - v_off| / (0.001 |final|)).
+  time: ``tau = t_settle / ln(|final - v_off| / (0.001 |final|))``.
 - It writes the parameters, runs the compiled model over the same 33 points and through the
   same power_on edge, and prints the largest difference between the two residual curves,
   each from its own fitted line (model.inl_difference_pct_fs).
@@ -648,6 +648,13 @@ rather than change the amplifier, whose margin and noise rows are met as it is. 
 is 1 us longer. In the CI run of 2026-12-23 the kick is 0.005 / 0.002 / 0.006% FS at tt /
 ss_cold / ff_hot (extracted), and the average current at 500 Hz is 0.334 uA.
 
+The noise trade (demtra_tia, below) slows out's recovery, because Cf grew from 0.18 to
+0.77 pF. In the clean-clone CI run of 2026-12-23 at 06:21 UTC, with all four blocks
+extracted, the kick is 0.062 / 0.049 / 0.045% FS at tt / ss_cold / ff_hot, still within our
+0.1% FS but with less margin than before. The uncalibrated frame error at tt went from 0.13 to
+0.36% FS in the same run, mostly from the gain, since Rf is 2.16 Mohm with the strip heads of
+the drawn resistor.
+
 Shorter whole-IP runs
 ---------------------
 
@@ -685,6 +692,16 @@ schematic bias and amplifier with the extracted attenuators and normalizer
 (``signoff sim``, 2026-12-23), the figure is 0.056 / 0.248 / 0.098 nA at tt / ss_cold /
 ff_hot, against 0.044 / 0.230 / 0.089 nA from a cold start, and the 0.5 ms before it was
 within 3% at ss_cold and 11% at tt.
+
+With all four blocks extracted (clean-clone CI run of 2026-12-23 at 06:21 UTC) the figure is
+0.109 / 0.090 / 0.160 nA at tt / ss_cold / ff_hot. ss_cold is lower than with the schematic
+bias and amplifier (0.248 nA). We did not trace which of the two blocks, or the amplifier's
+new sizes, makes the difference.
+
+The same CI run took 20.1 minutes on 8 cores (make check 1206 s, the models configuration's
+rows 823 s and its planted faults 366 s), with the configurations side by side. signoff runs
+a configuration's benches in the order of its rows, the locked rows first, so the frame bench
+starts about 6 minutes in, after the 30 mismatch samples of the linearity bench.
 
 Design failures
 ---------------

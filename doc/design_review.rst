@@ -249,3 +249,64 @@ The landed schematic was read again with its bench results. These cases were run
        normalizer and attenuators), and the frame bench switches the host capacitor with
        sample.
      - tia_phase_margin row (worst of both states)
+
+Review of the landing that met the specification
+------------------------------------------------
+
+The landed project was cloned alone, its CI run, and the extracted core run again with
+private decks. These cases were found, and each is now covered as the last column says.
+Figures are from the clean-clone CI run of 2026-12-23 at 06:21 UTC, with all four
+analog blocks extracted, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R29
+     - Every x bench held I1 = I2 and I3 = I4, so y was always 0 and the cross term from
+       mismatch was never measured. On the grid I_i = S/4 (1 +- x +- y) at tt with 30
+       seeds, x moved by up to 0.23% FS as y went from 0 to 0.4.
+     - serious
+     - The gaze_plane bench walks x and y from -0.4 to +0.4 in steps of 0.1 on the
+       extracted core. Error after x's own line: 0.274% FS worst of 30 at tt,
+       0.003 to 0.019% FS at the three corners without mismatch. The datasheet gives the
+       five-point affine calibration that removes the cross term.
+     - gaze_plane_mismatch (at most 0.8% FS) and gaze_plane (at most 0.4% FS) rows
+   * - R30
+     - With every input dark for a frame (a blink) the held sample reads the value of a
+       straight-ahead gaze, so the host cannot tell a blink from a gaze at the centre.
+     - serious
+     - The datasheet states what out reads with every input dark (0.9008 V at tt,
+       ``make blink``) and that the host must find blinks another way until a light flag
+       exists. The frame after a blink reads as before it.
+     - ``make blink`` (design record); a row once the light flag exists
+   * - R31
+     - The documents said the bias and the amplifier were simulated with estimated wire
+       loads, but their schematics carried none. The only estimates were 100 fF on vcasn and
+       30 fF on sum in demtra_core.
+     - minor
+     - Both blocks are drawn and every bench simulates them extracted. The two estimates in
+       demtra_core stay, since they stand for the wiring between blocks, which no drawn
+       block carries.
+     - tia_phase_margin, wakeup and bias_startup rows on the extracted blocks
+   * - R32
+     - The quadratic figure behind side_balance, the pick of the slowest wake-up case, and
+       the worst-of and crossover arithmetic of tia_loop had no test. A failed meas in
+       tia_loop would have carried the last case's margin into the next.
+     - minor
+     - Moved into scripts/model_fit.tcl, scripts/loop.tcl and scripts/tia_loop.tcl with
+       tcltest cases (known answers, unequal cases in both orders, missing and garbled
+       input). The printed figures did not change.
+     - tests/ (``make test``)
+   * - R33
+     - The powerdown bench held power_on low from the start, so it measured a circuit that
+       had never run. After a frame the current falls for about a millisecond.
+     - minor
+     - The bench runs a frame's worth of power_on, powers down and averages the last 0.5 ms
+       of the 2 ms frame: 0.109 / 0.090 / 0.160 nA at tt / ss_cold / ff_hot.
+     - powerdown_current row

@@ -4,11 +4,11 @@ Model records
 This file is written by ``make records`` (scripts/records.tcl) and committed as it comes out,
 misses included.
 
-- Written: 2026-12-23 01:05 UTC.
-- From: the sign-off run of signoff/demtra.toml whose figures are dated 2026-12-23 00:53 UTC. Its
-  model bench fitted the parameters at each corner on the extracted normalizer and
-  attenuators, and its sum_rejection, nonlinearity_mismatch and output_noise figures enter
-  the budget.
+- Written: 2026-12-23 06:43 UTC.
+- From: the sign-off run of signoff/demtra.toml whose figures are dated 2026-12-23 06:35 UTC. Its
+  model bench fitted the parameters at each corner on all four analog blocks extracted
+  (bias, attenuators, normalizer and amplifier), and its sum_rejection,
+  nonlinearity_mismatch and output_noise figures enter the budget.
 
 Full sweep
 ----------
@@ -30,28 +30,28 @@ cubic is used past the points that it was fitted on.
      - Nonlinearity, x = -1 to +1 (% FS)
      - Against 0.4% FS
    * - tt
-     - 180
-     - 4.988
-     - 0.452
-     - 1.349
-     - 0.0518
-     - 0.1018
+     - 182
+     - 4.986
+     - 0.447
+     - 1.354
+     - 0.0493
+     - 0.1003
      - met
    * - ss_cold
-     - 166
-     - 4.976
-     - 0.489
-     - 1.312
-     - 0.0265
-     - 0.0528
+     - 168
+     - 4.973
+     - 0.484
+     - 1.316
+     - 0.0258
+     - 0.0510
      - met
    * - ff_hot
-     - 193
-     - 4.977
-     - 0.419
-     - 1.381
-     - 0.0684
-     - 0.1384
+     - 195
+     - 4.976
+     - 0.414
+     - 1.386
+     - 0.0685
+     - 0.1374
      - met
 
 Gaze-error budget
@@ -76,26 +76,26 @@ geometry's own bend is left out, because the paper removes it with a look-up tab
      - Output error
      - Gaze error (degrees)
    * - transfer nonlinearity, calibrated
-     - model sweep, worst of tt / ss_cold / ff_hot (0.0057 / 0.0030 / 0.0078)
+     - model sweep, worst of tt / ss_cold / ff_hot (0.0057 / 0.0029 / 0.0077)
      - after calibration
-     - 0.0078
+     - 0.0077
    * - sum term
      - sum_rejection, worst corner
      - 0.3631% FS
-     - 0.2741
+     - 0.2742
    * - mismatch, worst of 30 samples
      - nonlinearity_mismatch
-     - 0.2663% FS
-     - 0.2011
+     - 0.3553% FS
+     - 0.2683
    * - noise, 3 sigma
      - output_noise, worst corner, .noise estimate (ngspice has no periodic noise analysis)
-     - 1077 uV rms
-     - 0.2971
+     - 575 uV rms
+     - 0.1570
    * - total, worst cases added
      -
      -
-     - 0.780
+     - 0.707
    * - total, root sum of squares
      -
      -
-     - 0.452
+     - 0.415

@@ -171,9 +171,9 @@ misses included.
 
 - Written: $today UTC.
 - From: the sign-off run of signoff/demtra.toml whose figures are dated $stamp UTC. Its
-  model bench fitted the parameters at each corner on the extracted normalizer and
-  attenuators, and its sum_rejection, nonlinearity_mismatch and output_noise figures enter
-  the budget.
+  model bench fitted the parameters at each corner on all four analog blocks extracted
+  (bias, attenuators, normalizer and amplifier), and its sum_rejection,
+  nonlinearity_mismatch and output_noise figures enter the budget.
 
 Full sweep
 ----------

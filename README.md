@@ -22,71 +22,81 @@ and powers the analog down again. It runs from 1.62 to 1.98 V and 0 to 50 C.
 
 ## Results
 
-The figures come from the clean-clone CI run of 2026-12-23 at 00:24 UTC (`signoff run` on
-each configuration, 30 mismatch samples and the planted faults included), which ended in
-SIGNOFF PASS on all three configurations. Two later clean-clone runs, at 01:18 and 02:38
-UTC, gave the same figures to the last digit of values.csv. The attenuators (demtra_mirror) and the normalizer
-(demtra_normalizer) are drawn, and every bench simulates them as extracted by Magic
-(capacitance only). The bias, the amplifier and the kit cells around the sequencer are
-simulated from their schematics, with estimated wire loads, so signoff's own table marks the
-rows "on the schematic". The model rows come from the Verilog-A model fitted in the same
-run. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors),
-ff_hot (ff, 1.98 V, 50 C, low resistors and capacitors). doc/datasheet.rst has the same
-figures with the schematic ones beside them, and the plots.
+The figures come from the clean-clone CI run of 2026-12-23 at 06:21 UTC on commit
+2c90218 (`.ci/run`, which calls `signoff run` on each configuration, with the 30 mismatch
+samples and the planted faults), which ended in SIGNOFF PASS on all five configurations. All
+four analog blocks are drawn, and every bench simulates them as extracted by Magic
+(capacitance only). The kit cells of the drivers, the sequencer's buffers and the stimulus are
+extracted by signoff from the kit's own layout, so no row is marked "on the schematic" any
+longer (signoff's figures file lists the netlist of every row as configured). The
+only wiring that is estimated is the two runs between blocks in demtra_core (100 fF on vcasn
+and 30 fF on sum), since the core's top level is not drawn. The model rows come from the
+Verilog-A model fitted in the same run. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
+0 C, high resistors and capacitors), ff_hot (ff, 1.98 V, 50 C, low resistors and
+capacitors). doc/datasheet.rst has the same figures and the plots.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| nonlinearity, x = -0.8 to +0.8 at 42 uA | linearity | at most 0.4% FS | 0.051 | 0.027 | 0.069 | met |
-| nonlinearity, worst of 30 mismatch samples | linearity | at most 0.8% FS | 0.266 | | | met |
-| nonlinearity, stretch | linearity | at most 0.2% FS | 0.051 | | | met |
+| nonlinearity, x = -0.8 to +0.8 at 42 uA | linearity | at most 0.4% FS | 0.050 | 0.026 | 0.068 | met |
+| nonlinearity, worst of 30 mismatch samples | linearity | at most 0.8% FS | 0.355 | | | met |
+| nonlinearity, stretch | linearity | at most 0.2% FS | 0.050 | | | met |
 | output change, sum from 14 to 56 uA | sum_scale | at most 0.5% FS | 0.281 | 0.363 | 0.237 | met |
-| wake-up to 0.1% | wakeup | at most 50 us | 40.2 | 35.8 | 43.2 | met |
-| average supply current at 500 Hz | frame_current | at most 3 uA | 0.334 | | | met |
-| power-down current | powerdown | at most 100 nA | 0.044 | 0.230 | 0.089 | met |
-| amplifier phase margin, host's 2 pF | tia_loop | at least 55 deg | 74.4 | 78.7 | 69.9 | met |
-| sa follower phase margin | tia_loop | at least 45 deg | 78.6 | 78.3 | 77.9 | met |
-| bias start-up | startup | at most 25 us | 6.07 | 6.95 | 5.49 | met |
-| whole IP over three frames, uncalibrated | frame | at most 10% FS (5 at tt) | 0.13 | 3.44 | 2.77 | met |
-| host capacitor kick left at the hold (ours) | frame | at most 0.1% FS | 0.005 | 0.002 | 0.006 | met |
+| wake-up to 0.1% | wakeup | at most 50 us | 42.1 | 38.7 | 44.7 | met |
+| average supply current at 500 Hz | frame_current | at most 3 uA | 0.352 | | | met |
+| power-down current after a frame | powerdown | at most 100 nA | 0.109 | 0.090 | 0.160 | met |
+| amplifier phase margin, host's 2 pF | tia_loop | at least 55 deg | 80.6 | 86.5 | 75.4 | met |
+| sa follower phase margin, worst of 4 x 2 uA, 4 x 20 uA and x = -0.8, 0, +0.8 at 42 uA | tia_loop | at least 45 deg | 74.0 | 74.1 | 73.8 | met |
+| bias start-up | startup | at most 25 us | 8.84 | 10.86 | 7.56 | met |
+| whole IP over three frames, uncalibrated | frame | at most 10% FS (5 at tt) | 0.36 | 2.96 | 3.24 | met |
+| host capacitor kick left at the hold (ours) | frame | at most 0.1% FS | 0.062 | 0.049 | 0.045 | met |
 | x = 0 with unequal pairs, 19, 2, 5, 16 uA (ours) | pairs | at most 0.1% FS | 0.017 | 0.003 | 0.035 | met |
-| model against transistors, nonlinearity | model | at most 0.1% FS | 0.0029 | 0.0021 | 0.0035 | met |
-| side balance, model's square term (ours) | model | at most 0.1% FS | 0.0004 | 0.0009 | 0.0000 | met |
+| gaze plane, error after x's own line (ours) | gaze_plane | at most 0.4% FS | 0.012 | 0.003 | 0.019 | met |
+| gaze plane, worst of 30 mismatch samples (ours) | gaze_plane | at most 0.8% FS | 0.274 | | | met |
+| model against transistors, nonlinearity | model | at most 0.1% FS | 0.0029 | 0.0021 | 0.0034 | met |
+| side balance, model's square term (ours) | model | at most 0.1% FS | 0.0003 | 0.0007 | 0.0001 | met |
 | sequencer bench, failed checks | sequencer | 0 | 0 | | | met |
 | sequencer reset test, unknown outputs | sequencer | 0 | 0 | | | met |
 | setup slack, slow and fast corners, 5% derate | flow | at least 0 ns | 19.254 | | | met |
 | hold slack, same | flow | at least 0 ns | 0.108 | | | met |
 | routing violations | flow | 0 | 0 | | | met |
-| output noise to 1 MHz, estimate from .noise | noise | none | 999 uV | 908 uV | 1077 uV | estimate |
+| output noise to 1 MHz, estimate from .noise | noise | none | 524 uV | 471 uV | 575 uV | estimate |
 
-The amplifier keeps 80.0 to 86.4 degrees with the host's capacitor released. The
+The amplifier keeps 92.1 to 100.7 degrees with the host's capacitor released. The
 uncalibrated frame error at ss_cold and ff_hot is the gain's temperature drift (the gain
 follows UT), which start-up calibration removes. ngspice has no periodic noise analysis, so
 the noise figure is a `.noise` estimate of the powered circuit at x = 0. The sequencer and
 flow rows have no corners: the sequencer bench runs the RTL around the model, and the flow
 times its own slow and fast corners.
 
-The drawn cells are signed off on their own in configurations of kind analog, in the same run,
-on their extracted layouts:
+Each drawn cell is also signed off on its own in a configuration of kind analog, in the same
+run, on its extracted layout:
 
 | Cell | Area (um2) | DRC | LVS | Row on the block alone | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | demtra_mirror | 26,206 | clean | match | attenuation ratio spread, 2 to 20 uA, at most 0.9% | 0.019 | 0.025 | 0.020 |
-| demtra_normalizer | 27,963 | clean | match | pair balance, at most 0.1% of Ik (0.05% FS) | 0.035 | 0.036 | 0.038 |
+| demtra_normalizer | 28,375 | clean | match | pair balance, at most 0.1% of Ik (0.05% FS) | 0.035 | 0.035 | 0.038 |
+| demtra_tia | 5,366 | clean | match | transfer linearity, +-0.8 Ik into sum, at most 0.05% FS | 0.00012 | 0.00011 | 0.00015 |
+| demtra_bias | 17,063 | clean | match | start-up of itail to 1%, at most 25 us | 8.84 | 10.86 | 7.56 |
 
-The layouts are drawn by layout/demtra_mirror.tcl and layout/demtra_normalizer.tcl, and
-pictured in doc/demtra_mirror.png and doc/demtra_normalizer.png. The four planted faults
-are caught in the same run: wrong_gate (MB2 on MA1's node, schematic and layout script) by
-the pair_balance row, mb3_fingers (MB3 with 12 fingers, schematic and layout script) by the
-side_balance row on the model, sample_with_power_off (power_on falling with sample) by the
-sequencer bench, and copy_on_main (the attenuator's output drain joined to its input
-drains) by LVS.
+The layouts are drawn by the Magic Tcl scripts in layout/ and pictured in doc/CELL.png. The
+five planted faults are caught in the same run: wrong_gate (MB2 on MA1's node, schematic and
+layout script) by the pair_balance row, mb3_fingers (MB3 with 12 fingers, schematic and
+layout script) by the side_balance row on the model, sample_with_power_off (power_on falling
+with sample) by the sequencer bench, copy_on_main (the attenuator's output drain joined to
+its input drains) by LVS, and dummy_gate_on_inn (a dummy's gate of the amplifier's input
+pair on inn) by LVS.
+
+With every input dark for a frame (a blink, only the photodiodes' shunt resistance), out
+reads 0.9008 V at the hold at tt and ss_cold and 0.9007 V at ff_hot, which is the value of a
+straight-ahead gaze, and the next lit frame reads the same as before the blink to within
+21 uV (the three runs of `make blink`, extracted, on commit 2c90218, 2026-12-23). Demtra has
+no light flag yet, so the host must find blinks another way.
 
 The long records on the model (`make records`, from the model parameters of the same run)
-are in doc/records.rst: the full sweep in
-5 mV output steps stays within 0.068% FS over x = -0.8 to +0.8 at every corner, and the
-gaze-error budget comes to 0.78 degrees with the worst cases added (0.45 degrees root sum of
-squares) over +-16 degrees. `signoff/pending`, which CI prints, lists whatever is not met
-or not built yet, with its reason. It is empty at this commit.
+are in doc/records.rst: the full sweep in 5 mV output steps stays within 0.069% FS over
+x = -0.8 to +0.8 at every corner, and the gaze-error budget comes to 0.71 degrees with the
+worst cases added (0.42 degrees root sum of squares) over +-16 degrees. `signoff/pending`,
+which CI prints, lists whatever is not met or not built yet, with its reason.
 
 ## Pins
 
@@ -120,7 +130,7 @@ is on the pending list.
 | Command | What it runs |
 |---|---|
 | `make sim` | the main bench (linearity) at the typical corner, with its mismatch samples |
-| `make check` | everything CI runs: the build (sequencer, model and layouts), the Tcl tests and `signoff run` on every configuration in signoff/ |
+| `make check` | everything CI runs: the build (sequencer, model and layouts), the Tcl tests and `signoff run` on every configuration in signoff/, the configurations side by side with each log printed whole at the end |
 | `make model` | the Verilog-A model compiled by OpenVAF to build/demtra_model.osdi |
 | `make records` | the long records on the model, from the last `make signoff`: the full sweep in 5 mV steps and the gaze-error budget, written to doc/records.rst (not in CI) |
 | `make plots` | the datasheet plots from the last `make signoff`, written to doc/ by gnuplot (not in CI) |
@@ -129,14 +139,17 @@ is on the pending list.
 | `make test` | the tcltest cases alone |
 | `make pair` | the translinear pair characterisation at three corners (a design record, not in CI) |
 | `make crossings` | the short benches at the crossings of the supply, temperature and passive ranges (a design record, not in CI) |
+| `make blink` | the whole IP over a lit, a dark and a lit frame at the three corners, into build/blink.log (a design record, not in CI) |
 
 A layout picture is made with `$PYTHON_EXE scripts/layout_png.py build/layout/CELL.gds doc/CELL.png`.
 
 `.ci/run` installs what is missing and then calls `make check`. On a clean clone with 8 cores
-the CI run of 2026-12-23 at 02:38 UTC took 31.9 minutes, 24 of them in the benches of
-`signoff run signoff/demtra.toml` and 7 in its planted faults (39.3 minutes at 00:24, before
-the longest benches were put first). That is longer than the 30 minutes we aim at. The transient benches of the whole IP (frame, 16 to 20 minutes a corner, and
-frame_current, 15 minutes, with the extracted cells) set the length.
+the CI run of 2026-12-23 at 06:21 UTC took 20.1 minutes (make check 1206 s), on this
+project's development machine. The same CI took 18.0 and 31.9 minutes on two 8-core
+machines before the bias and the amplifier were drawn, so a wall time holds for the machine
+that measured it. The transient benches of the whole IP (frame and frame_current) set the
+length. They simulate a shorter power-down between frames than a 500 Hz frame has (design
+notes, Shorter whole-IP runs), while the wakeup and powerdown benches keep the long one.
 
 ## Layout of the repository
 
@@ -147,9 +160,9 @@ frame_current, 15 minutes, with the extracted cells) set the length.
 | model/ | the Verilog-A model of the analog core and its two decks (transfer and wake-up) |
 | flow/ | the sequencer's OpenROAD flow: configuration, constraints, run script and final timing |
 | benches/ | one ngspice deck per bench, with the shared stimulus in benches/include, and the sequencer bench's command and reset test |
-| layout/ | one Magic Tcl script per drawn cell |
-| scripts/ | Tcl measurements that a deck cannot make itself (least-squares and cubic fits, settling, the sequencer bench's checks, the gaze geometry), the records and plot scripts, and the layout picture script |
-| design/ | design records outside CI (pair characterisation, crossings) |
+| layout/ | one Magic Tcl script per drawn cell (all four analog blocks) |
+| scripts/ | Tcl measurements that a deck cannot make itself (least-squares, cubic and plane fits, settling, loop crossover and margin, the model fit, the sequencer bench's checks, the gaze geometry), the records and plot scripts, and the layout picture script |
+| design/ | design records outside CI (pair characterisation, crossings, blink) |
 | tests/ | tcltest cases and planted faults |
 | signoff/ | the sign-off configurations (models, and one per drawn cell), the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes, model records, a page for each drawn cell, and the plots |
