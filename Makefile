@@ -25,7 +25,8 @@ build/demtra_model.osdi: model/demtra_model.va
 	openvaf $< -o $@
 
 # LAYOUT
-# Each drawn cell is one Magic Tcl script that writes build/layout/CELL.gds.
+# Each drawn cell is one Magic Tcl script that writes build/layout/CELL.gds. The scripts share
+# their drawing helpers in layout/common.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN   := $(basename $(notdir $(wildcard layout/*.tcl)))
 
@@ -33,7 +34,7 @@ layout: $(DRAWN:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) < $(CURDIR)/$<
+	cd build/layout && DEMTRA_ROOT=$(CURDIR) magic -dnull -noconsole -rcfile $(MAGICRC) < $(CURDIR)/$<
 	test -s $@
 
 # SEQUENCER THROUGH THE OPENROAD FLOW

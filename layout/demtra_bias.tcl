@@ -9,77 +9,8 @@ file delete -force demtra_bias.mag
 load demtra_bias
 
 # DRAWING HELPERS
-# Coordinates are in um, rounded to the 5 nm grid.
-proc grid {v} {
-    return [format %.3f [expr {round($v * 200) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-proc via1 {x y} {
-    set x [grid $x]
-    set y [grid $y]
-    box values [grid [expr {$x - 0.13}]]um [grid [expr {$y - 0.13}]]um \
-        [grid [expr {$x + 0.13}]]um [grid [expr {$y + 0.13}]]um
-    sky130::via1_draw
-}
-
-proc via2 {x y} {
-    set x [grid $x]
-    set y [grid $y]
-    box values [grid [expr {$x - 0.14}]]um [grid [expr {$y - 0.14}]]um \
-        [grid [expr {$x + 0.14}]]um [grid [expr {$y + 0.14}]]um
-    sky130::via2_draw
-}
-
-# Via1 on first metal, then second metal over to a via2 0.6 um away, so the
-# two cuts never stack.
-proc stack {x y direction} {
-    via1 $x $y
-    set y2 [expr {$y + 0.6 * $direction}]
-    rect m2 [expr {$x - 0.14}] $y [expr {$x + 0.14}] $y2
-    via2 $x $y2
-    return $y2
-}
-
-proc pin {channel net x y} {
-    lappend ::pins($channel) [list $net $x $y]
-}
-
-proc move_to {name x y} {
-    select cell $name
-    set b [box values]
-    move e [expr {round($x * 200) - ([lindex $b 0] + [lindex $b 2]) / 2}]i
-    move n [expr {round($y * 200) - ([lindex $b 1] + [lindex $b 3]) / 2}]i
-    select clear
-}
-
-# DEVICE PLACEMENT
-# The kit generator draws each device in its own guard ring. The device is
-# moved so that its origin lands on (x, y).
-proc place {name type x y w l nf} {
-    box position 0 0
-    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf guard 1 viagb 100
-    move_to $name $x $y
-
-    set pitch [expr {$l + 0.29}]
-    set gate_gap [expr {[string match p* $type] ? 0.32 : 0.275}]
-    set ring_gap [expr {[string match p* $type] ? 0.83 : 0.785}]
-    set ::dev($name) [dict create x $x y $y w $w l $l nf $nf pitch $pitch \
-        gate_y [expr {$y + $w / 2.0 + $gate_gap}] \
-        ring_x [expr {$nf / 2.0 * $pitch + 0.57}] \
-        ring_y [expr {$w / 2.0 + $ring_gap}]]
-}
-
-proc strip_x {name k} {
-    dict with ::dev($name) {}
-    return [expr {$x + ($k - $nf / 2.0) * $pitch}]
-}
+# Shared with the other drawn cells. make runs Magic with DEMTRA_ROOT set to the project.
+source [file join $::env(DEMTRA_ROOT) layout common drawing.tcl]
 
 # ROW DEVICE HOOKUP
 # Even strips are the generator's outer strips, odd strips the inner ones.
@@ -161,7 +92,7 @@ proc row {channel direction x y gap devices} {
         lassign $device name type w l nf outer gate inner body
         set half [device_half $device]
         set x [expr {$x + $half}]
-        place $name $type [grid $x] $y $w $l $nf
+        place $name $type [grid $x] $y $w $l $nf viagb 100
         hookup $name $channel $direction $outer $gate $inner $body
         set x [expr {$x + $half + $gap}]
     }
@@ -312,7 +243,7 @@ magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrb l $rb_length nx 6
 select cell xrb
 clockwise 90
 select clear
-move_to xrb $rb_x $row_y(r)
+centre xrb $rb_x $row_y(r)
 set rb_end [expr {$rb_length / 2.0 + 0.9975}]
 set strip_y {}
 for {set k 0} {$k < 6} {incr k} {
