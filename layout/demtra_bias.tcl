@@ -12,49 +12,6 @@ load demtra_bias
 # Shared with the other drawn cells. make runs Magic with DEMTRA_ROOT set to the project.
 source [file join $::env(DEMTRA_ROOT) layout common drawing.tcl]
 
-# ROW DEVICE HOOKUP
-# Even strips are the generator's outer strips, odd strips the inner ones.
-# Strips of one net are joined by a second-metal bar, and each bar is taken
-# to third metal over a strip of the other net, away from its own via1s.
-proc hookup {name channel direction outer gate inner body} {
-    dict with ::dev($name) {}
-    set nets [list $outer $inner]
-
-    if {$w >= 1.5} {
-        foreach parity {0 1} bar_y {0.35 -0.35} {
-            set bar_y [expr {$y + $bar_y}]
-            set xs {}
-            for {set k $parity} {$k <= $nf} {incr k 2} {
-                via1 [strip_x $name $k] $bar_y
-                lappend xs [strip_x $name $k]
-            }
-            set via_x [strip_x $name [expr {1 - $parity}]]
-            lappend xs $via_x
-            rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.13}] [expr {$bar_y - 0.15}] \
-                [expr {[tcl::mathfunc::max {*}$xs] + 0.13}] [expr {$bar_y + 0.15}]
-            via2 $via_x $bar_y
-            pin $channel [lindex $nets $parity] $via_x $bar_y
-        }
-    } else {
-        foreach k {0 1} {
-            set strip [strip_x $name $k]
-            pin $channel [lindex $nets $k] $strip [stack $strip $y $direction]
-        }
-    }
-
-    # gate pads to a via just outside the ring on the right
-    set gate_x [expr {$x + $ring_x + 0.45}]
-    set left [expr {[strip_x $name 0] + 0.165}]
-    rect m1 $left [expr {$gate_y - 0.115}] [expr {$gate_x + 0.1}] [expr {$gate_y + 0.115}]
-    pin $channel $gate $gate_x [stack $gate_x $gate_y $direction]
-
-    # ring tap to a via just outside it on the left
-    set body_x [expr {$x - $ring_x - 0.45}]
-    set body_y [expr {$y - $ring_y}]
-    rect m1 [expr {$body_x - 0.1}] [expr {$body_y - 0.115}] [expr {$x - $ring_x + 0.2}] [expr {$body_y + 0.115}]
-    pin $channel $body $body_x [stack $body_x $body_y $direction]
-}
-
 # A device entry is {name type w l nf outer gate inner body}, or {gap um}.
 proc device_half {device} {
     lassign $device name type w l nf
