@@ -32,7 +32,7 @@ DRAWN   := $(basename $(notdir $(wildcard layout/*.tcl)))
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/common/drawing.tcl
 	mkdir -p build/layout
 	cd build/layout && DEMTRA_ROOT=$(CURDIR) magic -dnull -noconsole -rcfile $(MAGICRC) < $(CURDIR)/$<
 	test -s $@

@@ -226,43 +226,18 @@ foreach {end k} [list $left_end 0 $left_end 5 $right_end 0 $right_end 5] {
 lappend right [expr {$rb_x + $rb_end + 3.0}]
 
 # CHANNELS
-set track_y [dict create]
+set track_y [track_levels [list p $channel_y(p) -$track_pitch n $channel_y(n) -$track_pitch \
+    s $channel_y(s) -$track_pitch r $channel_y(r) -$track_pitch]]
 set track_left [dict create]
-foreach channel {p n s r} {
-    set index 0
-    foreach net $tracks($channel) {
-        dict set track_y $channel $net [expr {$channel_y($channel) - $track_pitch * $index}]
-        incr index
-    }
-}
 
 # Nets that reach more than one channel join on a third-metal spine at the right.
-set spine {}
-foreach net [lsort -unique [concat $tracks(p) $tracks(n) $tracks(s) $tracks(r)]] {
-    set count 0
-    foreach channel {p n s r} {
-        if {$net in $tracks($channel)} {incr count}
-    }
-    if {$count > 1} {lappend spine $net}
-}
+set spine [shared_nets {p n s r}]
 set spine [concat [lsearch -all -inline -not -regexp $spine {^(avss|ng)$}] avss ng]
 set spine_left [expr {[tcl::mathfunc::max {*}$right] + 2.0}]
-set spine_x [dict create]
-set index 0
-foreach net $spine {
-    dict set spine_x $net [expr {$spine_left + $track_pitch * $index}]
-    incr index
-}
+set spine_x [spine_columns $spine $spine_left $track_pitch]
 
 foreach channel {p n s r} {
-    set span [dict create]
-    foreach item $pins($channel) {
-        lassign $item net x y
-        set level [dict get $track_y $channel $net]
-        rect m3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $level
-        via2 $x $level
-        dict lappend span $net $x
-    }
+    set span [risers $channel $track_y]
     foreach net $tracks($channel) {
         set xs [dict get $span $net]
         if {[dict exists $spine_x $net]} {lappend xs [dict get $spine_x $net]}
@@ -276,26 +251,14 @@ foreach channel {p n s r} {
 
 # SPINE
 foreach net $spine {
-    set x [dict get $spine_x $net]
-    set ys {}
-    foreach channel {p n s r} {
-        if {[dict exists $track_y $channel $net]} {
-            set level [dict get $track_y $channel $net]
-            lappend ys $level
-            via2 $x $level
-        }
-    }
-    rect m3 [expr {$x - 0.15}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.15}] [tcl::mathfunc::max {*}$ys]
+    spine_column $net [dict get $spine_x $net] {p n s r} $track_y
 }
 
 # PORTS
 # Each label sits at the left end of the port's first track.
 set index 1
 foreach net {avdd avss power_on power_on_b itail inorm itia vcasn} {
-    set y [dict get $track_left $net]
-    box values [grid $cell_left]um [grid [expr {$y - 0.15}]]um [grid [expr {$cell_left + 0.3}]]um [grid [expr {$y + 0.15}]]um
-    label $net center metal2
-    port make $index
+    port_label $net $cell_left [dict get $track_left $net] $index
     incr index
 }
 

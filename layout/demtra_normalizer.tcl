@@ -199,31 +199,15 @@ foreach column {0 1} {
 
 # CHANNELS
 # Every pin runs on third metal straight to its own track in the channel.
-set track_y [dict create]
-foreach {channel base step} [list w $channel_w 0.8 p $channel_p -0.8 n $channel_n -0.8] {
-    set index 0
-    foreach net $tracks($channel) {
-        dict set track_y $channel $net [expr {$base + $step * $index}]
-        incr index
-    }
-}
+set track_y [track_levels [list w $channel_w 0.8 p $channel_p -0.8 n $channel_n -0.8]]
 
 # Nets that reach more than one channel, or leave the array on a bus
 set spine [concat [dict keys $bus_y] [dict keys $plate_y]]
-foreach net [lsort -unique [concat $tracks(w) $tracks(p) $tracks(n)]] {
-    set count 0
-    foreach channel {w p n} {
-        if {$net in $tracks($channel)} {incr count}
-    }
-    if {$count > 1 && $net ni $spine} {lappend spine $net}
+foreach net [shared_nets {w p n}] {
+    if {$net ni $spine} {lappend spine $net}
 }
 set spine_left [expr {max($array_right, $row_p_right, $row_n_right) + 2}]
-set spine_x [dict create]
-set index 0
-foreach net $spine {
-    dict set spine_x $net [expr {$spine_left + 0.8 * $index}]
-    incr index
-}
+set spine_x [spine_columns $spine $spine_left 0.8]
 
 # NULLING RESISTOR
 # One straight strip along the bottom of the cell, zero at its left end and
@@ -247,27 +231,13 @@ foreach net {zero sa} end {-1 1} {
     pin n $net $end_x [stack $end_x [grid $res_y] 1]
 }
 
+set track_left [dict create]
 foreach channel {w p n} {
-    set span [dict create]
-    foreach item $pins($channel) {
-        lassign $item net x y
-        set level [dict get $track_y $channel $net]
-        rect m3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $level
-        via2 $x $level
-        dict lappend span $net $x
-    }
+    set span [risers $channel $track_y]
     if {$channel eq "w"} {
         foreach pair {1 2 3 4} {dict lappend span g$pair {*}$stub(g$pair)}
     }
-    foreach net $tracks($channel) {
-        set xs [expr {[dict exists $span $net] ? [dict get $span $net] : {}}]
-        if {[dict exists $spine_x $net]} {lappend xs [dict get $spine_x $net]}
-        if {$xs eq {}} {set xs [list $array_left [expr {$array_left + 2}]]}
-        set level [dict get $track_y $channel $net]
-        set left [expr {min([tcl::mathfunc::min {*}$xs], $array_left) - 0.2}]
-        rect m2 $left [expr {$level - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$level + 0.15}]
-        dict set track_left $net [list $left $level]
-    }
+    set track_left [dict merge $track_left [channel_tracks $channel $span $track_y $spine_x $array_left 0.2]]
 }
 
 # Array buses out to the spine
@@ -297,23 +267,12 @@ foreach net $spine {
         lappend ys [dict get $bus_y $net]
         via2 $x [dict get $bus_y $net]
     }
-    foreach channel {w p n} {
-        if {[dict exists $track_y $channel $net]} {
-            set level [dict get $track_y $channel $net]
-            lappend ys $level
-            via2 $x $level
-        }
-    }
-    rect m3 [expr {$x - 0.15}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.15}] [tcl::mathfunc::max {*}$ys]
+    spine_column $net $x {w p n} $track_y $ys
 }
 
 # PORTS
-set ports {avdd avss power_on power_on_b wake wake_b g1 g2 g3 g4 itail inorm sum follower_drain follower_gate}
-foreach net $ports {
-    lassign [dict get $track_left $net] x y
-    box values [grid $x]um [grid [expr {$y - 0.15}]]um [grid [expr {$x + 0.3}]]um [grid [expr {$y + 0.15}]]um
-    label $net center metal2
-    port make
+foreach net {avdd avss power_on power_on_b wake wake_b g1 g2 g3 g4 itail inorm sum follower_drain follower_gate} {
+    port_label $net {*}[dict get $track_left $net]
 }
 
 # OUTPUT

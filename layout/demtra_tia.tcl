@@ -169,73 +169,27 @@ foreach net {zero first} end {-1 1} {
 }
 
 # CHANNELS
-set track_y [dict create]
-foreach {channel base} [list p $channel_p n $channel_n r $channel_r] {
-    set index 0
-    foreach net $tracks($channel) {
-        dict set track_y $channel $net [expr {$base - 0.8 * $index}]
-        incr index
-    }
-}
+set track_y [track_levels [list p $channel_p -0.8 n $channel_n -0.8 r $channel_r -0.8]]
 
 # Nets that reach more than one channel join on a third-metal spine.
-set spine {}
-foreach net [lsort -unique [concat $tracks(p) $tracks(n) $tracks(r)]] {
-    set count 0
-    foreach channel {p n r} {
-        if {$net in $tracks($channel)} {incr count}
-    }
-    if {$count > 1} {lappend spine $net}
-}
+set spine [shared_nets {p n r}]
 set spine_left [expr {max($row_p_right, $row_n_right, $rf_x + $rf_half_x, $rz_x + $rz_end) + 2}]
-set spine_x [dict create]
-set index 0
-foreach net $spine {
-    dict set spine_x $net [expr {$spine_left + 0.8 * $index}]
-    incr index
-}
+set spine_x [spine_columns $spine $spine_left 0.8]
 
+set label_at [dict create]
 foreach channel {p n r} {
-    set span [dict create]
-    foreach item $pins($channel) {
-        lassign $item net x y
-        set level [dict get $track_y $channel $net]
-        rect m3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $level
-        via2 $x $level
-        dict lappend span $net $x
-    }
-    foreach net $tracks($channel) {
-        set xs [expr {[dict exists $span $net] ? [dict get $span $net] : {}}]
-        if {[dict exists $spine_x $net]} {lappend xs [dict get $spine_x $net]}
-        if {$xs eq {}} {set xs [list $left [expr {$left + 2}]]}
-        set level [dict get $track_y $channel $net]
-        set track_left [expr {min([tcl::mathfunc::min {*}$xs], $left) - 1.0}]
-        rect m2 $track_left [expr {$level - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$level + 0.15}]
-        dict set label_at $net [list $track_left $level]
-    }
+    set span [risers $channel $track_y]
+    set label_at [dict merge $label_at [channel_tracks $channel $span $track_y $spine_x $left 1.0]]
 }
 
 foreach net $spine {
-    set x [dict get $spine_x $net]
-    set ys {}
-    foreach channel {p n r} {
-        if {[dict exists $track_y $channel $net]} {
-            set level [dict get $track_y $channel $net]
-            lappend ys $level
-            via2 $x $level
-        }
-    }
-    rect m3 [expr {$x - 0.15}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.15}] [tcl::mathfunc::max {*}$ys]
+    spine_column $net [dict get $spine_x $net] {p n r} $track_y
 }
 
 # PORTS
 # Each label sits at the left end of its track.
-set ports {avdd avss power_on power_on_b itia ref sum inn out}
-foreach net $ports {
-    lassign [dict get $label_at $net] x y
-    box values [grid $x]um [grid [expr {$y - 0.15}]]um [grid [expr {$x + 0.3}]]um [grid [expr {$y + 0.15}]]um
-    label $net center metal2
-    port make
+foreach net {avdd avss power_on power_on_b itia ref sum inn out} {
+    port_label $net {*}[dict get $label_at $net]
 }
 
 # OUTPUT

@@ -138,3 +138,97 @@ proc row {channel direction x y gap devices} {
     }
     return $x
 }
+
+# CHANNEL ROUTING
+# A channel is a stack of second-metal tracks, one net a track. levels is a
+# list of channel, first track y and step between tracks (negative goes down).
+proc track_levels {levels} {
+    set track_y [dict create]
+    foreach {channel base step} $levels {
+        set index 0
+        foreach net $::tracks($channel) {
+            dict set track_y $channel $net [expr {$base + $step * $index}]
+            incr index
+        }
+    }
+    return $track_y
+}
+
+# The nets that have a track in more than one of the channels, sorted.
+proc shared_nets {channels} {
+    set all {}
+    foreach channel $channels {lappend all {*}$::tracks($channel)}
+    set shared {}
+    foreach net [lsort -unique $all] {
+        set count 0
+        foreach channel $channels {
+            if {$net in $::tracks($channel)} {incr count}
+        }
+        if {$count > 1} {lappend shared $net}
+    }
+    return $shared
+}
+
+# Spine columns pitch um apart from left, one a net, in the order given.
+proc spine_columns {spine left pitch} {
+    set spine_x [dict create]
+    set index 0
+    foreach net $spine {
+        dict set spine_x $net [expr {$left + $pitch * $index}]
+        incr index
+    }
+    return $spine_x
+}
+
+# Every pin of a channel rises on third metal straight to its own track.
+# Returns the x of each net's pins, as a dict.
+proc risers {channel track_y} {
+    set span [dict create]
+    foreach item $::pins($channel) {
+        lassign $item net x y
+        set level [dict get $track_y $channel $net]
+        rect m3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $level
+        via2 $x $level
+        dict lappend span $net $x
+    }
+    return $span
+}
+
+# The second-metal tracks of a channel, each from margin um left of its
+# leftmost pin (never right of left) to just past its rightmost pin or spine
+# column; a net with neither gets a 2 um stub at left. Returns the left end
+# (x, y) of each net's track, as a dict.
+proc channel_tracks {channel span track_y spine_x left margin} {
+    set ends [dict create]
+    foreach net $::tracks($channel) {
+        set xs [expr {[dict exists $span $net] ? [dict get $span $net] : {}}]
+        if {[dict exists $spine_x $net]} {lappend xs [dict get $spine_x $net]}
+        if {$xs eq {}} {set xs [list $left [expr {$left + 2}]]}
+        set level [dict get $track_y $channel $net]
+        set track_left [expr {min([tcl::mathfunc::min {*}$xs], $left) - $margin}]
+        rect m2 $track_left [expr {$level - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$level + 0.15}]
+        dict set ends $net [list $track_left $level]
+    }
+    return $ends
+}
+
+# One spine column: a via2 on each of the net's tracks and third metal over
+# them and over any further levels ys that the caller has already joined.
+proc spine_column {net x channels track_y {ys {}}} {
+    foreach channel $channels {
+        if {[dict exists $track_y $channel $net]} {
+            set level [dict get $track_y $channel $net]
+            lappend ys $level
+            via2 $x $level
+        }
+    }
+    rect m3 [expr {$x - 0.15}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.15}] [tcl::mathfunc::max {*}$ys]
+}
+
+# A port label on second metal at the left end (x, y) of a track; args go to
+# port make (a port index).
+proc port_label {net x y args} {
+    box values [grid $x]um [grid [expr {$y - 0.15}]]um [grid [expr {$x + 0.3}]]um [grid [expr {$y + 0.15}]]um
+    label $net center metal2
+    port make {*}$args
+}
