@@ -703,6 +703,11 @@ rows 823 s and its planted faults 366 s), with the configurations side by side. 
 a configuration's benches in the order of its rows, the locked rows first, so the frame bench
 starts about 6 minutes in, after the 30 mismatch samples of the linearity bench.
 
+The clean-clone CI run of 2026-12-23 at 07:28 UTC on commit 9c2f717 (the same design, the
+layout scripts sharing their routing helpers, every GDS unchanged) gave the same figures and
+took 27.8 minutes on the machine that this project moved to (make check 1665 s, the models
+configuration's rows 1171 s and its planted faults 472 s).
+
 Design failures
 ---------------
 

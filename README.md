@@ -22,8 +22,8 @@ and powers the analog down again. It runs from 1.62 to 1.98 V and 0 to 50 C.
 
 ## Results
 
-The figures come from the clean-clone CI run of 2026-12-23 at 06:21 UTC on commit
-2c90218 (`.ci/run`, which calls `signoff run` on each configuration, with the 30 mismatch
+The figures come from the clean-clone CI run of 2026-12-23 at 07:28 UTC on commit
+9c2f717 (`.ci/run`, which calls `signoff run` on each configuration, with the 30 mismatch
 samples and the planted faults), which ended in SIGNOFF PASS on all five configurations. All
 four analog blocks are drawn, and every bench simulates them as extracted by Magic
 (capacitance only). The kit cells of the drivers, the sequencer's buffers and the stimulus are
@@ -144,11 +144,12 @@ is on the pending list.
 A layout picture is made with `$PYTHON_EXE scripts/layout_png.py build/layout/CELL.gds doc/CELL.png`.
 
 `.ci/run` installs what is missing and then calls `make check`. On a clean clone with 8 cores
-the CI run of 2026-12-23 at 06:21 UTC took 20.1 minutes (make check 1206 s), on this
-project's development machine. The same CI took 18.0 and 31.9 minutes on two 8-core
-machines before the bias and the amplifier were drawn, so a wall time holds for the machine
-that measured it. The transient benches of the whole IP (frame and frame_current) set the
-length. They simulate a shorter power-down between frames than a 500 Hz frame has (design
+the CI run of 2026-12-23 at 07:28 UTC took 27.8 minutes (make check 1665 s), on this
+project's development machine. The same design took 20.1 minutes (make check 1206 s) at
+06:21 UTC that day on the machine this project had before, with the same figures, and
+18.0 and 31.9 minutes on two 8-core machines before the bias and the amplifier were drawn,
+so a wall time holds for the machine that measured it. The transient benches of the whole
+IP (frame and frame_current) set the length. They simulate a shorter power-down between frames than a 500 Hz frame has (design
 notes, Shorter whole-IP runs), while the wakeup and powerdown benches keep the long one.
 
 ## Layout of the repository
