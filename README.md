@@ -149,8 +149,9 @@ project's development machine. The same design took 20.1 minutes (make check 120
 06:21 UTC that day on the machine this project had before, with the same figures, and
 18.0 and 31.9 minutes on two 8-core machines before the bias and the amplifier were drawn,
 so a wall time holds for the machine that measured it. The transient benches of the whole
-IP (frame and frame_current) set the length. They simulate a shorter power-down between frames than a 500 Hz frame has (design
-notes, Shorter whole-IP runs), while the wakeup and powerdown benches keep the long one.
+IP (frame and frame_current) set the length. They simulate a shorter power-down between
+frames than a 500 Hz frame has (design notes, Shorter whole-IP runs), while the wakeup and
+powerdown benches keep the long one.
 
 ## Layout of the repository
 
