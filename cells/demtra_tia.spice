@@ -15,7 +15,7 @@ xm4 first mir avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=
 * OUTPUT STAGE
 xmo out first avdd avdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=10 ad=8.7 as=7.25 pd=63.5 ps=52.9 $ W/L 100 keeps it saturated at 1.35 V out from 1.62 V
 xrz first zero avss sky130_fd_pr__res_high_po_0p35 l=60 $ 61 kohm, moves the Miller zero into the left half plane
-xcc zero out sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF, bottom plate on out
+xcc zero out sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF Miller capacitor, keeps the phase margin over 60 degrees with the host's 2 pF; bottom plate on out
 
 * FEEDBACK
 * Rf is 2.16 Mohm in 32 equal strips, as drawn, so the kit model spreads its poly

@@ -200,8 +200,9 @@ current into sum from +0.8 to -0.8 of a 210 nA tail (x = -0.8 to +0.8 in 33 poin
 operating points. The current source has the normalizer's output impedance beside it, 0.18 pF
 and 3.6 Gohm, taken from an AC run of the extracted normalizer at x = 0 with sum held at 0.9 V
 (0.17 to 0.18 pF over the three corners). itia gets 210 nA from avdd, ref is 0.9 V through
-1 kohm, power_on is high and out carries 2 pF. ``scripts/tia_transfer.tcl`` fits a
-least-squares line to out against x and prints the largest residual in % of full scale
+1 kohm, power_on is high and out carries 2 pF. ``scripts/linearity.tcl``, the post script
+of the whole IP's linearity bench given the table tia_transfer.dat, fits a least-squares
+line to out against x and prints the largest residual in % of full scale
 (twice the fitted gain). It refuses a table of the wrong length or range, and a transfer that
 falls with x.
 

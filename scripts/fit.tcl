@@ -3,7 +3,7 @@ package provide demtra::fit 1.0
 
 namespace eval demtra::fit {
     namespace export read_table line inl_pct_fs worst_abs sum_change_pct_fs polynomial\
-        solve plane plane_pct_fs residuals inl_difference_pct_fs settle_time lag_time_constant rising_edge
+        least_squares solve plane plane_pct_fs residuals inl_difference_pct_fs settle_time lag_time_constant rising_edge
 }
 
 # TABLE READING
@@ -114,35 +114,39 @@ proc demtra::fit::sum_change_pct_fs {xs curves} {
 }
 
 # POLYNOMIAL
-# Least squares through the normal equations.
 # Result: coefficients c0 .. c(degree) of y = c0 + c1 x + c2 x^2 + ...
 proc demtra::fit::polynomial {xs ys degree} {
     set count [llength $xs]
     if {$count != [llength $ys] || $count <= $degree} {
         error "a polynomial of degree $degree needs more than $degree x, y pairs of equal count"
     }
-    set size [expr {$degree + 1}]
+    set basis {}
+    for {set power 0} {$power <= $degree} {incr power} {
+        lappend basis [lmap x $xs {expr {pow($x, $power)}}]
+    }
+    if {[catch {least_squares $basis $ys} coefficients]} {
+        error "the x values do not spread enough for degree $degree"
+    }
+    return $coefficients
+}
+
+# LEAST SQUARES
+# basis: one list of values a function, each as long as ys. Result: the weight of each
+# function in the least-squares sum, from the normal equations.
+proc demtra::fit::least_squares {basis ys} {
     set matrix {}
-    for {set row 0} {$row < $size} {incr row} {
+    foreach row $basis {
         set line {}
-        for {set column 0} {$column <= $size} {incr column} {
+        foreach column [concat $basis [list $ys]] {
             set sum 0.0
-            foreach x $xs y $ys {
-                if {$column < $size} {
-                    set sum [expr {$sum + pow($x, $row + $column)}]
-                } else {
-                    set sum [expr {$sum + $y*pow($x, $row)}]
-                }
+            foreach a $row b $column {
+                set sum [expr {$sum + $a*$b}]
             }
             lappend line $sum
         }
         lappend matrix $line
     }
-
-    if {[catch {solve $matrix} coefficients]} {
-        error "the x values do not spread enough for degree $degree"
-    }
-    return $coefficients
+    return [solve $matrix]
 }
 
 # NORMAL EQUATIONS
@@ -284,20 +288,7 @@ proc demtra::fit::plane {xs ys zs} {
     if {$count != [llength $ys] || $count != [llength $zs] || $count < 4} {
         error "a plane needs at least four x, y, z triples of equal count"
     }
-    set basis [list [lrepeat $count 1.0] $xs $ys]
-    set matrix {}
-    foreach row $basis {
-        set line {}
-        foreach column [concat $basis [list $zs]] {
-            set sum 0.0
-            foreach a $row b $column {
-                set sum [expr {$sum + $a*$b}]
-            }
-            lappend line $sum
-        }
-        lappend matrix $line
-    }
-    if {[catch {solve $matrix} coefficients]} {
+    if {[catch {least_squares [list [lrepeat $count 1.0] $xs $ys] $zs} coefficients]} {
         error "the x and y values do not spread over a plane"
     }
     return $coefficients

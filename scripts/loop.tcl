@@ -65,11 +65,5 @@ proc demtra::loop::worst {margins} {
     if {[llength $margins] == 0} {
         error "no margins to pick a worst from"
     }
-    set worst [lindex $margins 0]
-    foreach margin $margins {
-        if {$margin < $worst} {
-            set worst $margin
-        }
-    }
-    return $worst
+    return [tcl::mathfunc::min {*}$margins]
 }

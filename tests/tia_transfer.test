@@ -4,7 +4,8 @@ namespace import ::tcltest::*
 namespace eval tia_transfer_test {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # Runs the post script on a table written here, as signoff runs it after the deck.
+    # Runs the bench's post script (linearity.tcl on tia_transfer.dat) on a table written
+    # here, as signoff runs it after the deck.
     proc run {table} {
         variable root
         set folder [makeDirectory run_tia_transfer]
@@ -14,7 +15,7 @@ namespace eval tia_transfer_test {
         set saved [array get ::env SIGNOFF_DIR]
         set ::env(SIGNOFF_DIR) $folder
         try {
-            return [exec tclsh [file join $root scripts tia_transfer.tcl] 2>@1]
+            return [exec tclsh [file join $root scripts linearity.tcl] tia_transfer.dat 2>@1]
         } finally {
             unset ::env(SIGNOFF_DIR)
             if {$saved ne ""} { array set ::env $saved }
@@ -49,7 +50,7 @@ namespace eval tia_transfer_test {
     }
 }
 
-# TIA TRANSFER SCRIPT
+# TRANSFER SCRIPT ON THE AMPLIFIER'S TABLE
 test tia_transfer-1 {a bowed transfer prints its gain, offset and nonlinearity} -body {
     set output [tia_transfer_test::run [tia_transfer_test::table {expr {0.9 + 0.45*$x + 0.0009*$x*$x}}]]
     # a x^2 fits offset 0.9 + a mean(x^2) and leaves a (0.64 - mean(x^2)) at the ends.
