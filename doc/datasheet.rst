@@ -122,9 +122,9 @@ frame that en cuts short is void.
 
 .. image:: sequencer.png
 
-One frame of the sequencer bench (CI run of 2026-12-23 at 07:28 UTC): the sequencer in Icarus through
-d_cosim and kit cells, driving the compiled model in place of the analog, and the host
-capacitor, which is precharged to the far end before the sample and holds after it.
+One frame of the sequencer bench (CI run of 2026-12-23 at 07:28 UTC): the sequencer in
+Icarus through d_cosim and kit cells, driving the compiled model in place of the analog, and
+the host capacitor, which is precharged to the far end before the sample and holds after it.
 
 Results
 -------
@@ -494,7 +494,8 @@ changes and their reasons:
      - (one threshold)
      - pfet_01v8_hvt, 1400/0.5 (MA) and 700/0.5 (MB)
      - pfet_01v8 stays in moderate inversion at these currents and misses the sum term
-       (0.84% FS at ss_cold even at 2800/0.5, schematic); the hvt device is the same 1.8 V
+       (0.84% FS at ss_cold even at 2800/0.5, sum_scale bench on the first-cut schematic,
+       design notes, Loop device type); the hvt device is the same 1.8 V
        PMOS with a higher threshold and meets it
    * - output
      - output current with a 300 nA offset, a 1 Mohm poly resistor and a unity-gain buffer
@@ -509,7 +510,8 @@ changes and their reasons:
    * - operation
      - computing unit powered continuously
      - duty-cycled by a sequencer, analog on for about 57 us per frame
-     - the average current at 500 Hz falls to about 0.3 uA; wake-up is designed to 50 us
+     - the average current at 500 Hz falls to 0.352 uA at tt (frame_current, extracted, CI
+       run above); wake-up is designed to 50 us
    * - clock and ADC
      - on-chip oscillator and 12-bit SAR ADC
      - 1 MHz clock from the host, no ADC
@@ -534,7 +536,8 @@ All four analog blocks are drawn by Magic Tcl scripts from the kit's device gene
   centre, the PMOS mirror units on pg are single fingers in one row between dummies, and Rb
   is four strips between two dummy strips.
 
-.. list-table::
+.. list-table:: Bounding boxes as the layout scripts print them and areas from signoff's
+   extraction, CI run of 2026-12-23 at 07:28 UTC
    :header-rows: 1
 
    * - Cell
