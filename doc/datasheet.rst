@@ -122,7 +122,7 @@ frame that en cuts short is void.
 
 .. image:: sequencer.png
 
-One frame of the sequencer bench (CI run of 2026-12-23 at 07:28 UTC): the sequencer in
+One frame of the sequencer bench (CI run of 2026-12-23 at 08:03 UTC): the sequencer in
 Icarus through d_cosim and kit cells, driving the compiled model in place of the analog, and
 the host capacitor, which is precharged to the far end before the sample and holds after it.
 
@@ -130,7 +130,7 @@ Results
 -------
 
 Every figure below names its run. The results come from the clean-clone CI run of
-2026-12-23 at 07:28 UTC on commit 9c2f717 (``signoff run`` on each configuration in
+2026-12-23 at 08:03 UTC on commit 52e15ed (``signoff run`` on each configuration in
 signoff/, SIGNOFF PASS on all five). All four analog blocks are their Magic layouts,
 extracted with capacitance only, and signoff extracts the kit cells of the drivers and the
 stimulus from the kit's own layout. The two wire runs between blocks (100 fF on vcasn and
@@ -140,7 +140,7 @@ model figures come from the model bench of the same run. Corners: tt (1.8 V, 27 
 resistors and capacitors). Figures in % FS are taken after a straight-line fit, where FS is
 twice the fitted gain (0.9 V nominal).
 
-.. list-table:: All four analog blocks extracted, CI run of 2026-12-23 at 07:28 UTC
+.. list-table:: All four analog blocks extracted, CI run of 2026-12-23 at 08:03 UTC
    :header-rows: 1
    :widths: 34 16 12 12 12 14
 
@@ -303,7 +303,7 @@ The sequencer, in the same CI run:
 .. image:: transfer.png
 
 Transfer and residual from the fitted line at the three corners, extracted, CI run of
-2026-12-23 at 07:28 UTC.
+2026-12-23 at 08:03 UTC.
 
 .. image:: sum.png
 
@@ -323,7 +323,7 @@ The rows above take x with y = 0. Over the gaze plane, with I_i = S/4 (1 +- x +-
 42 uA sum and x and y from -0.4 to +0.4 in steps of 0.1, the gaze_plane bench gives the
 error of out after x's own straight line (the start-up calibration, taken over every y):
 
-.. list-table:: gaze_plane bench, extracted, CI run of 2026-12-23 at 07:28 UTC
+.. list-table:: gaze_plane bench, extracted, CI run of 2026-12-23 at 08:03 UTC
    :header-rows: 1
 
    * - Figure (% FS)
@@ -375,7 +375,7 @@ The Verilog-A model (model/demtra_model.va, compiled by OpenVAF) gives
 
 through a first-order lag of time constant tau after power_on rises. The model bench fits it
 at each corner to the linearity and wakeup benches on the same netlists, and runs the
-compiled model over the same points. Model bench of the CI run of 2026-12-23 at 07:28 UTC:
+compiled model over the same points. Model bench of the CI run of 2026-12-23 at 08:03 UTC:
 
 .. list-table::
    :header-rows: 1
@@ -426,7 +426,7 @@ Noise
 
 The output noise is an estimate from ``.noise`` of the powered circuit at x = 0, integrated
 from 1 Hz to 1 MHz: 524 uV rms at tt (471 at ss_cold, 575 at ff_hot),
-extracted, CI run of 2026-12-23 at 07:28 UTC. Most of it comes from the fold mirror
+extracted, CI run of 2026-12-23 at 08:03 UTC. Most of it comes from the fold mirror
 devices of the normalizer. Cf of 0.77 pF (Rf Cf about 1.7 us) and fold mirror devices of
 8/4 um took it down from about 1 mV rms, at the cost of about 2 us of wake-up (design notes,
 demtra_tia). ngspice has no periodic noise analysis and its devices are silent in transient,
@@ -441,7 +441,7 @@ geometry of "Smart Contact Lens Applied to Gaze Tracking" (Massin et al., IEEE S
 Journal, 2021, Sections II-A to II-C) and the calibration of its Section II-E. Over that
 range x spans -0.42 to +0.42, so 1% FS of output error is about 0.76 degrees.
 
-.. list-table:: From the CI run of 2026-12-23 at 07:28 UTC and the model
+.. list-table:: From the CI run of 2026-12-23 at 08:03 UTC and the model
    :header-rows: 1
 
    * - Term
@@ -537,7 +537,7 @@ All four analog blocks are drawn by Magic Tcl scripts from the kit's device gene
   is four strips between two dummy strips.
 
 .. list-table:: Bounding boxes as the layout scripts print them and areas from signoff's
-   extraction, CI run of 2026-12-23 at 07:28 UTC
+   extraction, CI run of 2026-12-23 at 08:03 UTC
    :header-rows: 1
 
    * - Cell
@@ -568,10 +568,10 @@ Sign-off and open items
 -----------------------
 
 The project's sign-off is the ``signoff`` command. Only a last line of SIGNOFF PASS is a
-sign-off. The clean-clone CI run of 2026-12-23 at 07:28 UTC ended in SIGNOFF PASS on
+sign-off. The clean-clone CI run of 2026-12-23 at 08:03 UTC ended in SIGNOFF PASS on
 all five configurations (signoff/demtra.toml, and signoff/demtra_bias.toml,
 demtra_mirror.toml, demtra_normalizer.toml and demtra_tia.toml for the drawn blocks), and
 its five planted faults (wrong_gate, mb3_fingers, sample_with_power_off, copy_on_main and
-dummy_gate_on_inn) were caught. It took 27.8 minutes on 8 cores (20.1 minutes for the same
+dummy_gate_on_inn) were caught. It took 25.7 minutes on 8 cores (20.1 minutes for the same
 design and figures at 06:21 UTC on the machine this project had before). signoff/pending
 lists what is open.

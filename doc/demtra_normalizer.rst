@@ -173,7 +173,7 @@ of its pair moves the figure far beyond it.
 
 DRC is clean in both decks and LVS matches. The row is met at every corner:
 
-.. list-table:: pair_balance (% of Ik), clean-clone CI run of 2026-12-23 at 07:28 UTC (extracted) and ``signoff sim --schematic`` of the analog configuration on the same commit
+.. list-table:: pair_balance (% of Ik), clean-clone CI run of 2026-12-23 at 08:03 UTC (extracted) and ``signoff sim --schematic`` of the analog configuration on the same commit
    :header-rows: 1
 
    * - Corner

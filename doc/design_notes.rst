@@ -707,6 +707,9 @@ The clean-clone CI run of 2026-12-23 at 07:28 UTC on commit 9c2f717 (the same de
 layout scripts sharing their routing helpers, every GDS unchanged) gave the same figures and
 took 27.8 minutes on the machine that this project moved to (make check 1665 s, the models
 configuration's rows 1171 s and its planted faults 472 s).
+The run at 08:03 UTC on commit 52e15ed, after the transfer scripts and the least-squares
+fits were merged, gave the same figures again in 25.7 minutes (make check 1544 s, models
+rows 1129 s, planted faults 392 s).
 
 Design failures
 ---------------

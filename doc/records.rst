@@ -4,8 +4,8 @@ Model records
 This file is written by ``make records`` (scripts/records.tcl) and committed as it comes out,
 misses included.
 
-- Written: 2026-12-23 07:56 UTC.
-- From: the sign-off run of signoff/demtra.toml whose figures are dated 2026-12-23 07:47 UTC. Its
+- Written: 2026-12-23 08:29 UTC.
+- From: the sign-off run of signoff/demtra.toml whose figures are dated 2026-12-23 08:22 UTC. Its
   model bench fitted the parameters at each corner on all four analog blocks extracted
   (bias, attenuators, normalizer and amplifier), and its sum_rejection,
   nonlinearity_mismatch and output_noise figures enter the budget.

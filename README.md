@@ -22,8 +22,8 @@ and powers the analog down again. It runs from 1.62 to 1.98 V and 0 to 50 C.
 
 ## Results
 
-The figures come from the clean-clone CI run of 2026-12-23 at 07:28 UTC on commit
-9c2f717 (`.ci/run`, which calls `signoff run` on each configuration, with the 30 mismatch
+The figures come from the clean-clone CI run of 2026-12-23 at 08:03 UTC on commit
+52e15ed (`.ci/run`, which calls `signoff run` on each configuration, with the 30 mismatch
 samples and the planted faults), which ended in SIGNOFF PASS on all five configurations. All
 four analog blocks are drawn, and every bench simulates them as extracted by Magic
 (capacitance only). The kit cells of the drivers, the sequencer's buffers and the stimulus are
@@ -144,7 +144,7 @@ is on the pending list.
 A layout picture is made with `$PYTHON_EXE scripts/layout_png.py build/layout/CELL.gds doc/CELL.png`.
 
 `.ci/run` installs what is missing and then calls `make check`. On a clean clone with 8 cores
-the CI run of 2026-12-23 at 07:28 UTC took 27.8 minutes (make check 1665 s), on this
+the CI run of 2026-12-23 at 08:03 UTC took 25.7 minutes (make check 1544 s), on this
 project's development machine. The same design took 20.1 minutes (make check 1206 s) at
 06:21 UTC that day on the machine this project had before, with the same figures, and
 18.0 and 31.9 minutes on two 8-core machines before the bias and the amplifier were drawn,
