@@ -18,6 +18,8 @@ vtick tick_source 0 pwl(0 0 3.3u 0 3.31u {vdd} 13.3u {vdd} 13.31u 0)
 vclk clk_source 0 pulse(0 {vdd} 0 10n 10n 490n 1u)
 xen en_source dvdd 0 en en_b logic_input
 xtick tick_source dvdd 0 tick tick_b logic_input
+vboth both_source 0 0
+xboth both_source dvdd 0 both both_b logic_input
 xclk clk_source dvdd 0 clk clk_b logic_input
 
 * INPUTS AT THE 42 UA SUM, X = 0
@@ -27,7 +29,7 @@ xpd2 in2 vpd level photodiode
 xpd3 in3 vpd level photodiode
 xpd4 in4 vpd level photodiode
 
-xdut avdd 0 dvdd 0 en tick clk in1 in2 in3 in4 ref out sample busy demtra vlogic={vdd}
+xdut avdd 0 dvdd 0 en tick clk both in1 in2 in3 in4 ref out sample busy axis demtra vlogic={vdd}
 cload out 0 2p
 
 .control

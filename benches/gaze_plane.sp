@@ -10,6 +10,8 @@ von on_source 0 {vdd}
 vwake wake_source 0 0
 xon on_source avdd 0 power_on power_on_b logic_input
 xwake wake_source avdd 0 wake wake_b logic_input
+vaxis axis_source 0 0
+xaxis axis_source avdd 0 axis axis_b logic_input
 xref ref 0 reference
 
 * INPUTS
@@ -30,7 +32,7 @@ xpd2 in2 vpd level2 photodiode
 xpd3 in3 vpd level3 photodiode
 xpd4 in4 vpd level4 photodiode
 
-xdut avdd 0 power_on power_on_b wake wake_b in1 in2 in3 in4 ref out demtra_core
+xdut avdd 0 power_on power_on_b wake wake_b axis axis_b in1 in2 in3 in4 ref out demtra_core
 cload out 0 2p
 
 .option reltol=1e-5

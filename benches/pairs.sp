@@ -9,6 +9,8 @@ von on_source 0 {vdd}
 vwake wake_source 0 0
 xon on_source avdd 0 power_on power_on_b logic_input
 xwake wake_source avdd 0 wake wake_b logic_input
+vaxis axis_source 0 0
+xaxis axis_source avdd 0 axis axis_b logic_input
 xref ref 0 reference
 
 * UNEQUAL PAIRS
@@ -21,7 +23,7 @@ xpdu1 u1 vpd u1level photodiode
 xpdu2 u2 vpd u2level photodiode
 xpdu3 u3 vpd u3level photodiode
 xpdu4 u4 vpd u4level photodiode
-xunequal avdd 0 power_on power_on_b wake wake_b u1 u2 u3 u4 ref outu demtra_core
+xunequal avdd 0 power_on power_on_b wake wake_b axis axis_b u1 u2 u3 u4 ref outu demtra_core
 cloadu outu 0 2p
 
 * EQUAL INPUTS AT THE SAME SUM
@@ -30,7 +32,7 @@ xpde1 e1 vpd evenlevel photodiode
 xpde2 e2 vpd evenlevel photodiode
 xpde3 e3 vpd evenlevel photodiode
 xpde4 e4 vpd evenlevel photodiode
-xequal avdd 0 power_on power_on_b wake wake_b e1 e2 e3 e4 ref oute demtra_core
+xequal avdd 0 power_on power_on_b wake wake_b axis axis_b e1 e2 e3 e4 ref oute demtra_core
 cloade oute 0 2p
 
 .control

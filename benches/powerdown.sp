@@ -11,6 +11,8 @@ von on_source 0 pwl(0 0 10u 0 10.01u {vdd} 64u {vdd} 64.01u 0)
 vwake wake_source 0 pwl(0 0 10u 0 10.01u {vdd} 20u {vdd} 20.01u 0)
 xon on_source avdd 0 power_on power_on_b logic_input
 xwake wake_source avdd 0 wake wake_b logic_input
+vaxis axis_source 0 0
+xaxis axis_source avdd 0 axis axis_b logic_input
 xref ref 0 reference
 
 * INPUTS AT THE 42 UA SUM, X = 0
@@ -22,7 +24,7 @@ xpd4 in4 vpd level photodiode
 
 * The drivers share avdd in this bench, so the analog current is read in its own ammeter.
 vsense avdd core 0
-xdut core 0 power_on power_on_b wake wake_b in1 in2 in3 in4 ref out demtra_core
+xdut core 0 power_on power_on_b wake wake_b axis axis_b in1 in2 in3 in4 ref out demtra_core
 cload out 0 2p
 
 .control

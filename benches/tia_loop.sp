@@ -5,8 +5,8 @@ Demtra transimpedance loop gain and sa follower loop gain, by double-injection p
 
 * CORE WITH THE TWO LOOPS OPENED
 * A probe between sum and inn, and one between the follower's drain and gate.
-.subckt core_probed avdd avss power_on power_on_b wake wake_b in1 in2 in3 in4 ref out
-xcore avdd avss power_on power_on_b wake wake_b in1 in2 in3 in4 ref out sum inn fdrain fgate demtra_core_loops
+.subckt core_probed avdd avss power_on power_on_b wake wake_b axis axis_b in1 in2 in3 in4 ref out
+xcore avdd avss power_on power_on_b wake wake_b axis axis_b in1 in2 in3 in4 ref out sum inn fdrain fgate demtra_core_loops
 vprobe inn sum 0 ac 0
 iprobe avss sum 0 ac 0
 vfprobe fgate fdrain 0 ac 0
@@ -20,6 +20,8 @@ von on_source 0 {vdd}
 vwake wake_source 0 0
 xon on_source avdd 0 power_on power_on_b logic_input
 xwake wake_source avdd 0 wake wake_b logic_input
+vaxis axis_source 0 0
+xaxis axis_source avdd 0 axis axis_b logic_input
 xref ref 0 reference
 
 * ONE CORE, CASES IN TURN
@@ -33,7 +35,7 @@ xpd1 in1 vpd level1 photodiode
 xpd2 in2 vpd level2 photodiode
 xpd3 in3 vpd level3 photodiode
 xpd4 in4 vpd level4 photodiode
-xdut avdd 0 power_on power_on_b wake wake_b in1 in2 in3 in4 ref out core_probed
+xdut avdd 0 power_on power_on_b wake wake_b axis axis_b in1 in2 in3 in4 ref out core_probed
 cload out 0 2p
 
 .save v(xdut.inn) i(v.xdut.vprobe) v(xdut.fgate) i(v.xdut.vfprobe)

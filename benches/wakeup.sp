@@ -10,6 +10,8 @@ von on_source 0 pwl(0 0 20u 0 20.01u {vdd})
 vwake wake_source 0 pwl(0 0 20u 0 20.01u {vdd} 30u {vdd} 30.01u 0)
 xon on_source avdd 0 power_on power_on_b logic_input
 xwake wake_source avdd 0 wake wake_b logic_input
+vaxis axis_source 0 0
+xaxis axis_source avdd 0 axis axis_b logic_input
 xref ref 0 reference
 
 * INPUT LEVELS IN UA
@@ -21,7 +23,7 @@ xpd1a a1 vpd low photodiode
 xpd2a a2 vpd low photodiode
 xpd3a a3 vpd low photodiode
 xpd4a a4 vpd low photodiode
-xduta avdd 0 power_on power_on_b wake wake_b a1 a2 a3 a4 ref out_x0 demtra_core
+xduta avdd 0 power_on power_on_b wake wake_b axis axis_b a1 a2 a3 a4 ref out_x0 demtra_core
 cloada out_x0 0 2p
 
 * CASE B: X = +0.5
@@ -29,7 +31,7 @@ xpd1b b1 vpd high photodiode
 xpd2b b2 vpd high photodiode
 xpd3b b3 vpd low photodiode
 xpd4b b4 vpd low photodiode
-xdutb avdd 0 power_on power_on_b wake wake_b b1 b2 b3 b4 ref out_plus demtra_core
+xdutb avdd 0 power_on power_on_b wake wake_b axis axis_b b1 b2 b3 b4 ref out_plus demtra_core
 cloadb out_plus 0 2p
 
 * CASE C: X = -0.5
@@ -37,7 +39,7 @@ xpd1c c1 vpd low photodiode
 xpd2c c2 vpd low photodiode
 xpd3c c3 vpd high photodiode
 xpd4c c4 vpd high photodiode
-xdutc avdd 0 power_on power_on_b wake wake_b c1 c2 c3 c4 ref out_minus demtra_core
+xdutc avdd 0 power_on power_on_b wake wake_b axis axis_b c1 c2 c3 c4 ref out_minus demtra_core
 cloadc out_minus 0 2p
 
 .control

@@ -1,7 +1,7 @@
 * LOOPS OPEN
 * The amplifier's input (inn) and the follower's gate come out apart from the nodes that
 * drive them, so the tia_loop bench can break both loops in this same netlist.
-.subckt demtra_core_loops avdd avss power_on power_on_b wake wake_b in1 in2 in3 in4 ref out sum inn follower_drain follower_gate
+.subckt demtra_core_loops avdd avss power_on power_on_b wake wake_b axis axis_b in1 in2 in3 in4 ref out sum inn follower_drain follower_gate
 xbias avdd avss power_on power_on_b itail inorm itia vcasn demtra_bias
 
 * ATTENUATORS
@@ -10,7 +10,7 @@ xatt2 in2 g2 vcasn avss demtra_mirror
 xatt3 in3 g3 vcasn avss demtra_mirror
 xatt4 in4 g4 vcasn avss demtra_mirror
 
-xnorm avdd avss power_on power_on_b wake wake_b g1 g2 g3 g4 itail inorm sum follower_drain follower_gate demtra_normalizer
+xnorm avdd avss power_on power_on_b wake wake_b axis axis_b g1 g2 g3 g4 itail inorm sum follower_drain follower_gate demtra_normalizer
 xtia avdd avss power_on power_on_b itia ref sum inn out demtra_tia
 
 * WIRING BETWEEN BLOCKS
@@ -21,6 +21,6 @@ csum sum avss 30f $ normalizer output to the amplifier, at 2 Mohm
 .ends demtra_core_loops
 
 * LOOPS CLOSED
-.subckt demtra_core avdd avss power_on power_on_b wake wake_b in1 in2 in3 in4 ref out
-xloops avdd avss power_on power_on_b wake wake_b in1 in2 in3 in4 ref out sum sum follower follower demtra_core_loops
+.subckt demtra_core avdd avss power_on power_on_b wake wake_b axis axis_b in1 in2 in3 in4 ref out
+xloops avdd avss power_on power_on_b wake wake_b axis axis_b in1 in2 in3 in4 ref out sum sum follower follower demtra_core_loops
 .ends demtra_core

@@ -1,4 +1,4 @@
-.subckt demtra_normalizer avdd avss power_on power_on_b wake wake_b g1 g2 g3 g4 itail inorm sum follower_drain follower_gate
+.subckt demtra_normalizer avdd avss power_on power_on_b wake wake_b axis axis_b g1 g2 g3 g4 itail inorm sum follower_drain follower_gate
 
 * HEADER AND POWER-DOWN CLAMP
 xhdr vint power_on_b avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=9.16 ps=18.32 $ carries about 9 uA during wake with a few mV drop
@@ -30,10 +30,20 @@ xma3 g3 g3 sa sa sky130_fd_pr__pfet_01v8_hvt w=1400 l=0.5 nf=28 ad=406 as=406 pd
 xma4 g4 g4 sa sa sky130_fd_pr__pfet_01v8_hvt w=1400 l=0.5 nf=28 ad=406 as=406 pd=1416.24 ps=1517.4
 
 * OUTPUT DEVICES
-xmb1 d12 g1 itail itail sky130_fd_pr__pfet_01v8_hvt w=700 l=0.5 nf=14 ad=203 as=203 pd=708.12 ps=809.28
-xmb2 d12 g2 itail itail sky130_fd_pr__pfet_01v8_hvt w=700 l=0.5 nf=14 ad=203 as=203 pd=708.12 ps=809.28
-xmb3 d34 g3 itail itail sky130_fd_pr__pfet_01v8_hvt w=700 l=0.5 nf=14 ad=203 as=203 pd=708.12 ps=809.28
-xmb4 d34 g4 itail itail sky130_fd_pr__pfet_01v8_hvt w=700 l=0.5 nf=14 ad=203 as=203 pd=708.12 ps=809.28
+xmb1 mbd1 g1 itail itail sky130_fd_pr__pfet_01v8_hvt w=700 l=0.5 nf=14 ad=203 as=203 pd=708.12 ps=809.28
+xmb2 mbd2 g2 itail itail sky130_fd_pr__pfet_01v8_hvt w=700 l=0.5 nf=14 ad=203 as=203 pd=708.12 ps=809.28
+xmb3 mbd3 g3 itail itail sky130_fd_pr__pfet_01v8_hvt w=700 l=0.5 nf=14 ad=203 as=203 pd=708.12 ps=809.28
+xmb4 mbd4 g4 itail itail sky130_fd_pr__pfet_01v8_hvt w=700 l=0.5 nf=14 ad=203 as=203 pd=708.12 ps=809.28
+
+* PAIRING SWITCHES
+* axis low pairs MB1 + MB2 against MB3 + MB4 (x), axis high MB1 + MB4 against MB2 + MB3 (y).
+* MB1 and MB3 pass an always-on switch of the same size, so all four drains see one series device.
+xs1 mbd1 avdd d12 avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ at least 1 V of gate drive over the fold diode, so under 1 mV at 210 nA and under 0.5 fC to inject
+xs2x mbd2 axis_b d12 avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2y mbd2 axis d34 avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs3 mbd3 avdd d34 avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs4x mbd4 axis_b d34 avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs4y mbd4 axis d12 avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * WAKE TAIL SHORT AND GATE PULL-DOWNS
 xwsb itail wake_b sa vint sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ties sb to sa while wake is high
