@@ -1,4 +1,4 @@
-Demtra output over the gaze plane at a 42 uA sum
+Demtra output over the gaze plane at a 42 uA sum, in the x and the y phase
 .include ../cells/demtra_core.spice
 .include include/stimulus.spice
 .param sum_ua=42
@@ -36,10 +36,16 @@ xdut avdd 0 power_on power_on_b wake wake_b axis axis_b in1 in2 in3 in4 ref out 
 cload out 0 2p
 
 .option reltol=1e-5
+.csparam axis_high={vdd}
 
 .control
 set num_threads=1
 dc vt 0 80 1
 wrdata gaze_plane.dat v(x) v(y) v(out)
+
+* Y PHASE
+alter vaxis = $&axis_high
+dc vt 0 80 1
+wrdata gaze_plane_y.dat v(x) v(y) v(out)
 .endc
 .end

@@ -30,11 +30,18 @@ proc plane_table {points script} {
     return $text
 }
 
-proc plane_run {table} {
-    global root
+# The y phase's table defaults to a clean y transfer, so the x cases judge x alone.
+proc plane_run {table {table_y default}} {
+    global root grid
+    if {$table_y eq "default"} {
+        set table_y [plane_table $grid {format %.9e [expr {0.9 + 0.45*$y}]}]
+    }
     set folder [makeDirectory run_gaze_plane]
     if {$table ne ""} {
         makeFile $table gaze_plane.dat $folder
+    }
+    if {$table_y ne ""} {
+        makeFile $table_y gaze_plane_y.dat $folder
     }
     set saved [array get ::env SIGNOFF_DIR]
     set ::env(SIGNOFF_DIR) $folder
@@ -160,3 +167,50 @@ test gaze_plane-11 {a point taken twice fails} -body {
     set points [lreplace $grid 40 40 [lindex $grid 39]]
     plane_run [plane_table $points {format %.9e [expr {0.9 + 0.45*$x}]}]
 } -returnCodes error -match glob -result {*twice*}
+
+# Y PHASE
+# The same figures with the roles of x and y exchanged: out = 0.9 + 0.45 y + 0.0045 x + 0.009 x y
+# leaves 0.36% FS from y's own line, 0.16% FS after the plane and the five-point map, and moves
+# out by 0.2% FS from x = 0 to +0.4.
+test gaze_plane-12 {the y phase gives its known figures, and the x phase is unchanged} -body {
+    set clean [plane_table $grid {format %.9e [expr {0.9 + 0.45*$x}]}]
+    set table_y [plane_table $grid {format %.9e [expr {0.9 + 0.45*$y + 0.0045*$x + 0.009*$x*$y}]}]
+    plane_figures [plane_run $clean $table_y] \
+        {x_line_pct_fs y_phase_gain_v y_line_pct_fs y_phase_affine_pct_fs y_phase_five_point_pct_fs y_phase_cross_pct_fs}
+} -result {0.00000 0.450000 0.36000 0.16000 0.16000 0.20000}
+
+# 0.9 + 0.45 y - 0.009 x^2 in the y phase: a bow in the other axis is not part of y's line. It
+# leaves 0.009 (0.16 - 0.6/9) V, 0.09333% FS, after the line and the plane alike, and 0.16% FS
+# after the five-point map.
+test gaze_plane-13 {a bow in x during the y phase} -body {
+    set clean [plane_table $grid {format %.9e [expr {0.9 + 0.45*$x}]}]
+    set table_y [plane_table $grid {format %.9e [expr {0.9 + 0.45*$y - 0.009*$x*$x}]}]
+    plane_figures [plane_run $clean $table_y] {y_line_pct_fs y_phase_affine_pct_fs y_phase_five_point_pct_fs}
+} -result {0.09333 0.09333 0.16000}
+
+# Offsets of +2.7 mV on x and -1.8 mV on y, both against 0.9 V, are 0.5% FS apart at 0.45 V.
+test gaze_plane-14 {the offsets of the two axes and their difference} -body {
+    set table [plane_table $grid {format %.9e [expr {0.9027 + 0.45*$x}]}]
+    set table_y [plane_table $grid {format %.9e [expr {0.8982 + 0.45*$y}]}]
+    plane_figures [plane_run $table $table_y] {x_offset_mv y_offset_mv offset_difference_pct_fs}
+} -result {2.7000 -1.8000 -0.50000}
+
+test gaze_plane-15 {the offset difference keeps its sign when the axes change roles} -body {
+    set table [plane_table $grid {format %.9e [expr {0.8982 + 0.45*$x}]}]
+    set table_y [plane_table $grid {format %.9e [expr {0.9027 + 0.45*$y}]}]
+    plane_figures [plane_run $table $table_y] {offset_difference_pct_fs}
+} -result {0.50000}
+
+test gaze_plane-16 {a missing y table fails} -body {
+    plane_run [plane_table $grid {format %.9e [expr {0.9 + 0.45*$x}]}] ""
+} -returnCodes error -match glob -result {*gaze_plane_y.dat*}
+
+test gaze_plane-17 {a garbled y table fails} -body {
+    set text [plane_table $grid {format %.9e [expr {0.9 + 0.45*$y}]}]
+    plane_run [plane_table $grid {format %.9e [expr {0.9 + 0.45*$x}]}] [string map {" 9.000000000e-01" " 9.0000OO000e-01"} $text]
+} -returnCodes error -match glob -result {*is not a number*}
+
+test gaze_plane-18 {a coarser y grid fails} -body {
+    plane_run [plane_table $grid {format %.9e [expr {0.9 + 0.45*$x}]}] \
+        [plane_table [plane_grid -0.4 0.4 0.2] {format %.9e [expr {0.9 + 0.45*$y}]}]
+} -returnCodes error -match glob -result {*not the 81*}
