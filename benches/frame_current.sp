@@ -2,6 +2,8 @@ Demtra analog supply charge over one sequenced window and the power-down that fo
 .include ../cells/demtra_core.spice
 .include ../cells/demtra.spice
 .include include/stimulus.spice
+* two_axis = 1 sets both, so that the frame samples x and then y.
+.param two_axis=0
 
 * SUPPLIES
 * avdd feeds the analog alone. The sequencer, the kit cells and the photocurrent have their own sources.
@@ -18,7 +20,7 @@ vtick tick_source 0 pwl(0 0 3.3u 0 3.31u {vdd} 13.3u {vdd} 13.31u 0)
 vclk clk_source 0 pulse(0 {vdd} 0 10n 10n 490n 1u)
 xen en_source dvdd 0 en en_b logic_input
 xtick tick_source dvdd 0 tick tick_b logic_input
-vboth both_source 0 0
+vboth both_source 0 {two_axis*vdd}
 xboth both_source dvdd 0 both both_b logic_input
 xclk clk_source dvdd 0 clk clk_b logic_input
 
@@ -31,11 +33,12 @@ xpd4 in4 vpd level photodiode
 
 xdut avdd 0 dvdd 0 en tick clk both in1 in2 in3 in4 ref out sample busy axis demtra vlogic={vdd}
 cload out 0 2p
+.csparam stop_time={115u + 12u*two_axis}
 
 .control
 set num_threads=1
 save i(vavdd) tick dvdd xdut.power_on
-tran 50n 115u 0 50n
+tran 50n $&stop_time 0 50n
 
 * WINDOW
 * A value of 1 left in a charge or current measure means that it did not run. The power-down
