@@ -39,11 +39,10 @@ foreach role {a b} {
 set loop_ring_y [expr {$finger_width / 2.0 + 0.83}]
 set loop_top [expr {$loop_ring_y + 0.265}]
 
-set bus_y [dict create \
-    sa    [expr {$finger_width / 4.0}] \
-    itail 0 \
-    d12   [expr {-$finger_width / 8.0}] \
-    d34   [expr {-$finger_width / 4.0}]]
+set bus_y [dict create sa [expr {$finger_width / 4.0}] itail 0]
+foreach pair {1 2 3 4} {
+    dict set bus_y mbd$pair [expr {-$finger_width * $pair / 10.0}]
+}
 
 # Channel above the array, first the gate tracks
 set channel_w [expr {$loop_top + 1.5}]
@@ -88,7 +87,7 @@ foreach pair {1 2 3 4} {
             }
         } else {
             set source_net itail
-            set drain_net [expr {$pair <= 2 ? "d12" : "d34"}]
+            set drain_net mbd$pair
             for {set k 0} {$k <= $fingers} {incr k 2} {
                 via1 [strip_x $name $k $side] [dict get $bus_y $drain_net]
             }
@@ -162,11 +161,25 @@ foreach {first second top} {1 2 d12 3 4 d34} {
         lappend devices [list xf${device}_$unit nfet_01v8 4 4 1 f$device $top avss avss]
     }
 }
+# Pairing switches beyond the fold mirrors, one per MB drain and one more for
+# MB2 and MB4, which change sides with axis
+foreach {name drain gate source} {
+    xs1 mbd1 avdd d12
+    xs2x mbd2 axis_b d12
+    xs2y mbd2 axis d34
+    xs3 mbd3 avdd d34
+    xs4x mbd4 axis_b d34
+    xs4y mbd4 axis d12
+} {
+    lappend devices [list $name nfet_01v8 1 0.15 1 $drain $gate $source avss]
+}
 set row_n_top [expr {[half_width $devices] + 0.9}]
 set row_n_bottom [expr {[half_width $devices] + 1.6}]
 set row_n_y [expr {$row_p_y - $row_p_half - 2.5 - $row_n_top}]
 set row_n_right [row n -1 $array_left $row_n_y 2.2 $devices]
-set tracks(n) {avss inorm vint power_on_b follower_drain vb vcp vcn f1 d12 f2 sum f3 d34 f4 p34 sa zero}
+# axis and axis_b take the top two tracks, away from the MB drains and the
+# mirror nodes, because their edges would kick any neighbour.
+set tracks(n) {axis axis_b avss inorm vint power_on_b follower_drain vb vcp vcn f1 d12 f2 sum f3 d34 f4 p34 avdd mbd1 mbd2 mbd3 mbd4 sa zero}
 set channel_n [expr {$row_n_y - $row_n_bottom - 1.5}]
 
 # FOLLOWER CAPACITOR
@@ -241,9 +254,12 @@ foreach channel {w p n} {
 }
 
 # Array buses out to the spine
+# The four drain buses all start at MB1, so that each MB drain has the same wire.
+set drain_left [tcl::mathfunc::min {*}[dict get $bus_x mbd1]]
 dict for {net xs} $bus_x {
     set y [dict get $bus_y $net]
-    rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.15}] [expr {[dict get $spine_x $net] + 0.2}] [expr {$y + 0.15}]
+    set left [expr {[string match mbd* $net] ? $drain_left : [tcl::mathfunc::min {*}$xs]}]
+    rect m2 [expr {$left - 0.2}] [expr {$y - 0.15}] [expr {[dict get $spine_x $net] + 0.2}] [expr {$y + 0.15}]
 }
 
 # Capacitor bars out to the spine
@@ -271,7 +287,7 @@ foreach net $spine {
 }
 
 # PORTS
-foreach net {avdd avss power_on power_on_b wake wake_b g1 g2 g3 g4 itail inorm sum follower_drain follower_gate} {
+foreach net {avdd avss power_on power_on_b wake wake_b axis axis_b g1 g2 g3 g4 itail inorm sum follower_drain follower_gate} {
     port_label $net {*}[dict get $track_left $net]
 }
 

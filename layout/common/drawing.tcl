@@ -101,11 +101,27 @@ proc hookup {name channel direction drain gate source body} {
             via2 $via_x $bar_y
             pin $channel [lindex $nets $parity] $via_x $bar_y
         }
-    } else {
+    } elseif {$pitch >= 0.6} {
         foreach k {0 1} {
             set strip [strip_x $name $k]
             pin $channel [lindex $nets $k] $strip [stack $strip $y $direction]
         }
+    } else {
+        # At minimum length the two strips are too close for stacks side by
+        # side. Each via1 takes its own half of its strip and jogs outward on
+        # second metal to its via2. The far gate pad is then under the
+        # first-metal minimum area, so it gets a short bar.
+        foreach k {0 1} side {-1 1} {
+            set strip [strip_x $name $k]
+            set via_y [expr {$y + 0.3 * $side}]
+            set pin_x [expr {$x + 0.47 * $side}]
+            via1 $strip $via_y
+            rect m2 $strip [expr {$via_y - 0.14}] $pin_x [expr {$via_y + 0.14}]
+            via2 $pin_x $via_y
+            pin $channel [lindex $nets $k] $pin_x $via_y
+        }
+        set pad_y [expr {2 * $y - $gate_y}]
+        rect m1 [expr {$x - 0.2}] [expr {$pad_y - 0.115}] [expr {$x + 0.2}] [expr {$pad_y + 0.115}]
     }
 
     set gate_x [expr {$x + $ring_x + 0.45}]
