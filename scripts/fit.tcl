@@ -3,7 +3,8 @@ package provide demtra::fit 1.0
 
 namespace eval demtra::fit {
     namespace export read_table line inl_pct_fs worst_abs sum_change_pct_fs polynomial\
-        least_squares solve plane plane_pct_fs residuals inl_difference_pct_fs settle_time lag_time_constant rising_edge
+        least_squares solve plane plane_pct_fs residuals inl_difference_pct_fs value_at settle_time settle_time_in_band\
+        lag_time_constant lag_time_constant_in_band rising_edge transfer gain_difference_pct
 }
 
 # TABLE READING
@@ -85,6 +86,42 @@ proc demtra::fit::inl_pct_fs {xs ys} {
         lappend residuals [expr {$y - ($offset + $slope*$x)}]
     }
     return [expr {100.0*[worst_abs $residuals]/(2.0*abs($slope))}]
+}
+
+# TRANSFER TABLE
+# A 33-point sweep of the normalized input from -0.8 to +0.8 against out, as the transfer
+# benches write it. A reversed input or amplifier still gives a clean line, so the slope is
+# checked too. Result: the inputs, the outputs, and the gain and offset of their line.
+proc demtra::fit::transfer {path {input x}} {
+    set name [file tail $path]
+    set rows [read_table $path 2]
+    if {[llength $rows] != 33} {
+        error "$name holds [llength $rows] points, not the 33 of $input = -0.8 to +0.8"
+    }
+    set inputs [lmap row $rows {lindex $row 0}]
+    set outputs [lmap row $rows {lindex $row 1}]
+    if {abs([lindex $inputs 0] + 0.8) > 1e-6 || abs([lindex $inputs end] - 0.8) > 1e-6} {
+        error "$name runs from $input = [lindex $inputs 0] to [lindex $inputs end], not -0.8 to +0.8"
+    }
+    lassign [line $inputs $outputs] gain offset
+    if {$gain <= 0} {
+        error [format "out falls with %s (gain %.6f V), so the input or the amplifier is reversed" $input $gain]
+    }
+    return [list $inputs $outputs $gain $offset]
+}
+
+# GAIN AGAINST A REFERENCE GAIN
+# Result: 100 |gain - reference| / reference, in %.
+proc demtra::fit::gain_difference_pct {gain reference} {
+    foreach value [list $gain $reference] {
+        if {![string is double -strict $value] || [catch {expr {abs($value) < 1e300}} finite] || !$finite} {
+            error "a gain of '$value' is not a number"
+        }
+    }
+    if {$reference <= 0} {
+        error "a reference gain of $reference is not positive"
+    }
+    return [expr {100.0*abs($gain - $reference)/$reference}]
 }
 
 # SUM DEPENDENCE
@@ -210,6 +247,27 @@ proc demtra::fit::inl_difference_pct_fs {xs reference ys} {
     return [expr {100.0*[worst_abs $differences]/(2.0*abs($slope))}]
 }
 
+# VALUE AT A TIME, INTERPOLATED
+proc demtra::fit::value_at {times values time} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "interpolation needs at least two samples of equal count"
+    }
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "the record does not reach the time $time"
+    }
+    set previous_time {}
+    foreach sample $times value $values {
+        if {$sample >= $time} {
+            if {$previous_time eq "" || $sample == $previous_time} {
+                return $value
+            }
+            return [expr {$previous_value + ($value - $previous_value)*($time - $previous_time)/($sample - $previous_time)}]
+        }
+        set previous_time $sample
+        set previous_value $value
+    }
+}
+
 # SETTLING
 # The last time, between start and final, at which the value is outside the band of
 # tolerance x |final value| around the final value, interpolated between samples.
@@ -220,17 +278,23 @@ proc demtra::fit::settle_time {times values start final tolerance} {
     if {$final <= $start || [lindex $times end] < $final} {
         error "the record does not reach the final time"
     }
-    set target {}
-    set previous_time {}
-    foreach time $times value $values {
-        if {$time >= $final} {
-            set target [expr {$previous_value + ($value - $previous_value)*($final - $previous_time)/($time - $previous_time)}]
-            break
-        }
-        set previous_time $time
-        set previous_value $value
+    set band [expr {$tolerance*abs([value_at $times $values $final])}]
+    return [settle_time_in_band $times $values $start $final $band]
+}
+
+# SETTLING INTO A FIXED BAND
+# As settle_time, with the half-width of the band given in the unit of the values.
+proc demtra::fit::settle_time_in_band {times values start final band} {
+    if {[llength $times] != [llength $values] || [llength $times] < 3} {
+        error "settling needs at least three samples of equal count"
     }
-    set band [expr {$tolerance*abs($target)}]
+    if {$final <= $start || [lindex $times end] < $final} {
+        error "the record does not reach the final time"
+    }
+    if {![string is double -strict $band] || !($band > 0)} {
+        error "a settling band of '$band' is not a positive number"
+    }
+    set target [value_at $times $values $final]
 
     set settled {}
     set previous_time {}
@@ -260,8 +324,12 @@ proc demtra::fit::settle_time {times values start final tolerance} {
 # The time constant with which a first-order step from start to final enters the band of
 # tolerance x |final| after settle.
 proc demtra::fit::lag_time_constant {start final settle tolerance} {
+    return [lag_time_constant_in_band $start $final $settle [expr {$tolerance*abs($final)}]]
+}
+
+# As lag_time_constant, with the half-width of the band given in volts.
+proc demtra::fit::lag_time_constant_in_band {start final settle band} {
     set step [expr {abs($final - $start)}]
-    set band [expr {$tolerance*abs($final)}]
     if {$settle <= 0 || $step <= $band} {
         error "a step of $step inside a band of $band gives no time constant"
     }

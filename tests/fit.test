@@ -256,3 +256,121 @@ test fit-edge-2 {a falling edge is not taken for a rising one} -body {
 test fit-edge-3 {a record with no rising crossing fails} -body {
     demtra::fit::rising_edge {0 1e-6 2e-6} {1.8 1.8 0} 0.9
 } -returnCodes error -match glob -result {no rising crossing*}
+
+# VALUE AT A TIME
+test fit-value-1 {a value between samples is interpolated} -body {
+    list [near [demtra::fit::value_at {0 1e-6 2e-6} {0.2 0.6 1.0} 0.5e-6] 0.4] \
+        [near [demtra::fit::value_at {0 1e-6 2e-6} {0.2 0.6 1.0} 1.75e-6] 0.9]
+} -result {1 1}
+
+test fit-value-2 {the first and last samples are reached} -body {
+    list [demtra::fit::value_at {0 1e-6 2e-6} {0.2 0.6 1.0} 0] \
+        [demtra::fit::value_at {0 1e-6 2e-6} {0.2 0.6 1.0} 2e-6]
+} -result {0.2 1.0}
+
+test fit-value-3 {a time outside the record fails} -body {
+    demtra::fit::value_at {0 1e-6 2e-6} {0.2 0.6 1.0} 3e-6
+} -returnCodes error -match glob -result {*does not reach*}
+
+test fit-value-4 {unequal lists fail} -body {
+    demtra::fit::value_at {0 1e-6 2e-6} {0.2 0.6} 1e-6
+} -returnCodes error -match glob -result {*equal count*}
+
+# SETTLING INTO A FIXED BAND
+# The lag of fit-settle-1 enters a band of 0.5 mV at tau ln(0.8/0.0005) = 36.89 us.
+test fit-band-1 {a known lag enters a fixed band at its known time} -body {
+    lassign [lag_record 5e-6] times values
+    near [demtra::fit::settle_time_in_band $times $values 20e-6 220e-6 0.0005] [expr {5e-6*log(1600.0)}] 0.05e-6
+} -result 1
+
+test fit-band-2 {a band of tolerance x the final value gives settle_time's answer} -body {
+    lassign [lag_record 5e-6] times values
+    near [demtra::fit::settle_time_in_band $times $values 20e-6 220e-6 0.001] \
+        [demtra::fit::settle_time $times $values 20e-6 220e-6 0.001] 1e-12
+} -result 1
+
+test fit-band-3 {a wider band is entered sooner, whichever is given first} -body {
+    lassign [lag_record 5e-6] times values
+    set narrow [demtra::fit::settle_time_in_band $times $values 20e-6 220e-6 0.0005]
+    set wide [demtra::fit::settle_time_in_band $times $values 20e-6 220e-6 0.002]
+    list [expr {$wide < $narrow}] [near [expr {$narrow - $wide}] [expr {5e-6*log(4.0)}] 0.05e-6]
+} -result {1 1}
+
+test fit-band-4 {a garbled or zero band fails} -body {
+    lassign [lag_record 5e-6] times values
+    list [catch {demtra::fit::settle_time_in_band $times $values 20e-6 220e-6 0.9mV} first] $first \
+        [catch {demtra::fit::settle_time_in_band $times $values 20e-6 220e-6 0} second] $second
+} -result {1 {a settling band of '0.9mV' is not a positive number} 1 {a settling band of '0' is not a positive number}}
+
+test fit-band-5 {a record that stops before the final time fails} -body {
+    lassign [lag_record 5e-6] times values
+    demtra::fit::settle_time_in_band $times $values 20e-6 300e-6 0.0005
+} -returnCodes error -match glob -result {*does not reach*}
+
+test fit-band-6 {the lag time constant in a band undoes the settling time} -body {
+    list [near [demtra::fit::lag_time_constant_in_band 0.2 1.0 [expr {5e-6*log(1600.0)}] 0.0005] 5e-6 1e-12] \
+        [near [demtra::fit::lag_time_constant_in_band 1.0 0.2 [expr {5e-6*log(1600.0)}] 0.0005] 5e-6 1e-12]
+} -result {1 1}
+
+test fit-band-7 {a step inside the band has no time constant} -body {
+    demtra::fit::lag_time_constant_in_band 0.5301 0.5297 10e-6 0.0009
+} -returnCodes error -match glob -result {*no time constant*}
+
+# TRANSFER TABLE
+set scratch [makeDirectory fit_transfers]
+
+proc transfer_file {name script {step 0.05}} {
+    global scratch
+    set text ""
+    foreach input [points -0.8 0.8 $step] {
+        append text [format " %e  %.9e\n" $input [apply [list x $script] $input]]
+    }
+    makeFile $text $name $scratch
+}
+
+test fit-transfer-1 {a known line gives its points, gain and offset} -body {
+    lassign [demtra::fit::transfer [transfer_file line.dat {expr {0.901 + 0.452*$x}}] y] inputs outputs gain offset
+    list [llength $inputs] [llength $outputs] [near $gain 0.452] [near $offset 0.901]
+} -result {33 33 1 1}
+
+test fit-transfer-2 {a falling transfer fails with the name of its input} -body {
+    demtra::fit::transfer [transfer_file falling.dat {expr {0.9 - 0.45*$x}}] y
+} -returnCodes error -match glob -result {out falls with y (gain -0.450000 V)*}
+
+test fit-transfer-3 {a coarser sweep fails} -body {
+    demtra::fit::transfer [transfer_file coarse.dat {expr {0.9 + 0.45*$x}} 0.1] y
+} -returnCodes error -result {coarse.dat holds 17 points, not the 33 of y = -0.8 to +0.8}
+
+test fit-transfer-4 {a shifted range fails} -body {
+    set text ""
+    foreach input [points -0.7 0.9 0.05] {
+        append text [format " %e  %.9e\n" $input [expr {0.9 + 0.45*$input}]]
+    }
+    demtra::fit::transfer [makeFile $text shifted.dat $scratch]
+} -returnCodes error -match glob -result {shifted.dat runs from x = -7.000000e-01 to 9.000000e-01, not -0.8 to +0.8}
+
+test fit-transfer-5 {a missing table fails} -body {
+    demtra::fit::transfer [file join $scratch absent.dat] y
+} -returnCodes error -match glob -result {no table at*}
+
+removeDirectory fit_transfers
+
+# GAIN DIFFERENCE
+test fit-gain-1 {a known difference, and its two orders} -body {
+    list [format %.6f [demtra::fit::gain_difference_pct 0.4545 0.45]] \
+        [format %.6f [demtra::fit::gain_difference_pct 0.45 0.4545]] \
+        [format %.6f [demtra::fit::gain_difference_pct 0.4455 0.45]]
+} -result {1.000000 0.990099 1.000000}
+
+test fit-gain-2 {equal gains make no difference} -body {
+    demtra::fit::gain_difference_pct 0.452381 0.452381
+} -result 0.0
+
+test fit-gain-3 {a garbled gain fails} -body {
+    list [catch {demtra::fit::gain_difference_pct 0.45V 0.45} first] $first \
+        [catch {demtra::fit::gain_difference_pct 0.45 nan} second] $second
+} -result {1 {a gain of '0.45V' is not a number} 1 {a gain of 'nan' is not a number}}
+
+test fit-gain-4 {a reference gain that is not positive fails} -body {
+    demtra::fit::gain_difference_pct 0.45 0.0
+} -returnCodes error -result {a reference gain of 0.0 is not positive}
