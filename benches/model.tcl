@@ -30,31 +30,28 @@ file mkdir $folder
 cd $folder
 
 # TRANSISTOR RUNS
-# The linearity and wakeup benches as they are, on this corner's netlist.
-file delete -force linearity.dat
+# The linearity_y, wakeup and axis_settle benches as they are, on this corner's netlist. The x
+# sweep of linearity_y is the linearity bench's, and the axis_settle script times its record.
+file delete -force linearity_x.dat linearity_y.dat axis_settle.dat
 if {[catch {
     set transistors [list $header $netlist]
-    demtra::deck::run transistor_transfer [demtra::deck::flatten [file join $root benches linearity.sp] $transistors $root]
+    demtra::deck::run transistor_transfer [demtra::deck::flatten [file join $root benches linearity_y.sp] $transistors $root]
     set wakeup [demtra::deck::figures [demtra::deck::run transistor_wakeup \
         [demtra::deck::flatten [file join $root benches wakeup.sp] $transistors $root]]]
-    set rows [demtra::fit::read_table linearity.dat 2]
+    demtra::deck::run transistor_axis [demtra::deck::flatten [file join $root benches axis_settle.sp] $transistors $root]
+    set axis [demtra::deck::figures [exec tclsh [file join $root scripts axis_settle.tcl] 2>@1]]
+    lassign [demtra::fit::transfer linearity_x.dat x] xs transistor_ys
+    lassign [demtra::fit::transfer linearity_y.dat y] ys transistor_y_outputs
 } message]} {
     fail $message
 }
-if {[llength $rows] != 33} {
-    fail "linearity.dat holds [llength $rows] points, not the 33 of x = -0.8 to +0.8"
-}
-set xs {}
-set transistor_ys {}
-foreach row $rows {
-    lappend xs [lindex $row 0]
-    lappend transistor_ys [lindex $row 1]
-}
 
-# TRANSFER FIT
+# TRANSFER FITS
 # ref is 0.9 V in both benches, so the offset is what the fit leaves beside it.
 lassign [demtra::fit::polynomial $xs $transistor_ys 3] constant gain a2 a3
 set offset [expr {$constant - 0.9}]
+lassign [demtra::fit::polynomial $ys $transistor_y_outputs 3] constant_y gain_y a2_y a3_y
+set offset_y [expr {$constant_y - 0.9}]
 
 # WAKE-UP FIT
 # The slowest case of the wakeup bench sets the lag, which then starts where that case's
@@ -71,23 +68,49 @@ if {[catch {
 }
 set levels [dict get {x0 {2 2 2 2} plus {6 6 2 2} minus {2 2 6 6}} $slowest]
 
+# AXIS FIT
+# The same for the axis lag, on the slowest axis_settle case and in its band of 0.1% FS.
+if {[catch {demtra::model::slowest_case $axis {down up diagonal} axis_settle} slowest_axis]} {
+    fail $slowest_axis
+}
+if {![dict exists $axis full_scale_v] || ![demtra::model::finite [dict get $axis full_scale_v]]} {
+    fail "the axis_settle bench gave no full scale"
+}
+set band [expr {0.001*[dict get $axis full_scale_v]}]
+set transistor_axis_settle [expr {1e-6*[dict get $axis settle_${slowest_axis}_us]}]
+if {[catch {
+    demtra::fit::lag_time_constant_in_band [dict get $axis out_${slowest_axis}_start_v] \
+        [dict get $axis out_${slowest_axis}_v] $transistor_axis_settle $band
+} tau_axis]} {
+    fail $tau_axis
+}
+set axis_levels [dict get {down {2 20 20 2} up {20 2 2 20} diagonal {2 20 2 2}} $slowest_axis]
+
 # MODEL RUNS
 set parameters [open model_parameters.spice w]
 puts $parameters [format ".param gain=%.6e offset=%.6e a2=%.6e a3=%.6e tau=%.6e v_off=%.6e" \
     $gain $offset $a2 $a3 $tau $off]
-puts $parameters ".param sum_ua=42 x_from=-0.8 x_to=0.8 x_step=0.05"
+puts $parameters [format ".param gain_y=%.6e offset_y=%.6e a2_y=%.6e a3_y=%.6e tau_axis=%.6e" \
+    $gain_y $offset_y $a2_y $a3_y $tau_axis]
+puts $parameters ".param sum_ua=42 x_from=-0.8 x_to=0.8 x_step=0.05 y_from=-0.8 y_to=0.8 y_step=0.05"
 puts $parameters [format ".param level1=%s level2=%s level3=%s level4=%s" {*}$levels]
+puts $parameters [format ".param axis_level1=%s axis_level2=%s axis_level3=%s axis_level4=%s" {*}$axis_levels]
 close $parameters
 
-file delete -force model_transfer.dat model_wakeup.dat
+file delete -force model_transfer.dat model_transfer_y.dat model_wakeup.dat model_axis.dat
 if {[catch {
     set behaviour [list $header $netlist [file join $folder model_parameters.spice]]
-    demtra::deck::run model_transfer [demtra::deck::flatten [file join $root model transfer.sp] $behaviour $root]
-    demtra::deck::run model_wakeup [demtra::deck::flatten [file join $root model wakeup.sp] $behaviour $root]
+    foreach deck {transfer transfer_y wakeup axis_settle} {
+        demtra::deck::run model_$deck [demtra::deck::flatten [file join $root model $deck.sp] $behaviour $root]
+    }
     set model_rows [demtra::fit::read_table model_transfer.dat 2]
+    set model_y_rows [demtra::fit::read_table model_transfer_y.dat 2]
     lassign [columns model_wakeup.dat 2] times outputs power_on
     set edge [demtra::fit::rising_edge $times $power_on [expr {$vdd/2.0}]]
     set model_settle [demtra::fit::settle_time $times $outputs $edge [expr {$edge + 200e-6}] 0.001]
+    lassign [columns model_axis.dat 2] times outputs axis_values
+    set edge [demtra::fit::rising_edge $times $axis_values [expr {$vdd/2.0}]]
+    set model_axis_settle [demtra::fit::settle_time_in_band $times $outputs $edge [expr {$edge + 40e-6}] $band]
 } message]} {
     fail $message
 }
@@ -97,6 +120,13 @@ foreach row $model_rows x $xs {
         fail "the model ran at x = [lindex $row 0] where the transistors ran at $x"
     }
     lappend model_ys [lindex $row 1]
+}
+set model_y_outputs {}
+foreach row $model_y_rows y $ys {
+    if {abs([lindex $row 0] - $y) > 1e-6} {
+        fail "the model ran at y = [lindex $row 0] where the transistors ran at $y"
+    }
+    lappend model_y_outputs [lindex $row 1]
 }
 
 # FIGURES
@@ -115,3 +145,13 @@ puts [format "model_settle_us = %.3f" [expr {1e6*$model_settle}]]
 puts [format "transistor_inl_pct_fs = %.5f" [demtra::fit::inl_pct_fs $xs $transistor_ys]]
 puts [format "model_inl_pct_fs = %.5f" [demtra::fit::inl_pct_fs $xs $model_ys]]
 puts [format "inl_difference_pct_fs = %.5f" [demtra::fit::inl_difference_pct_fs $xs $transistor_ys $model_ys]]
+puts [format "gain_y_v = %.6f" $gain_y]
+puts [format "offset_y_v = %.5e" $offset_y]
+puts [format "a2_y_v = %.5e" $a2_y]
+puts [format "a3_y_v = %.5e" $a3_y]
+puts [format "tau_axis_us = %.4f" [expr {1e6*$tau_axis}]]
+puts [format "transistor_axis_settle_us = %.3f" [expr {1e6*$transistor_axis_settle}]]
+puts [format "model_axis_settle_us = %.3f" [expr {1e6*$model_axis_settle}]]
+puts [format "transistor_y_inl_pct_fs = %.5f" [demtra::fit::inl_pct_fs $ys $transistor_y_outputs]]
+puts [format "model_y_inl_pct_fs = %.5f" [demtra::fit::inl_pct_fs $ys $model_y_outputs]]
+puts [format "y_inl_difference_pct_fs = %.5f" [demtra::fit::inl_difference_pct_fs $ys $transistor_y_outputs $model_y_outputs]]

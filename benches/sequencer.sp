@@ -48,7 +48,7 @@ xpd4 in4 vpd level4 photodiode
 
 * LOGIC AND MODEL
 xcontrol dvdd 0 en tick clk power_on power_on_b wake wake_b sample busy demtra_control vlogic={vdd}
-ncore avdd 0 power_on in1 in2 in3 in4 ref out core
+ncore avdd 0 power_on 0 in1 in2 in3 in4 ref out core
 .model core demtra_model gain=0.45
 
 * HOST SAMPLER

@@ -5,6 +5,7 @@ Demtra model transfer over the normalized input
 vavdd avdd 0 {vdd}
 vvpd vpd 0 {vdd}
 von power_on 0 {vdd}
+vaxis axis 0 0
 xref ref 0 reference
 
 * INPUTS
@@ -17,7 +18,7 @@ xpd2 in2 vpd high photodiode
 xpd3 in3 vpd low photodiode
 xpd4 in4 vpd low photodiode
 
-ncore avdd 0 power_on in1 in2 in3 in4 ref out core
+ncore avdd 0 power_on axis in1 in2 in3 in4 ref out core
 .model core demtra_model gain={gain} offset={offset} a2={a2} a3={a3} tau={tau} v_off={v_off}
 cload out 0 2p
 

@@ -7,6 +7,7 @@ vavdd avdd 0 {vdd}
 vvpd vpd 0 {vdd}
 von on_source 0 pwl(0 0 20u 0 20.01u {vdd})
 xon on_source avdd 0 power_on power_on_b logic_input
+vaxis axis 0 0
 xref ref 0 reference
 
 * INPUTS IN UA
@@ -19,7 +20,7 @@ xpd2 in2 vpd level2 photodiode
 xpd3 in3 vpd level3 photodiode
 xpd4 in4 vpd level4 photodiode
 
-ncore avdd 0 power_on in1 in2 in3 in4 ref out core
+ncore avdd 0 power_on axis in1 in2 in3 in4 ref out core
 .model core demtra_model gain={gain} offset={offset} a2={a2} a3={a3} tau={tau} v_off={v_off}
 cload out 0 2p
 

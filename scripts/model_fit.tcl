@@ -1,4 +1,4 @@
-# Figures of the model bench that come from its fitted parameters and the wakeup bench.
+# Figures of the model bench that come from its fitted parameters and the settling benches.
 package provide demtra::model 1.0
 source [file join [file dirname [info script]] fit.tcl]
 
@@ -25,21 +25,21 @@ proc demtra::model::quadratic_pct_fs {xs gain a2} {
     return [demtra::fit::inl_pct_fs $xs [lmap x $xs {expr {$gain*$x + $a2*$x*$x}}]]
 }
 
-# SLOWEST WAKE-UP CASE
-# figures: the wakeup bench's figures as a dict. Every case needs its settling time, its final
-# output and its output at the edge. A tie goes to the earlier case.
-proc demtra::model::slowest_case {figures cases} {
+# SLOWEST CASE
+# figures: the figures of a settling bench (wakeup or axis_settle) as a dict. Every case needs
+# its settling time, its final output and its output at the edge. A tie goes to the earlier case.
+proc demtra::model::slowest_case {figures cases {bench wakeup}} {
     if {[llength $cases] == 0} {
-        error "no wake-up cases to pick from"
+        error "no $bench cases to pick from"
     }
     set slowest {}
     foreach case $cases {
         foreach name [list settle_${case}_us out_${case}_v out_${case}_start_v] {
             if {![dict exists $figures $name]} {
-                error "the wakeup bench gave no $name"
+                error "the $bench bench gave no $name"
             }
             if {![finite [dict get $figures $name]]} {
-                error "the wakeup bench gave $name = '[dict get $figures $name]', not a number"
+                error "the $bench bench gave $name = '[dict get $figures $name]', not a number"
             }
         }
         if {$slowest eq "" || [dict get $figures settle_${case}_us] > [dict get $figures settle_${slowest}_us]} {

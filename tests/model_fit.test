@@ -77,8 +77,38 @@ test model-slowest-6 {a garbled settling time fails} -body {
 
 test model-slowest-7 {no cases fail} -body {
     demtra::model::slowest_case [wakeup_figures 40.2 35.1 38.0] {}
-} -returnCodes error -match glob -result {no wake-up cases*}
+} -returnCodes error -match glob -result {no wakeup cases*}
 
 test model-slowest-8 {an infinite settling time fails} -body {
     demtra::model::slowest_case [wakeup_figures 40.2 35.1 inf] {x0 plus minus}
 } -returnCodes error -match glob -result {*settle_minus_us = 'inf', not a number}
+
+# SLOWEST AXIS CASE
+proc axis_figures {down up diagonal} {
+    dict create \
+        settle_down_us $down out_down_v 0.5295 out_down_start_v 0.9002 \
+        settle_up_us $up out_up_v 1.2709 out_up_start_v 0.9002 \
+        settle_diagonal_us $diagonal out_diagonal_v 0.5886 out_diagonal_start_v 1.2118
+}
+
+test model-axis-1 {the slowest axis case wins wherever it stands} -body {
+    set cases {down up diagonal}
+    list [demtra::model::slowest_case [axis_figures 14.5 12.4 12.7] $cases axis_settle] \
+        [demtra::model::slowest_case [axis_figures 12.4 14.5 12.7] $cases axis_settle] \
+        [demtra::model::slowest_case [axis_figures 12.4 12.7 14.5] $cases axis_settle]
+} -result {down up diagonal}
+
+test model-axis-2 {two unequal axis cases in both orders} -body {
+    list [demtra::model::slowest_case [axis_figures 12.4 12.7 0] {down up} axis_settle] \
+        [demtra::model::slowest_case [axis_figures 12.7 12.4 0] {down up} axis_settle] \
+        [demtra::model::slowest_case [axis_figures 12.7 12.4 0] {up down} axis_settle]
+} -result {up down down}
+
+test model-axis-3 {a missing final value names the axis_settle bench} -body {
+    demtra::model::slowest_case [dict remove [axis_figures 12.4 12.7 12.5] out_up_v] {down up diagonal} axis_settle
+} -returnCodes error -result {the axis_settle bench gave no out_up_v}
+
+test model-axis-4 {a garbled start value names the axis_settle bench} -body {
+    demtra::model::slowest_case [dict replace [axis_figures 12.4 12.7 12.5] out_diagonal_start_v 1.21l8] \
+        {down up diagonal} axis_settle
+} -returnCodes error -result {the axis_settle bench gave out_diagonal_start_v = '1.21l8', not a number}
