@@ -51,20 +51,25 @@ if {[catch {
 }
 
 # CHECKS
+# The frame timing follows the AXIS_SETTLE of the RTL that the image was built from.
 if {[catch {
+    set axis_settle [demtra::sequencer::rtl_parameter [file join $root rtl demtra_sequencer.sv] AXIS_SETTLE]
     set waves [demtra::sequencer::read_waveforms sequencer.dat]
-    set result [demtra::sequencer::check $waves]
-    set worst [demtra::sequencer::worst_held [dict get $result held]]
+    set result [demtra::sequencer::check $waves $axis_settle]
 } message]} {
     fail $message
 }
-foreach frame [dict get $result held] {
-    lassign $frame rise x error
-    puts [format "frame from %s us, x %+.3f: held value off by %.3f mV" \
-        [demtra::sequencer::us $rise] $x [expr {$error*1e3}]]
+puts "AXIS_SETTLE of the RTL: $axis_settle clocks"
+foreach entry [dict get $result held] {
+    puts [demtra::sequencer::held_line $entry]
 }
 foreach line [dict get $result failures] {
     puts "failed: $line"
 }
-puts [format "held_error_mv = %.4f" [expr {1e3*$worst}]]
+
+# A run in which no frame could be judged has no held error, and its failures say why.
+if {[llength [dict get $result held]] > 0} {
+    set worst [demtra::sequencer::worst_held [dict get $result held]]
+    puts [format "held_error_mv = %.4f" [expr {1e3*$worst}]]
+}
 puts "failures = [llength [dict get $result failures]]"
