@@ -9,8 +9,8 @@ set_timing_derate -late 1.05
 
 # DRIVERS AND LOADS
 # In the whole IP a buf_1 drives every input, and every output drives one inv_1, buf_1 or buf_2 and its wire.
-set outputs [get_ports {power_on wake sample busy}]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [get_ports {clk en tick}]
+set outputs [get_ports {power_on wake sample busy axis}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [get_ports {clk en tick both}]
 set_load 0.01 $outputs
 
 # OUTPUTS
@@ -19,8 +19,9 @@ set_output_delay {*}$outside -max 200 $outputs
 set_output_delay {*}$outside -min 0 $outputs
 
 # ASYNCHRONOUS INPUTS
-# en clears every register and tick enters the synchroniser, neither in step with clk. Each is held
-# to 20 ns from its port in place of a clocked budget, and has no hold or removal check.
-set_input_delay 0 -clock clk [get_ports {en tick}]
-set_max_delay 20 -ignore_clock_latency -from [get_ports {en tick}]
-set_false_path -hold -from [get_ports {en tick}]
+# en clears every register, and tick and both enter their synchronisers, none in step with clk. Each
+# is held to 20 ns from its port in place of a clocked budget, and has no hold or removal check.
+set asynchronous [get_ports {en tick both}]
+set_input_delay 0 -clock clk $asynchronous
+set_max_delay 20 -ignore_clock_latency -from $asynchronous
+set_false_path -hold -from $asynchronous

@@ -73,3 +73,49 @@ test flow-route-5 {a log without a count fails} -body {
 test flow-route-6 {a log cut off before routing completes fails} -body {
     demtra::flow::route_violations [route_log {15 0} 0]
 } -returnCodes error -result {the route log ends before detailed routing completes}
+
+# CONSTRAINTS AGAINST THE RTL
+# Every input but the clock is asynchronous, and every output has its budget and load.
+set flow_root [file dirname [file dirname [file normalize [info script]]]]
+
+proc contents {path} {
+    set handle [open [file join $::flow_root $path]]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc ports {direction} {
+    set pattern [format {^\s*%s\s+logic\s+(\w+)} $direction]
+    set names {}
+    foreach {match name} [regexp -all -inline -line $pattern [contents rtl/demtra_sequencer.sv]] {
+        lappend names $name
+    }
+    lsort $names
+}
+
+proc constrained {name} {
+    set pattern [format {^set %s \[get_ports \{([^\}]*)\}\]} $name]
+    if {![regexp -line $pattern [contents flow/demtra_sequencer.sdc] -> list]} {
+        error "the constraints set no $name"
+    }
+    lsort $list
+}
+
+# Result: ports the constraints leave out, then names they hold that are no such port.
+proc difference {ports names} {
+    list [lmap port $ports {expr {$port in $names ? [continue] : $port}}] \
+        [lmap name $names {expr {$name in $ports ? [continue] : $name}}]
+}
+
+test flow-ports-1 {every input but clk is held as asynchronous} -body {
+    difference [lsearch -all -inline -not -exact [ports input] clk] [constrained asynchronous]
+} -result {{} {}}
+
+test flow-ports-2 {every output has an output budget} -body {
+    difference [ports output] [constrained outputs]
+} -result {{} {}}
+
+test flow-ports-3 {the RTL's ports are found} -body {
+    list [expr {"both" in [ports input]}] [expr {"axis" in [ports output]}]
+} -result {1 1}
