@@ -13,12 +13,12 @@ xref ref 0 reference
 * en is held low for the first microsecond, because the sequencer's flops start unknown
 * in Icarus and only the falling edge of en clears them.
 ven en_source 0 pwl(0 0 1u 0 1.01u {vdd})
-* Ticks come 64 us apart, and 76 us after the two-axis frame, each some 10 us after the analog
-* has powered down, to keep the run short. The wakeup bench times the start from a long power-down.
-* both is high for the second frame alone.
+* Ticks come 64 us apart, and 84 us after the two-axis frame, so that the third frame finds the
+* analog powered down for AXIS_SETTLE up to 16 clocks. The wakeup bench times the start from a
+* long power-down. both is high for the second frame alone.
 vtick tick_source 0 pwl(0 0 5.3u 0 5.31u {vdd} 15.3u {vdd} 15.31u 0
-+ 69.3u 0 69.31u {vdd} 79.3u {vdd} 79.31u 0 145.3u 0 145.31u {vdd} 155.3u {vdd} 155.31u 0)
-vboth both_source 0 pwl(0 0 65u 0 65.01u {vdd} 140u {vdd} 140.01u 0)
++ 69.3u 0 69.31u {vdd} 79.3u {vdd} 79.31u 0 153.3u 0 153.31u {vdd} 163.3u {vdd} 163.31u 0)
+vboth both_source 0 pwl(0 0 65u 0 65.01u {vdd} 148u {vdd} 148.01u 0)
 vclk clk_source 0 pulse(0 {vdd} 0 10n 10n 490n 1u)
 xen en_source dvdd 0 en en_b logic_input
 xtick tick_source dvdd 0 tick tick_b logic_input
@@ -28,11 +28,11 @@ xclk clk_source dvdd 0 clk clk_b logic_input
 * PHOTOCURRENTS
 * x = -0.8, then x = 0 and y = +0.667 with unequal pairs (19, 2, 5 and 16 uA), then x = +0.8.
 * The unequal pairs make a swapped gate within a pair show, as x would read 0.29.
-* The levels move at 64 and 140 us, while the analog is powered down.
-vlevel1 level1 0 pwl(0 2.1 64u 2.1 65u 19 140u 19 141u 18.9)
-vlevel2 level2 0 pwl(0 2.1 64u 2.1 65u 2 140u 2 141u 18.9)
-vlevel3 level3 0 pwl(0 18.9 64u 18.9 65u 5 140u 5 141u 2.1)
-vlevel4 level4 0 pwl(0 18.9 64u 18.9 65u 16 140u 16 141u 2.1)
+* The levels move at 64 and 148 us, while the analog is powered down.
+vlevel1 level1 0 pwl(0 2.1 64u 2.1 65u 19 148u 19 149u 18.9)
+vlevel2 level2 0 pwl(0 2.1 64u 2.1 65u 2 148u 2 149u 18.9)
+vlevel3 level3 0 pwl(0 18.9 64u 18.9 65u 5 148u 5 149u 2.1)
+vlevel4 level4 0 pwl(0 18.9 64u 18.9 65u 16 148u 16 149u 2.1)
 xpd1 in1 vpd level1 photodiode
 xpd2 in2 vpd level2 photodiode
 xpd3 in3 vpd level3 photodiode
@@ -53,10 +53,10 @@ xsample_y_inv sample_y 0 0 dvdd dvdd sample_y_b sky130_fd_sc_hd__inv_1
 xhost_x out sample_x sample_x_b hold_x precharge_x charge_x charge_x_b dvdd host_capacitor
 xhost_y out sample_y sample_y_b hold_y precharge_y charge_y charge_y_b dvdd host_capacitor
 
-vprecharge_x precharge_x 0 pwl(0 1.26 140u 1.26 141u 0.54)
+vprecharge_x precharge_x 0 pwl(0 1.26 148u 1.26 149u 0.54)
 vprecharge_y precharge_y 0 0.54
 vcharge_x charge_x_source 0 pwl(0 0 15.3u 0 15.31u {vdd} 55.3u {vdd} 55.31u 0
-+ 79.3u 0 79.31u {vdd} 119.3u {vdd} 119.31u 0 155.3u 0 155.31u {vdd} 195.3u {vdd} 195.31u 0)
++ 79.3u 0 79.31u {vdd} 119.3u {vdd} 119.31u 0 163.3u 0 163.31u {vdd} 203.3u {vdd} 203.31u 0)
 vcharge_y charge_y_source 0 pwl(0 0 79.3u 0 79.31u {vdd} 131.3u {vdd} 131.31u 0)
 xcharge_x charge_x_source dvdd 0 charge_x charge_x_b logic_input
 xcharge_y charge_y_source dvdd 0 charge_y charge_y_b logic_input
@@ -72,7 +72,7 @@ chost hold 0 2p
 .control
 set num_threads=1
 save out hold_x hold_y sample axis charge_x dvdd xdut.power_on
-tran 50n 205u 0 50n
+tran 50n 212u 0 50n
 
 * SEQUENCER TIMING
 let half = v(dvdd)[0]/2

@@ -5,7 +5,7 @@ module demtra_sequencer #(
     parameter int SETTLE_CYCLES = 50,
     parameter int SAMPLE_CYCLES = 3,  // the third lets out recover from the host capacitor at ss_cold
     parameter int WAKE_CYCLES   = 10,
-    parameter int AXIS_SETTLE   = 8
+    parameter int AXIS_SETTLE   = 11  // the worst axis settle, 8.9 us at ss_cold, with 20% margin
 ) (
     input  logic clk,
     input  logic en,        // low clears everything at once, with no clock

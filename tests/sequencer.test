@@ -447,8 +447,9 @@ test sequencer-20 {axis rising while power_on is low is caught} -body {
 
 # MODE CHANGES
 test sequencer-21 {both rising mid-frame and starting the y phase at once is caught} -body {
-    # The x-only frame from 383 us takes both's rise at 400.3 us.
-    failures [sequencer [dict replace [nominal] live rise]]
+    # The x-only frame from 383 us takes both's rise at 400.3 us. Run that long, it can also
+    # reach the tick at 450.3 us, which then cannot be judged; only the two faults count here.
+    lsearch -all -inline -not -glob [failures [sequencer [dict replace [nominal] live rise]]] "unproven: *"
 } -result {{x-only frame from 383.005 us: sample has 4 edges, not one rise and one fall} {x-only frame from 383.005 us: axis has 2 edges, and must stay low}}
 
 test sequencer-22 {both falling mid-frame and ending the frame at once is caught} -body {
@@ -464,7 +465,7 @@ test sequencer-23 {a frame whose mode is not the one both asked for is caught} -
     foreach name {power_on wake sample busy axis} {
         set kept [lmap edge [dict get $edges $name] {expr {$edge > 630 && $edge < 700 ? [continue] : $edge}}]
         set copied [lmap edge [dict get $edges $name] {
-            expr {$edge > 450 && $edge < 520 ? $edge + 180 : [continue]}
+            expr {$edge > 450 && $edge < 540 ? $edge + 180 : [continue]}
         }]
         dict set moved $name [lsort -real [concat $kept $copied]]
     }
