@@ -52,7 +52,7 @@ xrf29 f28 f29 avss sky130_fd_pr__res_high_po_0p35 l=67.0625
 xrf30 f29 f30 avss sky130_fd_pr__res_high_po_0p35 l=67.0625
 xrf31 f30 f31 avss sky130_fd_pr__res_high_po_0p35 l=67.0625
 xrf32 f31 sum avss sky130_fd_pr__res_high_po_0p35 l=67.0625
-xcf sum out sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4 $ 0.77 pF, Rf Cf 1.7 us against noise, top plate on sum
+xcf sum out sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 $ about 0.50 pF, Rf Cf 1.1 us so y settles within 10 us of the axis edge, for about 20% more noise than 0.77 pF, top plate on sum
 
 * POWER-DOWN CLAMPS
 xpd1 itia power_on_b avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small switch, no DC load, long enough for a via on each side

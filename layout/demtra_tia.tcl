@@ -3,7 +3,7 @@
 # dummy strip at each end. The capacitors are single cap_mim_m3_1 plates.
 set rf_strips 32
 set rf_length 67.0625
-set cf_side 19.4
+set cf_side 15.5
 set cc_side 15.7
 set rz_length 60
 
