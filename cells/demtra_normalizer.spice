@@ -30,10 +30,19 @@ xma3 g3 g3 sa sa sky130_fd_pr__pfet_01v8_hvt w=1400 l=0.5 nf=28 ad=406 as=406 pd
 xma4 g4 g4 sa sa sky130_fd_pr__pfet_01v8_hvt w=1400 l=0.5 nf=28 ad=406 as=406 pd=1416.24 ps=1517.4
 
 * OUTPUT DEVICES
-xmb1 mbd1 g1 itail itail sky130_fd_pr__pfet_01v8_hvt w=700 l=0.5 nf=14 ad=203 as=203 pd=708.12 ps=809.28
-xmb2 mbd2 g2 itail itail sky130_fd_pr__pfet_01v8_hvt w=700 l=0.5 nf=14 ad=203 as=203 pd=708.12 ps=809.28
-xmb3 mbd3 g3 itail itail sky130_fd_pr__pfet_01v8_hvt w=700 l=0.5 nf=14 ad=203 as=203 pd=708.12 ps=809.28
-xmb4 mbd4 g4 itail itail sky130_fd_pr__pfet_01v8_hvt w=700 l=0.5 nf=14 ad=203 as=203 pd=708.12 ps=809.28
+xmb1 mbc1 g1 itail itail sky130_fd_pr__pfet_01v8_hvt w=700 l=0.5 nf=14 ad=203 as=203 pd=708.12 ps=809.28
+xmb2 mbc2 g2 itail itail sky130_fd_pr__pfet_01v8_hvt w=700 l=0.5 nf=14 ad=203 as=203 pd=708.12 ps=809.28
+xmb3 mbc3 g3 itail itail sky130_fd_pr__pfet_01v8_hvt w=700 l=0.5 nf=14 ad=203 as=203 pd=708.12 ps=809.28
+xmb4 mbc4 g4 itail itail sky130_fd_pr__pfet_01v8_hvt w=700 l=0.5 nf=14 ad=203 as=203 pd=708.12 ps=809.28
+
+* OUTPUT CASCODES
+* With the gates at avss each MB drain sits 0.9 to 1.0 V above avss, which leaves MB at least
+* 0.35 V of V_SD at ss_cold. Each MB drain follows its own current, by about 70 mV over a pair
+* split 9.5 to 1, which costs pair_balance about 0.05% of Ik.
+xmc1 mbd1 avss mbc1 itail sky130_fd_pr__pfet_01v8_hvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=21.16 ps=42.32 $ holds the MB drain when the pairing changes, so the fold diode step no longer kicks the gate node through C_gd
+xmc2 mbd2 avss mbc2 itail sky130_fd_pr__pfet_01v8_hvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=21.16 ps=42.32
+xmc3 mbd3 avss mbc3 itail sky130_fd_pr__pfet_01v8_hvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=21.16 ps=42.32
+xmc4 mbd4 avss mbc4 itail sky130_fd_pr__pfet_01v8_hvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=21.16 ps=42.32
 
 * PAIRING SWITCHES
 * axis low pairs MB1 + MB2 against MB3 + MB4 (x), axis high MB1 + MB4 against MB2 + MB3 (y).

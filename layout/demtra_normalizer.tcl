@@ -41,7 +41,7 @@ set loop_top [expr {$loop_ring_y + 0.265}]
 
 set bus_y [dict create sa [expr {$finger_width / 4.0}] itail 0]
 foreach pair {1 2 3 4} {
-    dict set bus_y mbd$pair [expr {-$finger_width * $pair / 10.0}]
+    dict set bus_y mbc$pair [expr {-$finger_width * $pair / 10.0}]
 }
 
 # Channel above the array, first the gate tracks
@@ -87,7 +87,7 @@ foreach pair {1 2 3 4} {
             }
         } else {
             set source_net itail
-            set drain_net mbd$pair
+            set drain_net mbc$pair
             for {set k 0} {$k <= $fingers} {incr k 2} {
                 via1 [strip_x $name $k $side] [dict get $bus_y $drain_net]
             }
@@ -116,7 +116,7 @@ foreach pair {1 2 3 4} {
 }
 
 # PMOS ROW
-set tracks(p) {power_on avdd power_on_b vint vb follower_drain sa follower_gate itail wake_b vcp vcn q1 q2 p34 sum}
+set tracks(p) {power_on avdd power_on_b vint vb follower_drain sa follower_gate itail wake_b vcp vcn q1 q2 p34 sum mbc1 mbc2 mbc3 mbc4 avss mbd1 mbd2 mbd3 mbd4}
 set channel_p [expr {-$loop_top - 1.5}]
 
 set devices {
@@ -136,6 +136,10 @@ foreach unit {1 2 3} {
 foreach unit {1 2 3} {
     lappend devices [list xq1c_$unit pfet_01v8 25 0.5 2 p34 vcp q1 vint]
     lappend devices [list xq2c_$unit pfet_01v8 25 0.5 2 sum vcp q2 vint]
+}
+# MB drain cascodes side by side at the right end, each in its own itail n-well
+foreach pair {1 2 3 4} {
+    lappend devices [list xmc$pair pfet_01v8_hvt 10 0.5 2 mbd$pair avss mbc$pair itail]
 }
 set row_p_half [expr {[half_width $devices] + 1.2}]
 set row_p_y [expr {$channel_p - 0.8 * ([llength $tracks(p)] - 1) - 1.5 - $row_p_half}]
@@ -255,10 +259,10 @@ foreach channel {w p n} {
 
 # Array buses out to the spine
 # The four drain buses all start at MB1, so that each MB drain has the same wire.
-set drain_left [tcl::mathfunc::min {*}[dict get $bus_x mbd1]]
+set drain_left [tcl::mathfunc::min {*}[dict get $bus_x mbc1]]
 dict for {net xs} $bus_x {
     set y [dict get $bus_y $net]
-    set left [expr {[string match mbd* $net] ? $drain_left : [tcl::mathfunc::min {*}$xs]}]
+    set left [expr {[string match mbc* $net] ? $drain_left : [tcl::mathfunc::min {*}$xs]}]
     rect m2 [expr {$left - 0.2}] [expr {$y - 0.15}] [expr {[dict get $spine_x $net] + 0.2}] [expr {$y + 0.15}]
 }
 
