@@ -8,6 +8,12 @@ to the host's sampling capacitor:
     x   = ((I1 - I4) + (I2 - I3)) / (I1 + I2 + I3 + I4)
     out = 0.9 V + 0.45 V x
 
+With the input both high, each frame gives y as well, from the same currents, on the same
+output after x:
+
+    y   = ((I1 - I2) + (I4 - I3)) / (I1 + I2 + I3 + I4)
+    out = 0.9 V + 0.45 V y
+
 The output depends on the ratio of the currents and not on their sum, so a change of
 illumination or of lens placement does not move it. The host calibrates offset and gain at
 start-up, so every error figure below is taken after a straight-line fit.
@@ -25,18 +31,20 @@ Block diagram
                  100:1, nfet_01v8     pfet_01v8_hvt loop    two-stage Miller, Rf
                          ^                    ^                   ^
                          +------ demtra_bias (beta multiplier, start-up) ------+
-    en, tick, clk --> demtra_sequencer --> power_on, wake --> analog blocks
-                                       --> sample, busy   --> host
+    en, tick, clk, both --> demtra_sequencer --> power_on, wake, axis --> analog blocks
+                                             --> sample, busy, axis  --> host
 
 - demtra_mirror: a 100:1 cascode attenuator in nfet_01v8, the ratio set by finger count (100
   input fingers around one output finger at their centroid). The input pin sits at one V_GS.
 - demtra_normalizer: a subthreshold translinear loop of four pfet_01v8_hvt input devices (MA)
   on a common source node held below avdd by a flipped voltage follower, and four output
   devices (MB) that share the tail current. Each loop device is in its own n-well tied to its
-  source. Cascoded fold mirrors turn the pair currents into I34 - I12.
+  source. Each MB drains through a PMOS cascode and a pairing switch, which sends MB2 and MB4
+  to either fold mirror (x or y), and cascoded fold mirrors turn the pair currents into
+  I34 - I12.
 - demtra_tia: a two-stage Miller amplifier with a res_high_po feedback resistor (2.16 Mohm)
-  and a 0.77 pF MIM capacitor across it, holding its summing node at ref. Rf Cf of about
-  1.7 us limits the noise bandwidth well inside the settling window.
+  and a 0.50 pF MIM capacitor across it, holding its summing node at ref. Rf Cf of about
+  1.1 us limits the noise bandwidth well inside the settling window.
 - demtra_bias: a weak-inversion beta multiplier (K = 8, res_high_po) with its start-up,
   giving the tail, the amplifier bias and the attenuators' cascode voltage. Rb and Rf are the
   same resistor type, so the gain follows UT and not the resistor corner.
@@ -78,6 +86,14 @@ Pins
    * - busy
      - output
      - high from the synchronised tick until power-down
+   * - both
+     - input
+     - high: each frame samples x, then y; low: x only. Read at the synchronised tick,
+       asynchronous to clk
+   * - axis
+     - output
+     - low while x is on out, high while y is; the host holds x on the first falling edge of
+       sample and y on the second
    * - avdd, avss
      - supply
      - analog, 1.62 to 1.98 V
@@ -104,8 +120,8 @@ Operating conditions
    * - clk
      - 1 MHz, 50% duty
    * - frame rate
-     - one frame takes about 57 clocks, so up to about 17 kHz; the average current is given
-       at 500 Hz
+     - one frame takes about 57 clocks (72 with both high), so up to about 17 kHz (14 kHz);
+       the average current is given at 500 Hz
    * - load on out
      - 2 pF, switched by the host with sample
 
@@ -119,6 +135,36 @@ so every gate node approaches its operating point from below. sample rises 50 cl
 power_on and stays high for 3 clocks. power_on and busy fall one clock after sample, so the
 amplifier is still powered when the host holds. Ticks that arrive while busy are ignored. A
 frame that en cuts short is void.
+
+both is taken through a two-flop synchroniser as well and read at the frame start, so it
+must be steady from one clock before tick rises until the frame starts. A change inside a
+frame acts from the next frame. With both high the frame continues after the x sample:
+
+.. list-table:: Two-axis frame, clock edges from the rise of power_on
+   :header-rows: 1
+
+   * - Event
+     - Clock
+   * - power_on, wake and busy rise
+     - 0
+   * - wake falls
+     - 10
+   * - sample rises for x
+     - 50
+   * - sample falls, the host holds x
+     - 53
+   * - axis rises, out moves to y
+     - 54
+   * - sample rises for y (54 + AXIS_SETTLE)
+     - 65
+   * - sample falls, the host holds y
+     - 68
+   * - power_on, busy and axis fall
+     - 69
+
+AXIS_SETTLE is 11 clocks, the worst measured axis settle (8.9 us at ss_cold) with 20%
+margin. A host with one sampling capacitor must move x off it within the 12 clocks between
+the x hold and the rise of the y sample. en low clears axis at once with everything else.
 
 .. image:: sequencer.png
 

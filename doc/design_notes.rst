@@ -711,6 +711,171 @@ The run at 08:03 UTC on commit 52e15ed, after the transfer scripts and the least
 fits were merged, gave the same figures again in 25.7 minutes (make check 1544 s, models
 rows 1129 s, planted faults 392 s).
 
+Second axis
+-----------
+
+y = ((I1 - I2) + (I4 - I3))/S pairs the same four MB outputs differently, MB1 + MB4 against
+MB2 + MB3, so the normalizer gives y from the same attenuators, loop, fold mirrors and
+amplifier. Pairing switches on the MB drains do the pairing, and the sequencer samples x and
+then y in one frame when both is high. With both low the frame is the x-only frame of before.
+
+Pairing switches
+~~~~~~~~~~~~~~~~
+
+MB2 and MB4 each drain through two nfet_01v8 switches of 1/0.15 um, one to d12 and one to
+d34, driven by axis and axis_b from two kit inverters on dvdd. MB1 and MB3 drain through one
+switch each with its gate on avdd, so every drain sees the same series device. The fold
+mirror inputs sit near 0.5 V, so the on switch has at least 1.07 V of V_GS. We sized them on
+the schematic with one MB at 160 nA (a scratch deck, not kept):
+
+.. list-table:: Pairing switch, schematic
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - tt
+     - ff_hot
+   * - V_GS of the on switch (V)
+     - 1.07
+     - 1.29
+     - 1.51
+   * - drop at 160 nA (mV)
+     - 0.57
+     - 0.24
+     - 0.16
+   * - V_DS of the off switch (mV)
+     - 65
+     - 71
+     - 76
+   * - leakage of the off switch
+     - 0.4 zA
+     - 4 zA
+     - 3.7 aA
+   * - channel charge, gate capacitance times overdrive (fC)
+     - 0.16
+     - 0.44
+     - 0.71
+
+About half of the channel charge goes to each side, and xs1 and xs3 never switch. The
+switches sit at the right end of the NMOS row, beyond the fold mirrors, so the loop array
+and the mirrors are placed as before. Each MB drain has its own bus, and all four run the
+same way to the spine (175 to 190 fF of wire each, extracted). axis and axis_b take the top
+tracks of their channel, away from the drains.
+
+Axis settle
+~~~~~~~~~~~
+
+The plan expected the y output to settle within 8 to 10 clocks of the axis edge. The
+axis_settle bench holds the core in the x phase from its operating point, raises axis
+through a logic input, and times out into 0.1% FS of its final y value at (2, 20, 20, 2),
+(20, 2, 2, 20) and (2, 20, 2, 2) uA, which move out by 0.37, 0.37 and 0.62 V. On the circuit
+as it stood it took 12.7 / 14.7 / 10.9 us at tt / ss_cold / ff_hot (schematic). The tail
+had two parts:
+
+- When the pairing changes, d12 and d34 move by about 56 mV, because the fold diode currents
+  change. The MB drains moved with them and kicked the gate nodes, which carry 20 to 200 nA
+  on about 8 pF, through MB's C_gd. That left a tail of 4 to 5 us.
+- Rf Cf was 1.7 us, so a 0.6 V step needs about 6.5 time constants to reach the band.
+
+We tried each cure alone and both together on the schematic (``signoff sim
+signoff/demtra.toml axis_settle --schematic`` and ``noise --schematic`` on copies of the
+cells in a scratch folder, 2026-12-23, not kept):
+
+.. list-table:: Axis settle trials, schematic
+   :header-rows: 1
+
+   * - Circuit
+     - settle tt / ss_cold / ff_hot (us)
+     - noise, tt (uV rms)
+   * - Cf 0.77 pF, no cascodes
+     - 12.7 / 14.7 / 10.9
+     - 542
+   * - Cf 0.30 pF, no cascodes
+     - 9.8 / - / -
+     -
+   * - Cf 0.45 pF, no cascodes
+     - 10.4 / - / -
+     -
+   * - MB cascodes, Cf 0.77 pF
+     - 10.9 / - / -
+     -
+   * - MB cascodes, Cf 0.57 pF
+     - 7.9 / 9.6 / 6.2
+     - 614
+   * - MB cascodes, Cf 0.50 pF
+     - 7.0 / 8.5 / -
+     - 644
+
+Neither cure is enough alone. We kept the cascodes with Cf of 0.50 pF (a 15.5 um plate),
+since 0.57 pF left under 5% to the 10 us row at ss_cold before extraction.
+
+Each MB now drains through a pfet_01v8_hvt cascode of 20/0.5 um (two fingers) with its gate
+on avss and its body on itail, so the MB drain sits one cascode V_SG above avss and does not
+follow d12 or d34. Operating points of the extracted axis_settle runs:
+
+.. list-table:: MB and cascode headroom, extracted
+   :header-rows: 1
+
+   * - Corner
+     - itail (V)
+     - MB drains (V)
+     - least MB V_SD (V)
+     - least cascode V_SD (V)
+   * - tt
+     - 1.51
+     - 0.90 to 1.00
+     - 0.53
+     - 0.42
+   * - ss_cold
+     - 1.36
+     - 0.94 to 1.03
+     - 0.35
+     - 0.42
+   * - ff_hot
+     - 1.66
+     - 0.87 to 0.98
+     - 0.70
+     - 0.42
+
+The cascodes cost pair balance. Before, the two drains of a pair shared one fold diode, so
+unequal currents within a pair left both drains at one voltage. Now each drain follows its
+own current, by about 70 mV over a 9.5 to 1 split, and MB's drain-induced barrier lowering
+turns that into a current error. The normalizer's pair_balance row went from 0.035 to
+0.085 / 0.099 / 0.080% of Ik at tt / ss_cold / ff_hot (``signoff run
+signoff/demtra_normalizer.toml``, 2026-12-23, extracted), against our own 0.1. A cascode body
+on its own source was slightly worse on the schematic (0.089 against 0.085% of Ik at tt).
+The row is met with little margin at ss_cold, and a later change to MB or the cascodes must
+run it first.
+
+The smaller Cf raises the output noise at tt from 524 to 635 uV rms (extracted,
+``signoff sim signoff/demtra.toml noise --corner tt``, 2026-12-23), about 20%, so the noise
+comes down by 36% from the 999 uV of the first amplifier rather than by 48%. Wake-up at tt
+moved from 42.1 to 41.2 us and the amplifier's margin stayed at 81 degrees.
+
+AXIS_SETTLE
+   Extracted, the y output settles in 7.42 / 8.86 / 6.11 us at tt / ss_cold / ff_hot
+   (``signoff sim signoff/demtra.toml axis_settle``, 2026-12-23). 8.86 us with 20% margin
+   is 10.6 us, so AXIS_SETTLE is 11 clocks. The x hold is at clock 53, axis rises at 54, the
+   y sample runs from 65 to 67 and the y hold is at 68, and power_on and axis fall at 69.
+   A two-axis frame is powered for 69 clocks against 54 for x alone.
+
+Benches of the second axis
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- linearity_y sweeps x with axis low, then y with axis high and I1 = I4 = S(1 + y)/4,
+  I2 = I3 = S(1 - y)/4, in one deck, so that both gains come from one corner. A swapped or
+  diagonal pairing reads flat or halves the gain. The planted fault mb4_y_switch (MB4's y
+  switch on d34) reads 49.9% of gain difference on the schematic at tt.
+- gaze_plane walks its grid twice, once in each phase, and fits each axis against its own
+  line. It prints the two offsets against ref and their difference in % FS, which is what
+  one calibration for both axes would leave (review R25).
+- frame runs its second frame with both high, with one host capacitor per axis steered by
+  axis, and judges four holds.
+- frame_current takes a parameter two_axis, and the row frame_current_two_axis runs it
+  with both high.
+- axis_settle starts from the operating point rather than from a frame, so it times the
+  axis edge alone.
+
 Design failures
 ---------------
 
@@ -767,6 +932,18 @@ Every DC sweep point started cold
    every bench printed the same figures in both modes (linearity within 0.00001% FS, the 30
    mismatch samples, sum_scale, frame at ss_cold, startup, pairs, powerdown, noise, tia_loop
    and wakeup).
+
+vector() in the frame bench's control block
+   The first two-axis frame bench marked the y hold with ``let axis_expected = vector(4)``
+   and set one element to 1. ngspice's vector(4) holds 0, 1, 2 and 3, not zeros, so holds 2
+   and 4 were read from the y capacitor and failed the axis check. The vector is now
+   0*vector(4), and the expected held values are each set explicitly.
+
+Axis settle against the plan's estimate
+   The plan's estimate of 8 to 10 clocks counted the gate-node kick and the fold diode, but
+   not Rf Cf, which had grown to 1.7 us with the noise trade. The first axis_settle runs gave
+   12.7 to 14.7 us. The MB cascodes and the smaller Cf described above bring it to 6.1 to
+   8.9 us (extracted).
 
 demtra_bias
 -----------

@@ -310,3 +310,64 @@ analog blocks extracted, unless the row says otherwise.
      - The bench runs a frame's worth of power_on, powers down and averages the last 0.5 ms
        of the 2 ms frame: 0.109 / 0.090 / 0.160 nA at tt / ss_cold / ff_hot.
      - powerdown_current row
+
+Review of the plan for the second axis
+--------------------------------------
+
+The plan for y on the shared denominator was read before the pairing switches were added.
+These cases were found, and each is now covered as the last column says. Figures are from
+the clean-clone CI run named in the README, with all four analog blocks extracted, unless
+the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - An axis-settle row at the wakeup bench's lowest currents times nothing, since at
+       (2, 2, 2, 2) uA x = y = 0 and out never moves. The slowest case is the smallest pair
+       current after the edge.
+     - serious
+     - The axis_settle bench times (2, 20, 20, 2), (20, 2, 2, 20) and (2, 20, 2, 2) uA.
+       It first found 12.7 to 14.7 us on the schematic, so the MB drains were cascoded and
+       Cf brought to 0.50 pF (design notes, Axis settle). AXIS_SETTLE is 11 clocks, from
+       the worst case with 20% margin, and the model's axis lag is fitted on the slowest
+       case.
+     - axis_settle row (at most 10 us) at every corner; model_y_agreement row
+   * - R25
+     - One calibration for both axes fails under mismatch, because MB2 and MB4 change
+       sides, so the x and y offsets differ.
+     - serious
+     - The host calibrates each axis on its own. The gaze_plane bench prints both offsets
+       and their difference for each of the 30 seeds.
+     - gaze_plane bench, figure offset_difference_pct_fs, 30 seeds at tt
+   * - R26
+     - A cross-axis sweep of x at y = 0 with I1 = I2 and I3 = I4 cannot fail, since in the
+       y phase each pair sees equal gates. A swapped sign or a diagonal pairing also reads
+       flat.
+     - serious
+     - linearity_y sweeps y with I1 = I4 and I2 = I3 and compares its gain with x's in
+       the same deck, and the gaze_plane grid runs in both phases with 30 seeds. The
+       planted fault mb4_y_switch (MB4's y switch on the wrong fold mirror) is caught by
+       the gain row.
+     - nonlinearity_y, y_gain_match, gaze_plane_y and gaze_plane_y_mismatch rows
+   * - R27
+     - Frames 1 and 3 of the frame bench have y = 0, so a y sample there proves nothing,
+       and a two-axis third frame would end after the bench's stop.
+     - minor
+     - The unequal-pairs frame (19, 2, 5, 16 uA, x = 0, y = +0.667) is the two-axis
+       frame, and the third tick waits for it. The function and host_kick rows take all
+       four holds.
+     - function, function_typical and host_kick rows; CI wall time in the README
+   * - R28
+     - The host holds x and y AXIS_SETTLE + 4 clocks apart, and has AXIS_SETTLE + 1 clocks
+       between the x hold and the y sample to move x off a single sampling capacitor.
+     - minor
+     - The pin table states the window. The frame bench's host has one 2 pF capacitor per
+       axis, steered by axis.
+     - frame bench

@@ -6,18 +6,22 @@ divided by 100 in NMOS attenuators and normalized by a subthreshold PMOS transli
 so the output does not depend on the total light:
 
     x   = ((I1 - I4) + (I2 - I3)) / (I1 + I2 + I3 + I4)
+    y   = ((I1 - I2) + (I4 - I3)) / (I1 + I2 + I3 + I4)
     out = 0.9 V + 0.45 V x        (0.45 to 1.35 V into the host's 2 pF)
 
 A sequencer wakes the analog once per frame, counts the settling time, strobes the sample
-and powers the analog down again. It runs from 1.62 to 1.98 V and 0 to 50 C.
+and powers the analog down again. With the input both high, each frame samples x and then
+y: pairing switches on the normalizer's outputs swap two of the four currents between the
+fold mirrors, and the output moves to 0.9 V + 0.45 V y. It runs from 1.62 to 1.98 V and 0
+to 50 C.
 
 ```
  in1..in4 --> demtra_mirror x4 --> demtra_normalizer --> demtra_tia --> out
               (100:1, nfet_01v8)   (pfet_01v8_hvt loop)  (two-stage Miller, Rf)
                       ^                    ^                   ^
                       +----- demtra_bias (beta multiplier, start-up) ---+
- en, tick, clk --> demtra_sequencer --> power_on, wake --> all analog blocks
-                                    --> sample, busy  --> host
+ en, tick, clk, both --> demtra_sequencer --> power_on, wake, axis --> analog blocks
+                                          --> sample, busy, axis  --> host
 ```
 
 ## Results
@@ -108,13 +112,18 @@ which CI prints, lists whatever is not met or not built yet, with its reason.
 | en | input | enable, active high; low clears the sequencer and powers the analog down at once, with no clock |
 | tick | input | frame start, rising edge, asynchronous to clk |
 | clk | input | 1 MHz clock |
-| sample | output | high for three clocks at the end of the settled window; the host holds on its falling edge |
+| sample | output | high for three clocks at the end of the settled window; the host holds on its falling edge (twice in a two-axis frame) |
 | busy | output | high from the synchronised tick until power-down |
+| both | input | high: each frame samples x, then y; low: x only; read at the synchronised tick, asynchronous to clk |
+| axis | output | low while x is on out, high while y is; the host holds x on the first falling edge of sample and y on the second |
 | avdd, avss | supply | analog, 1.62 to 1.98 V |
 | dvdd, dvss | supply | sequencer and drivers, same voltage as avdd |
 
 en is the sequencer's only reset, so it must be held low while the supplies come up. A frame
-that en cuts short (en falling before busy does) is void.
+that en cuts short (en falling before busy does) is void. In a two-axis frame axis rises one
+clock after the x hold, and the y sample rises AXIS_SETTLE (11) clocks later, so a host with
+one sampling capacitor has 12 clocks to move x off it. both must be steady from one clock
+before tick rises until the frame starts; a change inside a frame acts from the next one.
 
 ## Use
 
