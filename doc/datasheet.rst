@@ -168,9 +168,10 @@ the x hold and the rise of the y sample. en low clears axis at once with everyth
 
 .. image:: sequencer.png
 
-One frame of the sequencer bench (CI run of 2026-12-23 at 08:03 UTC): the sequencer in
+A two-axis frame of the sequencer bench (CI run named under Results): the sequencer in
 Icarus through d_cosim and kit cells, driving the compiled model in place of the analog, and
-the host capacitor, which is precharged to the far end before the sample and holds after it.
+the bench's host capacitor, which is precharged to the far end before each sample and holds
+after it.
 
 Results
 -------

@@ -51,22 +51,47 @@ proc demtra::deck::flatten {bench includes root} {
 # ngspice in batch mode on a deck written into the current folder. Result: the log text.
 # An error line in the log fails like a non-zero exit, because ngspice often exits 0 after one.
 proc demtra::deck::run {name deck} {
-    set handle [open $name.sp w]
-    puts -nonewline $handle $deck
-    close $handle
-    set status [catch {exec ngspice -b $name.sp > $name.log 2>@1} message]
-    set handle [open $name.log]
-    set log [read $handle]
-    close $handle
-    if {$status} {
-        error "ngspice: $message (see [file join [pwd] $name.log])"
+    dict get [run_together [list $name $deck]] $name
+}
+
+# Several decks at once, each in its own single-threaded ngspice, given as name deck pairs.
+# Every run is waited for before the first failure is raised. Result: the log text by name.
+proc demtra::deck::run_together {runs} {
+    set channels {}
+    foreach {name deck} $runs {
+        set handle [open $name.sp w]
+        puts -nonewline $handle $deck
+        close $handle
+        dict set channels $name [open |[list ngspice -b $name.sp >& $name.log] w]
     }
-    foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*(error|fatal)|simulation interrupted|timestep too small|aborted} $line]} {
-            error "ngspice: $line (see [file join [pwd] $name.log])"
+    set logs {}
+    set failures {}
+    dict for {name channel} $channels {
+        set status [catch {close $channel} message]
+        if {[catch {
+            set handle [open $name.log]
+            set log [read $handle]
+            close $handle
+        } reason]} {
+            lappend failures "ngspice: no log for $name ($reason)"
+            continue
+        }
+        dict set logs $name $log
+        if {$status} {
+            lappend failures "ngspice: $message (see [file join [pwd] $name.log])"
+            continue
+        }
+        foreach line [split $log \n] {
+            if {[regexp -nocase {^\s*(error|fatal)|simulation interrupted|timestep too small|aborted} $line]} {
+                lappend failures "ngspice: $line (see [file join [pwd] $name.log])"
+                break
+            }
         }
     }
-    return $log
+    if {[llength $failures] > 0} {
+        error [lindex $failures 0]
+    }
+    return $logs
 }
 
 # "name = number" lines of a log, as a dict.

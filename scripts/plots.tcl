@@ -124,27 +124,32 @@ unset multiplot
 "
 
 # SEQUENCER TIMING
-# One frame of the sequencer bench: digital outputs stacked, out and the held value below.
-set rows [table [file join $run sequencer tt sequencer.dat] 16]
+# The first two-axis frame of the sequencer bench (tick at 450.3 us): digital outputs stacked,
+# out and the held value below.
+set rows [table [file join $run sequencer tt sequencer.dat] 18]
 set text ""
 foreach row $rows {
     set time [expr {1e6*[lindex $row 0]}]
-    if {$time < 8 || $time > 80} continue
-    lassign [lrange $row 4 10] clk power_on wake sample busy out hold
-    append text "$time [expr {$clk/1.8*0.8 + 8}] [expr {$power_on/1.8*0.8 + 6}] [expr {$wake/1.8*0.8 + 4}] [expr {$sample/1.8*0.8 + 2}] [expr {$busy/1.8*0.8}] $out $hold\n"
+    if {$time < 450 || $time > 530} continue
+    lassign [lrange $row 5 12] clk power_on wake sample busy axis out hold
+    set stack {}
+    foreach value [list $clk $power_on $wake $sample $axis $busy] level {10 8 6 4 2 0} {
+        lappend stack [expr {$value/1.8*0.8 + $level}]
+    }
+    append text "$time [join $stack] $out $hold\n"
 }
 write [file join $work sequencer.dat] $text
 gnuplot sequencer "set multiplot layout 2,1
 set grid
 unset key
-set ytics ('busy' 0.4, 'sample' 2.4, 'wake' 4.4, 'power_on' 6.4, 'clk' 8.4)
-set xrange \[8:80\]
-plot for \[column=2:6\] '[file join $work sequencer.dat]' using 1:column with lines lc rgb 'black'
+set ytics ('busy' 0.4, 'axis' 2.4, 'sample' 4.4, 'wake' 6.4, 'power_on' 8.4, 'clk' 10.4)
+set xrange \[450:530\]
+plot for \[column=2:7\] '[file join $work sequencer.dat]' using 1:column with lines lc rgb 'black'
 set ytics auto
 set key bottom right
 set xlabel 'time (us)'
 set ylabel 'V'
-plot '[file join $work sequencer.dat]' using 1:7 with lines title 'out (model)', '' using 1:8 with lines title 'host capacitor'
+plot '[file join $work sequencer.dat]' using 1:8 with lines title 'out (model)', '' using 1:9 with lines title 'host capacitor'
 unset multiplot
 "
 puts "plots: transfer, sum, wakeup and sequencer written to $output"
