@@ -67,18 +67,19 @@ set y_phase [phase_figures $ys $xs $outs [lmap index {4,4 4,0 4,8 0,4 8,4} {dict
 # FIGURES
 # The offsets are each axis's own line at its centre, against the 0.9 V reference. Their
 # difference is what one calibration for both axes would leave.
-puts [format "gain_v = %.6f" [dict get $x_phase gain]]
-puts [format "y_gain_v = %.5e" [dict get $x_phase other_gain]]
-puts [format "cross_pct_fs = %.5f" [dict get $x_phase cross]]
-puts [format "x_line_pct_fs = %.5f" [dict get $x_phase line]]
-puts [format "affine_pct_fs = %.5f" [dict get $x_phase affine]]
-puts [format "five_point_pct_fs = %.5f" [dict get $x_phase five_point]]
-puts [format "y_phase_gain_v = %.6f" [dict get $y_phase gain]]
-puts [format "y_phase_x_gain_v = %.5e" [dict get $y_phase other_gain]]
-puts [format "y_phase_cross_pct_fs = %.5f" [dict get $y_phase cross]]
-puts [format "y_line_pct_fs = %.5f" [dict get $y_phase line]]
-puts [format "y_phase_affine_pct_fs = %.5f" [dict get $y_phase affine]]
-puts [format "y_phase_five_point_pct_fs = %.5f" [dict get $y_phase five_point]]
+# Each key of a phase's figures prints under the name that the phase gives it.
+set names {
+    x_phase {gain gain_v %.6f other_gain y_gain_v %.5e cross cross_pct_fs %.5f
+             line x_line_pct_fs %.5f affine affine_pct_fs %.5f five_point five_point_pct_fs %.5f}
+    y_phase {gain y_phase_gain_v %.6f other_gain y_phase_x_gain_v %.5e cross y_phase_cross_pct_fs %.5f
+             line y_line_pct_fs %.5f affine y_phase_affine_pct_fs %.5f
+             five_point y_phase_five_point_pct_fs %.5f}
+}
+foreach {phase figures} $names {
+    foreach {key name form} $figures {
+        puts [format "$name = $form" [dict get [set $phase] $key]]
+    }
+}
 puts [format "x_offset_mv = %.4f" [expr {1e3*([dict get $x_phase offset] - 0.9)}]]
 puts [format "y_offset_mv = %.4f" [expr {1e3*([dict get $y_phase offset] - 0.9)}]]
 puts [format "offset_difference_pct_fs = %.5f" \
