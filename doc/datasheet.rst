@@ -177,7 +177,7 @@ Results
 -------
 
 Every figure below names its run. The results come from the clean-clone CI run of
-2026-12-23 at 08:03 UTC on commit 52e15ed (``signoff run`` on each configuration in
+2026-12-23 at 12:18 UTC on commit 17a2f7b (``signoff run`` on each configuration in
 signoff/, SIGNOFF PASS on all five). All four analog blocks are their Magic layouts,
 extracted with capacitance only, and signoff extracts the kit cells of the drivers and the
 stimulus from the kit's own layout. The two wire runs between blocks (100 fF on vcasn and
@@ -187,7 +187,7 @@ model figures come from the model bench of the same run. Corners: tt (1.8 V, 27 
 resistors and capacitors). Figures in % FS are taken after a straight-line fit, where FS is
 twice the fitted gain (0.9 V nominal).
 
-.. list-table:: All four analog blocks extracted, CI run of 2026-12-23 at 08:03 UTC
+.. list-table:: All four analog blocks extracted, CI run of 2026-12-23 at 12:18 UTC
    :header-rows: 1
    :widths: 34 16 12 12 12 14
 
@@ -199,31 +199,37 @@ twice the fitted gain (0.9 V nominal).
      - Bench
    * - nonlinearity, x = -0.8 to +0.8 at 42 uA (% FS)
      - at most 0.4
-     - 0.050
-     - 0.026
-     - 0.068
+     - 0.057
+     - 0.039
+     - 0.072
      - linearity
    * - nonlinearity, worst of 30 mismatch samples (% FS)
      - at most 0.8
-     - 0.355
+     - 0.384
      -
      -
      - linearity
    * - output change, sum from 14 to 56 uA, x = -0.4 to +0.4 (% FS)
      - at most 0.5
-     - 0.281
-     - 0.363
+     - 0.280
+     - 0.361
      - 0.237
      - sum_scale
    * - wake-up to 0.1%, lowest currents (us)
      - at most 50
-     - 42.1
-     - 38.7
-     - 44.7
+     - 41.2
+     - 37.4
+     - 44.0
      - wakeup
    * - average analog current at 500 Hz (uA)
      - at most 3
-     - 0.352
+     - 0.351
+     -
+     -
+     - frame_current
+   * - average analog current at 500 Hz, x and y (uA)
+     - at most 3 (ours)
+     - 0.430
      -
      -
      - frame_current
@@ -231,25 +237,25 @@ twice the fitted gain (0.9 V nominal).
      - at most 100
      - 0.109
      - 0.090
-     - 0.160
+     - 0.158
      - powerdown
    * - amplifier phase margin, host's 2 pF (deg)
      - at least 55
-     - 80.6
+     - 81.0
      - 86.5
-     - 75.4
+     - 76.1
      - tia_loop
    * - amplifier phase margin, host released (deg)
      - none
-     - 96.0
-     - 100.7
-     - 92.1
+     - 94.3
+     - 98.7
+     - 90.6
      - tia_loop
    * - sa follower phase margin, worst of five input cases (deg)
      - at least 45
-     - 74.0
-     - 74.1
-     - 73.8
+     - 78.0
+     - 77.5
+     - 75.6
      - tia_loop
    * - bias start-up to 1% (us)
      - at most 25
@@ -257,29 +263,29 @@ twice the fitted gain (0.9 V nominal).
      - 10.86
      - 7.56
      - startup
-   * - whole IP over three frames, uncalibrated (% FS)
+   * - whole IP over three frames (x, x and y, x), uncalibrated (% FS)
      - at most 10 (5 at tt)
-     - 0.36
-     - 2.96
-     - 3.24
+     - 0.33
+     - 2.99
+     - 3.21
      - frame
    * - host capacitor kick left at the hold (% FS)
      - at most 0.1 (ours)
-     - 0.062
-     - 0.049
-     - 0.045
+     - 0.041
+     - 0.035
+     - 0.026
      - frame
    * - x = 0 with unequal pairs, 19, 2, 5 and 16 uA (% FS)
      - at most 0.1 (ours)
-     - 0.017
-     - 0.003
-     - 0.035
+     - 0.042
+     - 0.025
+     - 0.059
      - pairs
    * - output noise to 1 MHz, .noise estimate (uV rms)
      - none
-     - 524
-     - 471
-     - 575
+     - 635
+     - 570
+     - 698
      - noise
 
 The uncalibrated frame error at ss_cold and ff_hot is the gain's temperature drift (the gain
@@ -305,11 +311,11 @@ in both decks and LVS matched):
      - 0.025
      - 0.020
    * - demtra_normalizer
-     - 28,375
-     - pair balance, at most 0.1% of Ik (0.05% FS)
-     - 0.035
-     - 0.035
-     - 0.038
+     - 31,008
+     - pair balance, at most 0.1% of Ik (0.05% FS), in the x and in the y phase
+     - 0.085
+     - 0.099
+     - 0.080
    * - demtra_tia
      - 5,366
      - transfer linearity, -0.8 to +0.8 Ik into sum, at most 0.05% FS
@@ -339,10 +345,10 @@ The sequencer, in the same CI run:
      - 0
    * - setup slack, worst of the slow and fast corners, 5% derate (ns)
      - at least 0
-     - 19.254
+     - 19.248
    * - hold slack, same (ns)
      - at least 0
-     - 0.108
+     - 0.109
    * - routing violations
      - 0
      - 0
@@ -350,7 +356,7 @@ The sequencer, in the same CI run:
 .. image:: transfer.png
 
 Transfer and residual from the fitted line at the three corners, extracted, CI run of
-2026-12-23 at 08:03 UTC.
+2026-12-23 at 12:18 UTC.
 
 .. image:: sum.png
 
@@ -370,7 +376,7 @@ The rows above take x with y = 0. Over the gaze plane, with I_i = S/4 (1 +- x +-
 42 uA sum and x and y from -0.4 to +0.4 in steps of 0.1, the gaze_plane bench gives the
 error of out after x's own straight line (the start-up calibration, taken over every y):
 
-.. list-table:: gaze_plane bench, extracted, CI run of 2026-12-23 at 08:03 UTC
+.. list-table:: gaze_plane bench, x phase, extracted, CI run of 2026-12-23 at 12:18 UTC
    :header-rows: 1
 
    * - Figure (% FS)
@@ -380,17 +386,17 @@ error of out after x's own straight line (the start-up calibration, taken over e
      - ff_hot
    * - error after x's own line, no mismatch
      - at most 0.4
-     - 0.012
-     - 0.003
-     - 0.019
+     - 0.022
+     - 0.016
+     - 0.028
    * - error after x's own line, worst of 30 mismatch samples
      - at most 0.8
-     - 0.274
+     - 0.289
      -
      -
    * - error after a plane in x and y, worst of 30 samples
      - none
-     - 0.135
+     - 0.158
      -
      -
 
@@ -399,8 +405,87 @@ which a host calibration removes with an affine map taken at five gaze points: t
 and the two ends of each axis. The offset is out at the centre, the gain in x is the
 difference between the x ends over their spacing in x, and the term in y is the difference
 between the y ends over their spacing in y. Applied to the grid with its ends at x or
-y = +-0.4, this map leaves at most 0.178% FS on the worst sample. The host needs y to apply the
-term in y, which the second axis will give.
+y = +-0.4, this map leaves at most 0.217% FS on the worst sample. The host needs y to apply the
+term in y, which the second axis gives (below).
+
+Second axis
+-----------
+
+With both high the frame samples x and then y (Frame timing, above). The pairing switches
+send MB2 and MB4 to the other fold mirror, so y comes from the same attenuators, loop and
+amplifier as x, with the same nominal gain. All figures are extracted, CI run of
+2026-12-23 at 12:18 UTC.
+
+.. list-table:: Second axis, extracted
+   :header-rows: 1
+   :widths: 34 16 12 12 12 14
+
+   * - Row (ours)
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Bench
+   * - y nonlinearity, y = -0.8 to +0.8, I1 = I4, I2 = I3, 42 uA (% FS)
+     - at most 0.4
+     - 0.057
+     - 0.039
+     - 0.072
+     - linearity_y
+   * - y gain against x gain, same deck (%)
+     - at most 1
+     - 0.000
+     - 0.000
+     - 0.000
+     - linearity_y
+   * - y gain (V)
+     - none
+     - 0.4520
+     - 0.4153
+     - 0.4839
+     - linearity_y
+   * - axis edge to 0.1% FS of y, worst of three cases (us)
+     - at most 10
+     - 7.42
+     - 8.86
+     - 6.11
+     - axis_settle
+   * - gaze plane, y phase, error after y's own line (% FS)
+     - at most 0.4
+     - 0.022
+     - 0.016
+     - 0.028
+     - gaze_plane
+   * - gaze plane, y phase, worst of 30 mismatch samples (% FS)
+     - at most 0.8
+     - 0.274
+     -
+     -
+     - gaze_plane
+   * - held y of the two-axis frame, 19, 2, 5, 16 uA, uncalibrated (% FS)
+     - as the function rows
+     - 0.24
+     - 2.49
+     - 2.61
+     - frame
+   * - model against transistors, y nonlinearity (% FS)
+     - at most 0.1
+     - 0.0030
+     - 0.0024
+     - 0.0034
+     - model
+
+Without mismatch the y figures equal the x figures, since the circuit is symmetric. Under
+mismatch the two axes differ in offset, because MB2 and MB4 change sides between the two
+pairings. Over the 30 gaze-plane samples at tt the y offset differs from the x offset by
+-1.07 to +0.57% FS (0.37% FS standard deviation), so the host must calibrate each axis on
+its own: offset and gain from the centre and the two ends of that axis, and, for the cross
+term, the five-point map of the gaze plane above, taken once in each phase. After that map
+the worst sample leaves 0.217% FS on x and 0.217% FS on y, and a least-squares plane leaves
+0.158 and 0.185% FS.
+
+The held y is judged against 0.9 V + 0.45 V y with no calibration, so at ss_cold and ff_hot
+it carries the gain's temperature drift, as x does.
 
 Every input dark
 ----------------
@@ -422,7 +507,11 @@ The Verilog-A model (model/demtra_model.va, compiled by OpenVAF) gives
 
 through a first-order lag of time constant tau after power_on rises. The model bench fits it
 at each corner to the linearity and wakeup benches on the same netlists, and runs the
-compiled model over the same points. Model bench of the CI run of 2026-12-23 at 08:03 UTC:
+compiled model over the same points. With axis high the model gives the y transfer with its
+own gain_y, offset_y, a2_y and a3_y, fitted to the y sweep of the linearity_y bench, and
+moves from the x value to it through a lag of its own, tau_axis, fitted on the slowest
+axis_settle case. Model bench of the CI run of 2026-12-23 at 12:18 UTC (the y parameters
+equal the x ones to four digits, since the circuit has no mismatch in these runs):
 
 .. list-table::
    :header-rows: 1
@@ -432,51 +521,61 @@ compiled model over the same points. Model bench of the CI run of 2026-12-23 at 
      - ss_cold
      - ff_hot
    * - gain (V)
-     - 0.4512
-     - 0.4152
-     - 0.4827
+     - 0.4509
+     - 0.4147
+     - 0.4825
    * - offset against ref (mV)
      - 0.24
      - 0.30
      - 0.19
    * - a2 (mV)
      - 0.007
-     - 0.014
+     - 0.015
      - -0.003
    * - a3 (mV)
-     - 2.30
-     - 1.06
-     - 3.38
+     - 2.60
+     - 1.60
+     - 3.55
    * - tau (us)
-     - 6.39
-     - 6.03
-     - 6.63
+     - 6.24
+     - 5.82
+     - 6.52
+   * - tau_axis (us)
+     - 1.23
+     - 1.36
+     - 1.02
    * - nonlinearity, transistors / model (% FS)
-     - 0.050 / 0.048
-     - 0.026 / 0.024
-     - 0.068 / 0.067
-   * - model against transistors, at most 0.1 (% FS)
-     - 0.0029
-     - 0.0021
+     - 0.057 / 0.055
+     - 0.039 / 0.036
+     - 0.072 / 0.070
+   * - model against transistors, x and y, at most 0.1 (% FS)
+     - 0.0030
+     - 0.0024
      - 0.0034
    * - wake-up, transistors / model (us)
-     - 42.14 / 42.14
-     - 38.69 / 38.68
-     - 44.71 / 44.71
+     - 41.24 / 41.24
+     - 37.35 / 37.35
+     - 44.01 / 44.01
+   * - axis settle, transistors / model (us)
+     - 7.42 / 7.42
+     - 8.86 / 8.87
+     - 6.11 / 6.11
 
 The full sweep in 5 mV output steps from x = -1 to +1 (``make records``, doc/records.rst)
-gives at most 0.069% FS over x = -0.8 to +0.8 (ff_hot) and 0.14% FS over the whole range,
+gives at most 0.072% FS over x = -0.8 to +0.8 (ff_hot) and 0.14% FS over the whole range,
 where the cubic is used past the points that it was fitted on.
 
 Noise
 -----
 
 The output noise is an estimate from ``.noise`` of the powered circuit at x = 0, integrated
-from 1 Hz to 1 MHz: 524 uV rms at tt (471 at ss_cold, 575 at ff_hot),
-extracted, CI run of 2026-12-23 at 08:03 UTC. Most of it comes from the fold mirror
-devices of the normalizer. Cf of 0.77 pF (Rf Cf about 1.7 us) and fold mirror devices of
-8/4 um took it down from about 1 mV rms, at the cost of about 2 us of wake-up (design notes,
-demtra_tia). ngspice has no periodic noise analysis and its devices are silent in transient,
+from 1 Hz to 1 MHz: 635 uV rms at tt (570 at ss_cold, 698 at ff_hot),
+extracted, CI run of 2026-12-23 at 12:18 UTC. Most of it comes from the fold mirror
+devices of the normalizer. Fold mirror devices of 8/4 um and a larger Cf took it down from
+about 1 mV rms (design notes, demtra_tia). Cf is now 0.50 pF (Rf Cf about 1.1 us) rather
+than the 0.77 pF of that trade, so that y settles within 10 us of the axis edge, and the
+noise is about 20% higher than with 0.77 pF (design notes, Second axis). ngspice has no
+periodic noise analysis and its devices are silent in transient,
 so the noise of the sampled value is not simulated. The host's own sampling (kT/C of 2 pF is
 about 45 uV rms) and any averaging it does are not included.
 
@@ -488,23 +587,23 @@ geometry of "Smart Contact Lens Applied to Gaze Tracking" (Massin et al., IEEE S
 Journal, 2021, Sections II-A to II-C) and the calibration of its Section II-E. Over that
 range x spans -0.42 to +0.42, so 1% FS of output error is about 0.76 degrees.
 
-.. list-table:: From the CI run of 2026-12-23 at 08:03 UTC and the model
+.. list-table:: From the CI run of 2026-12-23 at 12:18 UTC and the model
    :header-rows: 1
 
    * - Term
      - Gaze error (degrees)
    * - transfer nonlinearity after calibration, worst corner (model)
      - 0.008
-   * - sum term, 0.363% FS at ss_cold (extracted)
-     - 0.274
-   * - mismatch, worst of 30 samples, 0.355% FS (extracted)
-     - 0.268
+   * - sum term, 0.361% FS at ss_cold (extracted)
+     - 0.273
+   * - mismatch, worst of 30 samples, 0.384% FS (extracted)
+     - 0.290
    * - noise, 3 sigma of the .noise estimate at ff_hot
-     - 0.157
+     - 0.191
    * - total, worst cases added
-     - 0.71
+     - 0.76
    * - total, root sum of squares
-     - 0.42
+     - 0.44
 
 Changes from the 0.35 um design
 -------------------------------
@@ -547,7 +646,7 @@ changes and their reasons:
    * - output
      - output current with a 300 nA offset, a 1 Mohm poly resistor and a unity-gain buffer
      - two-stage Miller transimpedance amplifier with Rf of 2.16 Mohm res_high_po and Cf of
-       0.77 pF MIM, summing node at ref
+       0.50 pF MIM, summing node at ref
      - the output is a voltage centred at 0.9 V with no offset current, and the amplifier
        drives the host's 2 pF directly
    * - bias
@@ -557,12 +656,18 @@ changes and their reasons:
    * - operation
      - computing unit powered continuously
      - duty-cycled by a sequencer, analog on for about 57 us per frame
-     - the average current at 500 Hz falls to 0.352 uA at tt (frame_current, extracted, CI
-       run above); wake-up is designed to 50 us
+     - the average current at 500 Hz falls to 0.351 uA at tt, 0.430 uA with both axes
+       (frame_current, extracted, CI run above); wake-up is designed to 50 us
    * - clock and ADC
      - on-chip oscillator and 12-bit SAR ADC
      - 1 MHz clock from the host, no ADC
      - the ADC is later work; the host samples out
+   * - second axis
+     - one circuit per axis
+     - one normalizer and amplifier for both, with pairing switches on the MB drains and the
+       two axes sampled one after the other in a frame
+     - the same four currents give y by another pairing, so the denominator, the fold
+       mirrors and the amplifier are shared and both axes have the same nominal gain
 
 Layout
 ------
@@ -575,7 +680,8 @@ All four analog blocks are drawn by Magic Tcl scripts from the kit's device gene
   with a row of cascode fingers beside it.
 - In demtra_normalizer each MA/MB pair is drawn MA MB MB MA from halves, each half in its own
   n-well and tap ring tied to its source, with the fold and I34 mirrors interdigitated and
-  the follower's MIM over the array.
+  the follower's MIM over the array. The pairing switches and the MB cascodes sit at the
+  right ends of the NMOS and PMOS rows, outside the array.
 - In demtra_tia the input pair and its mirror load are each placed A B B A between dummies,
   Rf is 32 equal strips in one array with a dummy strip at each end, and Cf and Cc are MIM
   plates over the resistor array.
@@ -584,7 +690,7 @@ All four analog blocks are drawn by Magic Tcl scripts from the kit's device gene
   is four strips between two dummy strips.
 
 .. list-table:: Bounding boxes as the layout scripts print them and areas from signoff's
-   extraction, CI run of 2026-12-23 at 08:03 UTC
+   extraction, CI run of 2026-12-23 at 12:18 UTC
    :header-rows: 1
 
    * - Cell
@@ -594,8 +700,8 @@ All four analog blocks are drawn by Magic Tcl scripts from the kit's device gene
      - 376.3 x 69.7
      - 26,206
    * - demtra_normalizer
-     - 205.7 x 137.9
-     - 28,375
+     - 205.7 x 150.7
+     - 31,008
    * - demtra_tia
      - 78.8 x 68.1
      - 5,366
@@ -615,10 +721,10 @@ Sign-off and open items
 -----------------------
 
 The project's sign-off is the ``signoff`` command. Only a last line of SIGNOFF PASS is a
-sign-off. The clean-clone CI run of 2026-12-23 at 08:03 UTC ended in SIGNOFF PASS on
+sign-off. The clean-clone CI run of 2026-12-23 at 12:18 UTC ended in SIGNOFF PASS on
 all five configurations (signoff/demtra.toml, and signoff/demtra_bias.toml,
 demtra_mirror.toml, demtra_normalizer.toml and demtra_tia.toml for the drawn blocks), and
-its five planted faults (wrong_gate, mb3_fingers, sample_with_power_off, copy_on_main and
-dummy_gate_on_inn) were caught. It took 25.7 minutes on 8 cores (20.1 minutes for the same
-design and figures at 06:21 UTC on the machine this project had before). signoff/pending
+its six planted faults (wrong_gate, mb3_fingers, mb4_y_switch, sample_with_power_off,
+copy_on_main and dummy_gate_on_inn) were caught. It took 29.0 minutes on 8 cores on this
+project's development machine. signoff/pending
 lists what is open.

@@ -4,7 +4,9 @@ demtra_normalizer
 The normalizer divides the four attenuated photocurrents (20 to 200 nA) by their sum. Four
 diode-connected input devices (MA1 to MA4) share the source node sa, which a flipped voltage
 follower holds below avdd, and four output devices (MB1 to MB4) share sb (the itail port), fed by
-the tail current. MB1 and MB2 drain into d12 and MB3 and MB4 into d34, and two cascoded NMOS
+the tail current. Each MB drains through a PMOS cascode (20/0.5, gate on avss) and then a
+pairing switch. With axis low MB1 and MB2 drain into d12 and MB3 and MB4 into d34 (x), and
+with axis high MB1 and MB4 drain into d12 and MB2 and MB3 into d34 (y). Two cascoded NMOS
 fold mirrors and a cascoded PMOS mirror turn the two pair currents into I34 - I12 at the sum
 port. The loop devices are pfet_01v8_hvt, each in its own n-well tied to its source. MA is
 1400/0.5 (28 fingers) and MB 700/0.5 (14 fingers). The follower is compensated by 2 pF of MIM
@@ -53,6 +55,9 @@ Ports
    * - wake_b
      - metal 2, channel under the loop array
      - sb to sa short during wake-up
+   * - axis, axis_b
+     - metal 2, top tracks of the channel under the loop array
+     - pairing switch gates, high axis for the y pairing
    * - avdd
      - metal 2, channel under the loop array
      - supply
@@ -97,7 +102,14 @@ its own guard ring, and the wiring is painted.
   reach more than one channel, leave the array on a bus or come from the capacitor join on a
   metal 3 spine at the right edge.
 
-The cell is 205.7 um by 137.9 um (28,375 um2).
+The pairing switches (nfet_01v8, 1/0.15 um) sit at the right end of the NMOS row, beyond
+the fold mirrors, and the four cascodes at the right end of the PMOS row, each in its own
+n-well on itail, so the loop array and the mirrors are placed as before. Each MB drain has
+its own bus from the array, and the four run alike to the spine (175 to 190 fF each,
+extracted). At minimum length the two strips of a row device are too close for stacked
+vias, so each strip's via moves outward on metal 2.
+
+The cell is 205.7 um by 150.7 um (31,008 um2).
 
 The loop device size and the compensation are variables at the top of the script:
 

@@ -5,7 +5,7 @@ The amplifier turns the normalizer's output current (I34 - I12 = -Ik x) into
 out = ref + Rf Ik x. It is a two-stage Miller amplifier with an NMOS input pair (xm1 on inn,
 xm2 on ref), a PMOS mirror load and a PMOS common-source output stage, biased from one
 210 nA unit of demtra_bias on itia. Rf is 2.16 Mohm of res_high_po_0p35 from out to sum, with
-Cf of 0.77 pF across it, so Rf Cf is about 1.7 us. The second stage is compensated by Cc
+Cf of 0.50 pF across it, so Rf Cf is about 1.1 us. The second stage is compensated by Cc
 (0.5 pF MIM) in series with Rz (61 kohm of res_high_po_0p35). sum and inn are separate
 ports, joined in demtra_core, so the tia_loop bench can open the loop between them.
 
@@ -90,8 +90,8 @@ Devices
      - Rf, 2.16 Mohm in 32 equal strips, as drawn
    * - xcf
      - cap_mim_m3_1
-     - 19.4 x 19.4
-     - Cf, 0.77 pF, sets the closed-loop bandwidth and with it the output noise
+     - 15.5 x 15.5
+     - Cf, 0.50 pF, sets the closed-loop bandwidth and with it the output noise
    * - xcc
      - cap_mim_m3_1
      - 15.7 x 15.7
@@ -147,7 +147,7 @@ top of the script:
      - 32, 67.0625
      - number of active Rf strips and the length of each (um)
    * - cf_side
-     - 19.4
+     - 15.5
      - side of the Cf plate (um)
    * - cc_side
      - 15.7
@@ -159,8 +159,8 @@ top of the script:
 A change of size must be made in the schematic too. rf_strips must be even, so that both ends
 of Rf leave on the left.
 
-Extracted wiring capacitance (``signoff extract``, capacitance only, device capacitance not
-included):
+Extracted wiring capacitance (``signoff extract signoff/demtra_tia.toml demtra_tia``, 2026-12-23,
+with the 15.5 um Cf plate, capacitance only, device capacitance not included):
 
 .. list-table::
    :header-rows: 1
@@ -169,27 +169,27 @@ included):
      - Total (fF)
      - Largest parts (fF)
    * - sum
-     - 37
-     - 34 to out, 2 to avss
+     - 25
+     - 23 to out, 2 to avss
    * - inn
      - 9
      - 3 to mir, 3 to avss, 2 to first
    * - out
-     - 117
-     - 34 to sum, 31 to avss, 25 to zero, 13 to first
+     - 104
+     - 29 to avss, 25 to zero, 23 to sum, 13 to first
    * - first
      - 54
      - 14 to avss, 13 to out, 9 to mir, 8 to avdd
    * - zero
-     - 30
+     - 29
      - 25 to out, 2 to avss
    * - mir
      - 36
      - 9 to first, 8 to avss, 7 to avdd
 
 Nearly all of the sum and zero capacitance is to out, between each capacitor's top plate on
-metal 4 and its own bottom plate, which Magic extracts beside the MIM device. The 34 fF from
-sum to out lies in parallel with Cf and raises it by about 4%.
+metal 4 and its own bottom plate, which Magic extracts beside the MIM device. The 23 fF from
+sum to out lies in parallel with Cf and raises it by about 5%.
 
 Verification
 ------------

@@ -711,6 +711,15 @@ The run at 08:03 UTC on commit 52e15ed, after the transfer scripts and the least
 fits were merged, gave the same figures again in 25.7 minutes (make check 1544 s, models
 rows 1129 s, planted faults 392 s).
 
+With the second axis the CI run of 2026-12-23 at 10:41 UTC on commit c0a51dd took 30.1
+minutes (rows 1225 s, planted faults 551 s), over our 30 minute aim. The planted faults
+were the longer part because mb3_fingers runs the model bench, which now ran its linearity_y,
+wakeup and axis_settle decks one after the other (350 s a corner). The model bench now runs
+the three side by side, each in its own single-threaded ngspice, and the y rows sit before
+the gaze-plane rows, so that signoff starts their benches before the 30 samples. The run at
+12:18 UTC on commit 17a2f7b took 29.0 minutes (make check 1743 s, rows 1275 s, planted
+faults 446 s) with the same figures.
+
 Second axis
 -----------
 
@@ -854,7 +863,8 @@ moved from 42.1 to 41.2 us and the amplifier's margin stayed at 81 degrees.
 
 AXIS_SETTLE
    Extracted, the y output settles in 7.42 / 8.86 / 6.11 us at tt / ss_cold / ff_hot
-   (``signoff sim signoff/demtra.toml axis_settle``, 2026-12-23). 8.86 us with 20% margin
+   (``signoff sim signoff/demtra.toml axis_settle``, 2026-12-23, and the same in the
+   clean-clone CI run of 2026-12-23 at 12:18 UTC). 8.86 us with 20% margin
    is 10.6 us, so AXIS_SETTLE is 11 clocks. The x hold is at clock 53, axis rises at 54, the
    y sample runs from 65 to 67 and the y hold is at 68, and power_on and axis fall at 69.
    A two-axis frame is powered for 69 clocks against 54 for x alone.
@@ -1276,7 +1286,8 @@ Rf drawn in 32 strips
    heads raise Rf by about 0.4%. The redrawn schematic (32 strips and the finger groups of
    the layout) took wake-up at ff_hot from 44.77 to 44.88 us with Cf at 0.87 pF, and the
    extracted amplifier another 0.1 us (34 fF of wiring from sum to out in parallel with Cf).
-   That left too little margin, so Cf came down to 0.77 pF.
+   That left too little margin, so Cf came down to 0.77 pF. For the second axis it came
+   down again, to 0.50 pF (Second axis, above).
 
 Power-down switches too short to take their vias
    xpd1 and xpd2 had L of 0.15 um. Their drain and source strips are then 0.44 um apart, and

@@ -4,8 +4,8 @@ Model records
 This file is written by ``make records`` (scripts/records.tcl) and committed as it comes out,
 misses included.
 
-- Written: 2026-12-23 08:29 UTC.
-- From: the sign-off run of signoff/demtra.toml whose figures are dated 2026-12-23 08:22 UTC. Its
+- Written: 2026-12-23 12:59 UTC.
+- From: the sign-off run of signoff/demtra.toml whose figures are dated 2026-12-23 12:39 UTC. Its
   model bench fitted the parameters at each corner on all four analog blocks extracted
   (bias, attenuators, normalizer and amplifier), and its sum_rejection,
   nonlinearity_mismatch and output_noise figures enter the budget.
@@ -31,27 +31,27 @@ cubic is used past the points that it was fitted on.
      - Against 0.4% FS
    * - tt
      - 182
-     - 4.986
+     - 4.983
      - 0.447
      - 1.354
-     - 0.0493
-     - 0.1003
+     - 0.0558
+     - 0.1134
      - met
    * - ss_cold
-     - 168
-     - 4.973
+     - 167
+     - 4.996
      - 0.484
      - 1.316
-     - 0.0258
-     - 0.0510
+     - 0.0386
+     - 0.0767
      - met
    * - ff_hot
-     - 195
-     - 4.976
+     - 194
+     - 5.000
      - 0.414
      - 1.386
-     - 0.0685
-     - 0.1374
+     - 0.0718
+     - 0.1445
      - met
 
 Gaze-error budget
@@ -76,26 +76,26 @@ geometry's own bend is left out, because the paper removes it with a look-up tab
      - Output error
      - Gaze error (degrees)
    * - transfer nonlinearity, calibrated
-     - model sweep, worst of tt / ss_cold / ff_hot (0.0057 / 0.0029 / 0.0077)
+     - model sweep, worst of tt / ss_cold / ff_hot (0.0064 / 0.0043 / 0.0081)
      - after calibration
-     - 0.0077
+     - 0.0081
    * - sum term
      - sum_rejection, worst corner
-     - 0.3631% FS
-     - 0.2742
+     - 0.3614% FS
+     - 0.2729
    * - mismatch, worst of 30 samples
      - nonlinearity_mismatch
-     - 0.3553% FS
-     - 0.2683
+     - 0.3839% FS
+     - 0.2899
    * - noise, 3 sigma
      - output_noise, worst corner, .noise estimate (ngspice has no periodic noise analysis)
-     - 575 uV rms
-     - 0.1570
+     - 698 uV rms
+     - 0.1907
    * - total, worst cases added
      -
      -
-     - 0.707
+     - 0.762
    * - total, root sum of squares
      -
      -
-     - 0.415
+     - 0.442

@@ -26,51 +26,61 @@ to 50 C.
 
 ## Results
 
-The figures come from the clean-clone CI run of 2026-12-23 at 08:03 UTC on commit
-52e15ed (`.ci/run`, which calls `signoff run` on each configuration, with the 30 mismatch
+The figures come from the clean-clone CI run of 2026-12-23 at 12:18 UTC on commit
+17a2f7b (`.ci/run`, which calls `signoff run` on each configuration, with the 30 mismatch
 samples and the planted faults), which ended in SIGNOFF PASS on all five configurations. All
 four analog blocks are drawn, and every bench simulates them as extracted by Magic
-(capacitance only). The kit cells of the drivers, the sequencer's buffers and the stimulus are
-extracted by signoff from the kit's own layout, so no row is marked "on the schematic" any
-longer (signoff's figures file lists the netlist of every row as configured). The
-only wiring that is estimated is the two runs between blocks in demtra_core (100 fF on vcasn
-and 30 fF on sum), since the core's top level is not drawn. The model rows come from the
-Verilog-A model fitted in the same run. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
-0 C, high resistors and capacitors), ff_hot (ff, 1.98 V, 50 C, low resistors and
-capacitors). doc/datasheet.rst has the same figures and the plots.
+(capacitance only). The kit cells of the drivers, the sequencer's buffers, the stimulus and
+the frame bench's host are extracted by signoff from the kit's own layout, so no row is
+marked "on the schematic" (signoff's figures file lists the netlist of every row as
+configured). The only wiring that is estimated is the two runs between blocks in demtra_core
+(100 fF on vcasn and 30 fF on sum), since the core's top level is not drawn. The model rows
+come from the Verilog-A model fitted in the same run. Corners: tt (1.8 V, 27 C), ss_cold
+(ss, 1.62 V, 0 C, high resistors and capacitors), ff_hot (ff, 1.98 V, 50 C, low resistors
+and capacitors). doc/datasheet.rst has the same figures and the plots.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| nonlinearity, x = -0.8 to +0.8 at 42 uA | linearity | at most 0.4% FS | 0.050 | 0.026 | 0.068 | met |
-| nonlinearity, worst of 30 mismatch samples | linearity | at most 0.8% FS | 0.355 | | | met |
-| nonlinearity, stretch | linearity | at most 0.2% FS | 0.050 | | | met |
-| output change, sum from 14 to 56 uA | sum_scale | at most 0.5% FS | 0.281 | 0.363 | 0.237 | met |
-| wake-up to 0.1% | wakeup | at most 50 us | 42.1 | 38.7 | 44.7 | met |
-| average supply current at 500 Hz | frame_current | at most 3 uA | 0.352 | | | met |
-| power-down current after a frame | powerdown | at most 100 nA | 0.109 | 0.090 | 0.160 | met |
-| amplifier phase margin, host's 2 pF | tia_loop | at least 55 deg | 80.6 | 86.5 | 75.4 | met |
-| sa follower phase margin, worst of 4 x 2 uA, 4 x 20 uA and x = -0.8, 0, +0.8 at 42 uA | tia_loop | at least 45 deg | 74.0 | 74.1 | 73.8 | met |
+| nonlinearity, x = -0.8 to +0.8 at 42 uA | linearity | at most 0.4% FS | 0.057 | 0.039 | 0.072 | met |
+| nonlinearity, worst of 30 mismatch samples | linearity | at most 0.8% FS | 0.384 | | | met |
+| nonlinearity, stretch | linearity | at most 0.2% FS | 0.057 | | | met |
+| output change, sum from 14 to 56 uA | sum_scale | at most 0.5% FS | 0.280 | 0.361 | 0.237 | met |
+| wake-up to 0.1% | wakeup | at most 50 us | 41.2 | 37.4 | 44.0 | met |
+| average supply current at 500 Hz | frame_current | at most 3 uA | 0.351 | | | met |
+| power-down current after a frame | powerdown | at most 100 nA | 0.109 | 0.090 | 0.158 | met |
+| amplifier phase margin, host's 2 pF | tia_loop | at least 55 deg | 81.0 | 86.5 | 76.1 | met |
+| sa follower phase margin, worst of 4 x 2 uA, 4 x 20 uA and x = -0.8, 0, +0.8 at 42 uA | tia_loop | at least 45 deg | 78.0 | 77.5 | 75.6 | met |
 | bias start-up | startup | at most 25 us | 8.84 | 10.86 | 7.56 | met |
-| whole IP over three frames, uncalibrated | frame | at most 10% FS (5 at tt) | 0.36 | 2.96 | 3.24 | met |
-| host capacitor kick left at the hold (ours) | frame | at most 0.1% FS | 0.062 | 0.049 | 0.045 | met |
-| x = 0 with unequal pairs, 19, 2, 5, 16 uA (ours) | pairs | at most 0.1% FS | 0.017 | 0.003 | 0.035 | met |
-| gaze plane, error after x's own line (ours) | gaze_plane | at most 0.4% FS | 0.012 | 0.003 | 0.019 | met |
-| gaze plane, worst of 30 mismatch samples (ours) | gaze_plane | at most 0.8% FS | 0.274 | | | met |
-| model against transistors, nonlinearity | model | at most 0.1% FS | 0.0029 | 0.0021 | 0.0034 | met |
+| whole IP over three frames (x, x and y, x), uncalibrated | frame | at most 10% FS (5 at tt) | 0.33 | 2.99 | 3.21 | met |
+| host capacitor kick left at the hold, all four holds (ours) | frame | at most 0.1% FS | 0.041 | 0.035 | 0.026 | met |
+| x = 0 with unequal pairs, 19, 2, 5, 16 uA (ours) | pairs | at most 0.1% FS | 0.042 | 0.025 | 0.059 | met |
+| gaze plane, error after x's own line (ours) | gaze_plane | at most 0.4% FS | 0.022 | 0.016 | 0.028 | met |
+| gaze plane, worst of 30 mismatch samples (ours) | gaze_plane | at most 0.8% FS | 0.289 | | | met |
+| model against transistors, nonlinearity | model | at most 0.1% FS | 0.0030 | 0.0024 | 0.0034 | met |
 | side balance, model's square term (ours) | model | at most 0.1% FS | 0.0003 | 0.0007 | 0.0001 | met |
+| y nonlinearity, y = -0.8 to +0.8 at 42 uA (ours) | linearity_y | at most 0.4% FS | 0.057 | 0.039 | 0.072 | met |
+| y gain against x gain (ours) | linearity_y | at most 1% | 0.000 | 0.000 | 0.000 | met |
+| axis edge to 0.1% FS of y (ours) | axis_settle | at most 10 us | 7.42 | 8.86 | 6.11 | met |
+| gaze plane in the y phase, error after y's own line (ours) | gaze_plane | at most 0.4% FS | 0.022 | 0.016 | 0.028 | met |
+| gaze plane in the y phase, worst of 30 mismatch samples (ours) | gaze_plane | at most 0.8% FS | 0.274 | | | met |
+| average supply current at 500 Hz, x and y (ours) | frame_current | at most 3 uA | 0.430 | | | met |
+| model against transistors, y nonlinearity (ours) | model | at most 0.1% FS | 0.0030 | 0.0024 | 0.0034 | met |
 | sequencer bench, failed checks | sequencer | 0 | 0 | | | met |
 | sequencer reset test, unknown outputs | sequencer | 0 | 0 | | | met |
-| setup slack, slow and fast corners, 5% derate | flow | at least 0 ns | 19.254 | | | met |
-| hold slack, same | flow | at least 0 ns | 0.108 | | | met |
+| setup slack, slow and fast corners, 5% derate | flow | at least 0 ns | 19.248 | | | met |
+| hold slack, same | flow | at least 0 ns | 0.109 | | | met |
 | routing violations | flow | 0 | 0 | | | met |
-| output noise to 1 MHz, estimate from .noise | noise | none | 524 uV | 471 uV | 575 uV | estimate |
+| output noise to 1 MHz, estimate from .noise | noise | none | 635 uV | 570 uV | 698 uV | estimate |
 
-The amplifier keeps 92.1 to 100.7 degrees with the host's capacitor released. The
+The amplifier keeps 90.6 to 98.7 degrees with the host's capacitor released. The
 uncalibrated frame error at ss_cold and ff_hot is the gain's temperature drift (the gain
 follows UT), which start-up calibration removes. ngspice has no periodic noise analysis, so
 the noise figure is a `.noise` estimate of the powered circuit at x = 0. The sequencer and
 flow rows have no corners: the sequencer bench runs the RTL around the model, and the flow
-times its own slow and fast corners.
+times its own slow and fast corners. Without mismatch the y figures equal the x figures,
+since the circuit is symmetric. With mismatch the x and y offsets differ by up to 1.07% FS
+over the 30 samples (0.37% FS standard deviation), so the host calibrates each axis on its
+own.
 
 Each drawn cell is also signed off on its own in a configuration of kind analog, in the same
 run, on its extracted layout:
@@ -78,28 +88,33 @@ run, on its extracted layout:
 | Cell | Area (um2) | DRC | LVS | Row on the block alone | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | demtra_mirror | 26,206 | clean | match | attenuation ratio spread, 2 to 20 uA, at most 0.9% | 0.019 | 0.025 | 0.020 |
-| demtra_normalizer | 28,375 | clean | match | pair balance, at most 0.1% of Ik (0.05% FS) | 0.035 | 0.035 | 0.038 |
+| demtra_normalizer | 31,008 | clean | match | pair balance, at most 0.1% of Ik (0.05% FS) | 0.085 | 0.099 | 0.080 |
+| demtra_normalizer | | | | pair balance in the y phase, at most 0.1% of Ik | 0.085 | 0.099 | 0.080 |
 | demtra_tia | 5,366 | clean | match | transfer linearity, +-0.8 Ik into sum, at most 0.05% FS | 0.00012 | 0.00011 | 0.00015 |
 | demtra_bias | 17,063 | clean | match | start-up of itail to 1%, at most 25 us | 8.84 | 10.86 | 7.56 |
 
-The layouts are drawn by the Magic Tcl scripts in layout/ and pictured in doc/CELL.png. The
-five planted faults are caught in the same run: wrong_gate (MB2 on MA1's node, schematic and
-layout script) by the pair_balance row, mb3_fingers (MB3 with 12 fingers, schematic and
-layout script) by the side_balance row on the model, sample_with_power_off (power_on falling
-with sample) by the sequencer bench, copy_on_main (the attenuator's output drain joined to
-its input drains) by LVS, and dummy_gate_on_inn (a dummy's gate of the amplifier's input
-pair on inn) by LVS.
+The normalizer's pair balance rose from 0.035 to 0.099% of Ik at ss_cold with the MB drain
+cascodes that the axis settle needs (design notes, Second axis), so it is met with little
+margin there. The layouts are drawn by the Magic Tcl scripts in layout/ and pictured in
+doc/CELL.png. The six planted faults are caught in the same run: wrong_gate (MB2 on MA1's
+node, schematic and layout script) by the pair_balance row, mb3_fingers (MB3 with 12
+fingers, schematic and layout script) by the side_balance row on the model, mb4_y_switch
+(MB4's y switch on the wrong fold mirror, schematic and layout script) by the y_gain_match
+row, sample_with_power_off (power_on falling with the last sample) by the sequencer bench,
+copy_on_main (the attenuator's output drain joined to its input drains) by LVS, and
+dummy_gate_on_inn (a dummy's gate of the amplifier's input pair on inn) by LVS.
 
 With every input dark for a frame (a blink, only the photodiodes' shunt resistance), out
 reads 0.9008 V at the hold at tt and ss_cold and 0.9007 V at ff_hot, which is the value of a
 straight-ahead gaze, and the next lit frame reads the same as before the blink to within
-21 uV (the three runs of `make blink`, extracted, on commit 2c90218, 2026-12-23). Demtra has
-no light flag yet, so the host must find blinks another way.
+21 uV (the three runs of `make blink`, extracted, on commit 2c90218, 2026-12-23, before the
+second axis, the cascodes and the smaller Cf; not run again since). Demtra has no light flag
+yet, so the host must find blinks another way.
 
 The long records on the model (`make records`, from the model parameters of the same run)
-are in doc/records.rst: the full sweep in 5 mV output steps stays within 0.069% FS over
-x = -0.8 to +0.8 at every corner, and the gaze-error budget comes to 0.71 degrees with the
-worst cases added (0.42 degrees root sum of squares) over +-16 degrees. `signoff/pending`,
+are in doc/records.rst: the full sweep in 5 mV output steps stays within 0.072% FS over
+x = -0.8 to +0.8 at every corner, and the gaze-error budget comes to 0.76 degrees with the
+worst cases added (0.44 degrees root sum of squares) over +-16 degrees. `signoff/pending`,
 which CI prints, lists whatever is not met or not built yet, with its reason.
 
 ## Pins
@@ -148,19 +163,21 @@ is on the pending list.
 | `make test` | the tcltest cases alone |
 | `make pair` | the translinear pair characterisation at three corners (a design record, not in CI) |
 | `make crossings` | the short benches at the crossings of the supply, temperature and passive ranges (a design record, not in CI) |
-| `make blink` | the whole IP over a lit, a dark and a lit frame at the three corners, into build/blink.log (a design record, not in CI) |
+| `make blink` | the whole IP over a lit, a dark and a lit frame at the three corners, into build/blink.log (a design record, not in CI, x only) |
 
 A layout picture is made with `$PYTHON_EXE scripts/layout_png.py build/layout/CELL.gds doc/CELL.png`.
 
 `.ci/run` installs what is missing and then calls `make check`. On a clean clone with 8 cores
-the CI run of 2026-12-23 at 08:03 UTC took 25.7 minutes (make check 1544 s), on this
-project's development machine. The same design took 20.1 minutes (make check 1206 s) at
-06:21 UTC that day on the machine this project had before, with the same figures, and
-18.0 and 31.9 minutes on two 8-core machines before the bias and the amplifier were drawn,
-so a wall time holds for the machine that measured it. The transient benches of the whole
-IP (frame and frame_current) set the length. They simulate a shorter power-down between
-frames than a 500 Hz frame has (design notes, Shorter whole-IP runs), while the wakeup and
-powerdown benches keep the long one.
+the CI run of 2026-12-23 at 12:18 UTC took 29.0 minutes (make check 1743 s: the models
+configuration's rows 1275 s and its planted faults 446 s) on this project's development
+machine. The run before it, at 10:41 UTC on commit c0a51dd with the same circuits, took
+30.1 minutes (rows 1225 s, faults 551 s) before the model bench ran its three transistor
+decks side by side. The x-only design took 25.7 minutes on the same machine at 08:03 UTC,
+and 20.1 minutes on the machine this project had before, so a wall time holds for the
+machine that measured it. The transient benches of the whole IP (frame and frame_current)
+and the 30 gaze-plane samples in two phases set the length. The whole-IP benches simulate a
+shorter power-down between frames than a 500 Hz frame has (design notes, Shorter whole-IP
+runs), while the wakeup and powerdown benches keep the long one.
 
 ## Layout of the repository
 
