@@ -473,6 +473,11 @@ minutes. Two runs gave the same layout, and the router left no violations.
      - 19.800
      - 0.107
 
+With the second axis Yosys maps the sequencer to 77 cells, 18 of them dfrtp_1. both is held
+to 20 ns from its port like en and tick, and axis has the outputs' budget. The flow bench of
+the CI run of 2026-12-23 at 12:18 UTC gives 19.248 ns of setup slack and 0.109 ns of hold
+slack, worst of both corners, and no routing violations.
+
 Sequencer bench
 ---------------
 
@@ -518,6 +523,16 @@ table requires.
    * - 380.3
      - full frame after en returns
      - -0.4
+
+The run goes on to 890 us with the second axis. both rises inside the x-only frame from
+383 us, which must stay x only. Two-axis frames follow at (x, y) = (+0.5, -0.3) and
+(-0.5, +0.3), one with a tick while axis is high, and both falls inside the second, so the
+next frame is x only. en then falls while axis is high with the clock stopped, returns 2 ns
+before a clock edge, and after an idle pulse 2 ns after one, and the tick that follows must
+start a correct two-axis frame at (x, y) = (-0.2, +0.6). The checks read AXIS_SETTLE from
+the RTL, judge each x hold against ref + 0.45 V x and each y hold against ref + 0.45 V y,
+and count a case that the run cannot show as a failure of its own. The reset test checks
+axis and the registers tick_sync, both_sync, count and two_axis once en is low.
 
 The Tcl checks (scripts/sequencer.tcl) find every edge at half the supply and count clock
 edges between them. A failure is counted for each of these that does not hold:
@@ -718,7 +733,7 @@ wakeup and axis_settle decks one after the other (350 s a corner). The model ben
 the three side by side, each in its own single-threaded ngspice, and the y rows sit before
 the gaze-plane rows, so that signoff starts their benches before the 30 samples. The run at
 12:18 UTC on commit 17a2f7b took 29.0 minutes (make check 1743 s, rows 1275 s, planted
-faults 446 s) with the same figures.
+faults 446 s). Its figures were not compared with those of the 10:41 run.
 
 Second axis
 -----------
