@@ -20,7 +20,7 @@ start-up, so every error figure below is taken after a straight-line fit.
 
 Demtra is duty-cycled. A sequencer wakes the analog once per frame tick, waits for it to
 settle, strobes the sample and powers it down again, so at a 500 Hz frame rate the analog
-draws about 0.3 uA on average.
+draws about 0.35 uA on average (0.43 uA with both axes, extracted, Results below).
 
 Block diagram
 -------------
@@ -162,9 +162,10 @@ frame acts from the next frame. With both high the frame continues after the x s
    * - power_on, busy and axis fall
      - 69
 
-AXIS_SETTLE is 11 clocks, the worst measured axis settle (8.9 us at ss_cold) with 20%
-margin. A host with one sampling capacitor must move x off it within the 12 clocks between
-the x hold and the rise of the y sample. en low clears axis at once with everything else.
+AXIS_SETTLE is 11 clocks, the worst measured axis settle (8.86 us at ss_cold, extracted, CI
+run named under Results) with 20% margin. A host with one sampling capacitor must move x
+off it within the 12 clocks between the x hold and the rise of the y sample. en low clears
+axis at once with everything else.
 
 .. image:: sequencer.png
 

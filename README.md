@@ -93,8 +93,8 @@ run, on its extracted layout:
 | demtra_tia | 5,366 | clean | match | transfer linearity, +-0.8 Ik into sum, at most 0.05% FS | 0.00012 | 0.00011 | 0.00015 |
 | demtra_bias | 17,063 | clean | match | start-up of itail to 1%, at most 25 us | 8.84 | 10.86 | 7.56 |
 
-The normalizer's pair balance rose from 0.035 to 0.099% of Ik at ss_cold with the MB drain
-cascodes that the axis settle needs (design notes, Second axis), so it is met with little
+The normalizer's pair balance rose from 0.035 (CI run of 2026-12-23 at 08:03 UTC, extracted)
+to 0.099% of Ik at ss_cold with the MB drain cascodes that the axis settle needs (design notes, Second axis), so it is met with little
 margin there. The layouts are drawn by the Magic Tcl scripts in layout/ and pictured in
 doc/CELL.png. The six planted faults are caught in the same run: wrong_gate (MB2 on MA1's
 node, schematic and layout script) by the pair_balance row, mb3_fingers (MB3 with 12
