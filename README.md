@@ -172,7 +172,10 @@ the CI run of 2026-12-23 at 12:18 UTC took 29.0 minutes (make check 1743 s: the 
 configuration's rows 1275 s and its planted faults 446 s) on this project's development
 machine. The run before it, at 10:41 UTC on commit c0a51dd with the same circuits, took
 30.1 minutes (rows 1225 s, faults 551 s) before the model bench ran its three transistor
-decks side by side. The x-only design took 25.7 minutes on the same machine at 08:03 UTC,
+decks side by side. The last run, at 13:14 UTC on commit e52a119 (later commits change docs
+only), ended in SIGNOFF PASS on all five in 27.4 minutes (make check 1643 s), and the figures
+that were compared (axis settle, nonlinearity, kick, noise, two-axis current) were the same.
+The x-only design took 25.7 minutes on the same machine at 08:03 UTC,
 and 20.1 minutes on the machine this project had before, so a wall time holds for the
 machine that measured it. The transient benches of the whole IP (frame and frame_current)
 and the 30 gaze-plane samples in two phases set the length. The whole-IP benches simulate a
