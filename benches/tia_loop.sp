@@ -6,7 +6,7 @@ Demtra transimpedance loop gain and sa follower loop gain, by double-injection p
 * CORE WITH THE TWO LOOPS OPENED
 * A probe between sum and inn, and one between the follower's drain and gate.
 .subckt core_probed avdd avss power_on power_on_b wake wake_b axis axis_b in1 in2 in3 in4 ref out
-xcore avdd avss power_on power_on_b wake wake_b axis axis_b in1 in2 in3 in4 ref out sum inn fdrain fgate demtra_core_loops
+xcore avdd avss power_on power_on_b wake wake_b axis axis_b in1 in2 in3 in4 ref out sum inn fdrain fgate vcasn demtra_core_loops
 vprobe inn sum 0 ac 0
 iprobe avss sum 0 ac 0
 vfprobe fgate fdrain 0 ac 0

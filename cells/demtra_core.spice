@@ -1,7 +1,7 @@
 * LOOPS OPEN
 * The amplifier's input (inn) and the follower's gate come out apart from the nodes that
 * drive them, so the tia_loop bench can break both loops in this same netlist.
-.subckt demtra_core_loops avdd avss power_on power_on_b wake wake_b axis axis_b in1 in2 in3 in4 ref out sum inn follower_drain follower_gate
+.subckt demtra_core_loops avdd avss power_on power_on_b wake wake_b axis axis_b in1 in2 in3 in4 ref out sum inn follower_drain follower_gate vcasn
 xbias avdd avss power_on power_on_b itail inorm itia vcasn demtra_bias
 
 * ATTENUATORS
@@ -22,5 +22,11 @@ csum sum avss 30f $ normalizer output to the amplifier, at 2 Mohm
 
 * LOOPS CLOSED
 .subckt demtra_core avdd avss power_on power_on_b wake wake_b axis axis_b in1 in2 in3 in4 ref out
-xloops avdd avss power_on power_on_b wake wake_b axis axis_b in1 in2 in3 in4 ref out sum sum follower follower demtra_core_loops
+xloops avdd avss power_on power_on_b wake wake_b axis axis_b in1 in2 in3 in4 ref out sum sum follower follower vcasn demtra_core_loops
 .ends demtra_core
+
+* LOOPS CLOSED, CASCODE GATE OUT
+* The converter and the dark flag take their bias from vcasn.
+.subckt demtra_front avdd avss power_on power_on_b wake wake_b axis axis_b in1 in2 in3 in4 ref out vcasn
+xloops avdd avss power_on power_on_b wake wake_b axis axis_b in1 in2 in3 in4 ref out sum sum follower follower vcasn demtra_core_loops
+.ends demtra_front
