@@ -55,6 +55,12 @@ proc demtra::loop::margin {path} {
         lappend gains $gain
         lappend phases $phase
     }
+    # A loop probed with the wrong sign starts near 180 degrees and would read a margin of
+    # some 260 degrees.
+    set start_phase [lindex $phases 0]
+    if {abs($start_phase) > 45.0} {
+        error "$path starts at $start_phase degrees, more than 45 from 0, so the loop is probed with the wrong sign"
+    }
     set crossover [crossing $frequencies $gains 0.0]
     set phase [value_at $frequencies $phases $crossover]
     return [list [lindex $gains 0] $crossover $phase [expr {180.0 + $phase}]]

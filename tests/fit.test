@@ -231,6 +231,24 @@ test fit-settle-3 {a falling step is timed like a rising one} -body {
     near [demtra::fit::settle_time $times $falling 20e-6 220e-6 0.001] [expr {5e-6*log(4000.0)}] 0.05e-6
 } -result 1
 
+# Straight pieces: 0.2 V to 20 us, up to 1.0 V at 25 us, over to 1.004 V at 27 us and back to
+# 1.0 V at 31 us. The value enters the 1 mV band near 25 us, leaves it at 25.5 us and enters it
+# for the last time at 30 us, so the settling time is 10 us and not the first entry's 5.
+test fit-settle-overshoot {an overshoot is timed from its last exit} -body {
+    set times {}
+    set values {}
+    for {set step 0} {$step <= 2250} {incr step} {
+        set time [expr {$step*0.1e-6}]
+        lappend times $time
+        lappend values [expr {$time <= 20e-6 ? 0.2
+            : $time <= 25e-6 ? 0.2 + 0.8*($time - 20e-6)/5e-6
+            : $time <= 27e-6 ? 1.0 + 0.004*($time - 25e-6)/2e-6
+            : $time <= 31e-6 ? 1.004 - 0.004*($time - 27e-6)/4e-6
+            : 1.0}]
+    }
+    near [demtra::fit::settle_time $times $values 20e-6 220e-6 0.001] 10e-6 1e-9
+} -result 1
+
 test fit-settle-4 {a record that stops before the final time fails} -body {
     lassign [lag_record 5e-6] times values
     demtra::fit::settle_time $times $values 20e-6 300e-6 0.001

@@ -144,6 +144,31 @@ test loop-margin-4 {a garbled table fails} -body {
     demtra::loop::margin $path
 } -returnCodes error -match glob -result {*is not a number}
 
+# The table of loop-margin-1 with 180 degrees added to every phase, as a loop probed with
+# the wrong sign gives: the margin would read 250 degrees.
+test loop-margin-5 {a sign-flipped loop fails} -body {
+    set rows {}
+    foreach line [split [string trim [loop_table 1.5e6 70.0]] \n] {
+        lassign $line frequency gain frequency_again phase
+        lappend rows [format " %.10e  %.10e  %.10e  %.10e" $frequency $gain $frequency_again [expr {$phase + 180.0}]]
+    }
+    set path [makeFile [join $rows \n]\n flipped.dat $scratch]
+    demtra::loop::margin $path
+} -returnCodes error -match glob -result {*wrong sign}
+
+test loop-margin-6 {a start 40 degrees from 0 still passes} -body {
+    set rows {}
+    foreach line [split [string trim [loop_table 1.5e6 70.0]] \n] {
+        lassign $line frequency gain frequency_again phase
+        if {$frequency == 10.0} {
+            set phase -40.0
+        }
+        lappend rows [format " %.10e  %.10e  %.10e  %.10e" $frequency $gain $frequency_again $phase]
+    }
+    set path [makeFile [join $rows \n]\n late.dat $scratch]
+    lindex [demtra::loop::margin $path] 3
+} -result 70.0
+
 removeDirectory loop_tables
 
 # WORST MARGIN
