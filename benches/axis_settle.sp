@@ -43,13 +43,21 @@ xpd4c c4 vpd low photodiode
 xdutc avdd 0 power_on power_on_b wake wake_b axis axis_b c1 c2 c3 c4 ref out_diagonal demtra_core
 cloadc out_diagonal 0 2p
 
+* CASE FAR: 2, 2, 2, 20 UA, X = -0.69 TO Y = +0.69, THE LARGEST STEP THE INPUTS ALLOW
+xpd1d d1 vpd low photodiode
+xpd2d d2 vpd low photodiode
+xpd3d d3 vpd low photodiode
+xpd4d d4 vpd high photodiode
+xdutd avdd 0 power_on power_on_b wake wake_b axis axis_b d1 d2 d3 d4 ref out_far demtra_core
+cloadd out_far 0 2p
+
 .control
 set num_threads=1
-save out_down out_up out_diagonal axis
+save out_down out_up out_diagonal out_far axis
 
-* The slowest case settles about 15 us after the edge (ss_cold), and every tail is within
+* The slowest case settles about 9 us after the edge (ss_cold), and every tail is within
 * 0.05 mV of its end from 30 us on, so the record ends 40 us after the edge.
 tran 10n 43u 0 50n
-wrdata axis_settle.dat out_down out_up out_diagonal axis
+wrdata axis_settle.dat out_down out_up out_diagonal out_far axis
 .endc
 .end

@@ -10,35 +10,38 @@ proc need {name} {
 
 # CASES
 # Inputs in uA, with x before the edge and y after it.
-set cases {down {2 20 20 2} up {20 2 2 20} diagonal {2 20 2 2}}
+set cases {down {2 20 20 2} up {20 2 2 20} diagonal {2 20 2 2} far {2 2 2 20}}
 set record 40e-6
 
-# wrdata gives time beside each of out_down, out_up, out_diagonal and axis
+# wrdata gives time beside each output, in the order of the cases, and then beside axis
+set count [expr {[dict size $cases] + 1}]
 set path [file join [need SIGNOFF_DIR] axis_settle.dat]
-set rows [demtra::fit::read_table $path 8]
+set rows [demtra::fit::read_table $path [expr {2*$count}]]
 set times {}
-set columns {{} {} {} {}}
+set columns [lrepeat $count {}]
 foreach row $rows {
     set time [lindex $row 0]
-    foreach column {2 4 6} {
-        if {[lindex $row $column] != $time} {
-            error "$path gives the times $time and [lindex $row $column] on one row"
+    for {set index 1} {$index < $count} {incr index} {
+        if {[lindex $row [expr {2*$index}]] != $time} {
+            error "$path gives the times $time and [lindex $row [expr {2*$index}]] on one row"
         }
     }
     lappend times $time
-    foreach index {0 1 2 3} {
+    for {set index 0} {$index < $count} {incr index} {
         lset columns $index [concat [lindex $columns $index] [lindex $row [expr {2*$index + 1}]]]
     }
 }
-set axis [lindex $columns 3]
+set axis [lindex $columns end]
 
 # EDGE AND FINAL VALUES
 set edge [demtra::fit::rising_edge $times $axis [expr {[need SIGNOFF_VDD]/2.0}]]
 set final [expr {$edge + $record}]
 set outputs {}
-foreach {case levels} $cases column {0 1 2} {
+set column 0
+foreach {case levels} $cases {
     lassign $levels i1 i2 i3 i4
     set values [lindex $columns $column]
+    incr column
     dict set outputs $case [dict create values $values \
         start [demtra::fit::value_at $times $values $edge] \
         final [demtra::fit::value_at $times $values $final] \

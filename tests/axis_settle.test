@@ -40,14 +40,14 @@ namespace eval axis_settle_test {
     # {start final tau}. The defaults put the y outputs at 0.9 V -+ 0.45 V x 9/11, so full
     # scale is 0.9 V and the band 0.9 mV.
     variable edge 2.05e-6
-    proc record {down up diagonal {axis_high 1.8}} {
+    proc record {down up diagonal far {axis_high 1.8}} {
         variable edge
         set text ""
         for {set step 0} {$step <= 860} {incr step} {
             set time [expr {$step*50e-9}]
             set axis [expr {$step <= 40 ? 0.0 : ($step == 41 ? $axis_high/2.0 : $axis_high)}]
             set row {}
-            foreach case [list $down $up $diagonal] {
+            foreach case [list $down $up $diagonal $far] {
                 lassign $case start final tau
                 set value [expr {$time < $edge ? $start : $final + ($start - $final)*exp(-($time - $edge)/$tau)}]
                 lappend row [format %.6e $time] [format %.9e $value]
@@ -60,10 +60,10 @@ namespace eval axis_settle_test {
 
     variable low [expr {0.9 - 0.45*9.0/11.0}]
     variable high [expr {0.9 + 0.45*9.0/11.0}]
-    proc cases {down up diagonal} {
+    proc cases {down up diagonal far} {
         variable low
         variable high
-        list [list 0.9 $low $down] [list 0.9 $high $up] [list 1.21 0.59 $diagonal]
+        list [list 0.9 $low $down] [list 0.9 $high $up] [list 1.21 0.59 $diagonal] [list 0.59 1.21 $far]
     }
 
     proc expected {start final tau} {
@@ -73,35 +73,36 @@ namespace eval axis_settle_test {
     test axis_settle-1 {known lags give their known times, full scale and values} -body {
         variable low
         variable high
-        set output [run [record {*}[cases 2e-6 2.2e-6 1.8e-6]]]
-        list [figures $output {full_scale_v out_down_start_v out_up_v out_diagonal_v}] \
+        set output [run [record {*}[cases 2e-6 2.2e-6 1.8e-6 1.9e-6]]]
+        list [figures $output {full_scale_v out_down_start_v out_up_v out_diagonal_v out_far_v}] \
             [expr {abs([lindex [figures $output settle_down_us] 0] - [expected 0.9 $low 2e-6]) < 0.01}] \
             [expr {abs([lindex [figures $output settle_up_us] 0] - [expected 0.9 $high 2.2e-6]) < 0.01}] \
             [expr {abs([lindex [figures $output settle_diagonal_us] 0] - [expected 1.21 0.59 1.8e-6]) < 0.01}] \
+            [expr {abs([lindex [figures $output settle_far_us] 0] - [expected 0.59 1.21 1.9e-6]) < 0.01}] \
             [expr {[lindex [figures $output settle_us] 0] == [lindex [figures $output settle_up_us] 0]}]
-    } -result {{0.900000 0.900000 1.268182 0.590000} 1 1 1 1}
+    } -result {{0.900000 0.900000 1.268182 0.590000 1.210000} 1 1 1 1 1}
 
     test axis_settle-2 {the slowest case is the worst wherever it stands} -body {
-        lmap taus {{2.6e-6 2e-6 1.8e-6} {2e-6 1.8e-6 2.6e-6}} {
+        lmap taus {{2.6e-6 2e-6 1.8e-6 1.9e-6} {2e-6 1.8e-6 2.6e-6 1.9e-6} {2e-6 1.8e-6 1.9e-6 2.6e-6}} {
             set output [run [record {*}[cases {*}$taus]]]
-            set slowest [lindex {down up diagonal} [lsearch $taus 2.6e-6]]
+            set slowest [lindex {down up diagonal far} [lsearch $taus 2.6e-6]]
             expr {[lindex [figures $output settle_us] 0] == [lindex [figures $output settle_${slowest}_us] 0]}
         }
-    } -result {1 1}
+    } -result {1 1 1}
 
-    # The first three slots hold the down case, the last one its mirror about 0.9 V.
+    # The first slot holds the up case and the second the down case, swapped.
     test axis_settle-3 {a y phase whose up case ends below its down case fails} -body {
         variable low
         variable high
-        run [record [list 0.9 $high 2e-6] [list 0.9 $low 2e-6] {1.21 0.59 2e-6}]
+        run [record [list 0.9 $high 2e-6] [list 0.9 $low 2e-6] {1.21 0.59 2e-6} {0.59 1.21 2e-6}]
     } -returnCodes error -match glob -result {*so the y phase is reversed*}
 
     test axis_settle-4 {a tail still moving at the end of the record fails} -body {
-        run [record {*}[cases 2e-6 6e-6 2e-6]]
+        run [record {*}[cases 2e-6 6e-6 2e-6 2e-6]]
     } -returnCodes error -match glob -result {out_up still moves by*over the last 10 us*}
 
     test axis_settle-5 {an axis that never rises fails} -body {
-        run [record {*}[cases 2e-6 2e-6 2e-6] 0.0]
+        run [record {*}[cases 2e-6 2e-6 2e-6 2e-6] 0.0]
     } -returnCodes error -match glob -result {*no rising crossing*}
 
     test axis_settle-6 {a missing record fails} -body {
@@ -109,21 +110,21 @@ namespace eval axis_settle_test {
     } -returnCodes error -match glob -result {*no table at*}
 
     test axis_settle-7 {a record without the supply fails} -body {
-        run [record {*}[cases 2e-6 2e-6 2e-6]] ""
+        run [record {*}[cases 2e-6 2e-6 2e-6 2e-6]] ""
     } -returnCodes error -match glob -result {*SIGNOFF_VDD is not set*}
 
     test axis_settle-8 {a garbled value fails} -body {
-        set text [record {*}[cases 2e-6 2e-6 2e-6]]
+        set text [record {*}[cases 2e-6 2e-6 2e-6 2e-6]]
         run [regsub {(\n \S+ )\S+} $text {\1 0.9OO}]
     } -returnCodes error -match glob -result {*is not a number*}
 
     test axis_settle-9 {two times on one row fail} -body {
-        set text [record {*}[cases 2e-6 2e-6 2e-6]]
+        set text [record {*}[cases 2e-6 2e-6 2e-6 2e-6]]
         run [regsub {(\n \S+ \S+ )\S+} $text {\1 9.9e-06}]
     } -returnCodes error -match glob -result {*on one row*}
 
     test axis_settle-10 {a record that ends early fails} -body {
-        set text [record {*}[cases 2e-6 2e-6 2e-6]]
+        set text [record {*}[cases 2e-6 2e-6 2e-6 2e-6]]
         run [join [lrange [split $text \n] 0 700] \n]
     } -returnCodes error -match glob -result {*does not reach*}
 }
