@@ -16,13 +16,17 @@ xref ref 0 reference
 
 * INPUTS
 * I1 = S(1 + x + y)/4, I2 = S(1 + x - y)/4, I3 = S(1 - x - y)/4 and I4 = S(1 - x + y)/4.
-* One sweep of t walks the grid of x and y (-0.4 to +0.4 in steps of 0.1) row by row and
-* turns back at each row end, so every point starts from its neighbour. A nested dc sweep
-* starts each row cold and took twice as long.
+* One sweep of t walks the 41 points of the diamond abs(x) + abs(y) <= 0.8 in steps of 0.2,
+* row by row in y and turning back at each row end, so every point starts from a neighbour
+* and each axis reaches +-0.8 with no input under 2.1 uA. A nested dc sweep starts each row
+* cold and took twice as long.
 vt t 0 0
-brow row 0 v={floor(v(t)/9 + 0.01)}
-bx x 0 v={(0.1*(v(t) - 9*v(row)) - 0.4)*cos(pi*v(row))}
-by y 0 v={0.1*v(row) - 0.4}
+bx x 0 v=pwl(v(t), 0,0, 1,0.2, 2,0, 3,-0.2, 4,-0.4, 5,-0.2, 6,0, 7,0.2, 8,0.4, 9,0.6, 10,0.4,
++ 11,0.2, 12,0, 13,-0.2, 14,-0.4, 15,-0.6, 16,-0.8, 17,-0.6, 18,-0.4, 19,-0.2, 20,0, 21,0.2,
++ 22,0.4, 23,0.6, 24,0.8, 25,0.6, 26,0.4, 27,0.2, 28,0, 29,-0.2, 30,-0.4, 31,-0.6, 32,-0.4,
++ 33,-0.2, 34,0, 35,0.2, 36,0.4, 37,0.2, 38,0, 39,-0.2, 40,0)
+by y 0 v=pwl(v(t), 0,-0.8, 1,-0.6, 3,-0.6, 4,-0.4, 8,-0.4, 9,-0.2, 15,-0.2, 16,0, 24,0,
++ 25,0.2, 31,0.2, 32,0.4, 36,0.4, 37,0.6, 39,0.6, 40,0.8)
 blevel1 level1 0 v={sum_ua*(1 + v(x) + v(y))/4}
 blevel2 level2 0 v={sum_ua*(1 + v(x) - v(y))/4}
 blevel3 level3 0 v={sum_ua*(1 - v(x) - v(y))/4}
@@ -40,12 +44,12 @@ cload out 0 2p
 
 .control
 set num_threads=1
-dc vt 0 80 1
+dc vt 0 40 1
 wrdata gaze_plane.dat v(x) v(y) v(out)
 
 * Y PHASE
 alter vaxis = $&axis_high
-dc vt 0 80 1
+dc vt 0 40 1
 wrdata gaze_plane_y.dat v(x) v(y) v(out)
 .endc
 .end

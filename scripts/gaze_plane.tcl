@@ -2,12 +2,14 @@
 source [file join [file dirname [info script]] fit.tcl]
 
 # GRID
-# wrdata gives the sweep step t beside each of x, y and out. Every point must be its own point
-# of the grid, whatever order the deck walks it in. Result: xs ys outs and the outputs by index.
+# wrdata gives the sweep step t beside each of x, y and out. The grid is the diamond
+# abs(x) + abs(y) <= 0.8 in steps of 0.2, indexed 0 to 8 from -0.8 on each axis. Every point
+# must be its own point of the grid, whatever order the deck walks it in. Result: xs ys outs
+# and the outputs by index.
 proc grid_table {path} {
     set rows [demtra::fit::read_table $path 6]
-    if {[llength $rows] != 81} {
-        error "$path holds [llength $rows] points, not the 81 of x and y from -0.4 to +0.4 in steps of 0.1"
+    if {[llength $rows] != 41} {
+        error "$path holds [llength $rows] points, not the 41 of the diamond abs(x) + abs(y) <= 0.8 in steps of 0.2"
     }
     set xs {}
     set ys {}
@@ -18,10 +20,10 @@ proc grid_table {path} {
         if {$step != $step_y || $step != $step_out} {
             error "$path gives the steps $step, $step_y and $step_out on one row"
         }
-        set x_index [expr {round(($x + 0.4)/0.1)}]
-        set y_index [expr {round(($y + 0.4)/0.1)}]
-        if {$x_index < 0 || $x_index > 8 || $y_index < 0 || $y_index > 8
-                || abs($x - (0.1*$x_index - 0.4)) > 1e-6 || abs($y - (0.1*$y_index - 0.4)) > 1e-6} {
+        set x_index [expr {round(($x + 0.8)/0.2)}]
+        set y_index [expr {round(($y + 0.8)/0.2)}]
+        if {abs($x_index - 4) + abs($y_index - 4) > 4
+                || abs($x - (0.2*$x_index - 0.8)) > 1e-6 || abs($y - (0.2*$y_index - 0.8)) > 1e-6} {
             error "$path holds x = $x, y = $y, which is not a point of the grid"
         }
         if {[dict exists $outputs $x_index,$y_index]} {
@@ -44,8 +46,8 @@ proc phase_figures {owns others outs ends} {
     lassign [demtra::fit::line $owns $outs] gain offset
     lassign [demtra::fit::plane $owns $others $outs] constant own_gain other_gain
     lassign $ends centre own_low own_high other_low other_high
-    set five_own [expr {($own_high - $own_low)/0.8}]
-    set five_other [expr {($other_high - $other_low)/0.8}]
+    set five_own [expr {($own_high - $own_low)/1.6}]
+    set five_other [expr {($other_high - $other_low)/1.6}]
     set residuals [lmap own $owns other $others out $outs {
         expr {$out - ($centre + $five_own*$own + $five_other*$other)}
     }]
@@ -80,6 +82,8 @@ foreach {phase figures} $names {
         puts [format "$name = $form" [dict get [set $phase] $key]]
     }
 }
+puts [format "y_gain_difference_pct = %.4f" [demtra::fit::gain_difference_pct \
+    [expr {abs([dict get $y_phase gain])}] [expr {abs([dict get $x_phase gain])}]]]
 puts [format "x_offset_mv = %.4f" [expr {1e3*([dict get $x_phase offset] - 0.9)}]]
 puts [format "y_offset_mv = %.4f" [expr {1e3*([dict get $y_phase offset] - 0.9)}]]
 puts [format "offset_difference_pct_fs = %.5f" \
