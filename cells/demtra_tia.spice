@@ -1,9 +1,12 @@
 .subckt demtra_tia avdd avss power_on power_on_b itia ref sum inn out
 
 * BIAS
+* The copies use 2 um fingers against the unit's 1 um, and the narrow unit runs at a lower
+* current density, so the amplifier draws 7.94, 9.10 and 7.14 uA at tt, ss_cold and ff_hot
+* (tia_transfer on the extracted block, 2026-12-23) against 7.35 uA by the ratios.
 xmb itia itia avss avss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit finger, small gate so itia charges it in well under 1 us
-xmt tail itia avss avss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=1.16 as=0.58 pd=9.16 ps=4.58 $ 4 units, 840 nA tail
-xmk out itia avss avss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=15 ad=4.64 as=4.64 pd=36.64 ps=36.64 $ 30 units, 6.3 uA so out slews down 2 pF fast enough after a sample
+xmt tail itia avss avss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=1.16 as=0.58 pd=9.16 ps=4.58 $ four times the unit's width, 840 nA tail by ratio
+xmk out itia avss avss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=15 ad=4.64 as=4.64 pd=36.64 ps=36.64 $ 30 times the unit's width, 6.3 uA by ratio, so out slews down 2 pF fast enough after a sample
 
 * INPUT STAGE
 * Each device is two single-finger units, placed A B B A between dummies.

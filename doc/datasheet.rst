@@ -495,9 +495,8 @@ With every input dark for a frame (an eyelid blink, only the photodiodes' 200 Mo
 left), the held sample reads 0.9008 V at tt (0.9008 at ss_cold, 0.9007 at
 ff_hot), which is the value of a straight-ahead gaze. The lit frame after it reads the same
 as the lit frame before it to within 21 uV (the three runs of ``make blink``, whole IP with
-its sequencer, extracted, on commit 2c90218, 2026-12-23). Demtra has no light flag yet, so a
-host must find blinks another way, for example from a second sensor or from the gaze
-history.
+its sequencer, extracted, on commit 2c90218, 2026-12-23). Those runs predate the second
+axis, the MB cascodes and the smaller Cf, and were not repeated after them.
 
 Model
 -----
