@@ -4,17 +4,22 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/demtra.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sequencer model layout flow test signoff sim check records plots pair crossings blink clean
+.PHONY: all logic sequencer model layout flow test signoff sim check records plots pair crossings blink clean
 
-all: sequencer model layout
+all: logic model layout
 
-# SEQUENCER FOR NGSPICE
-# d_cosim loads the compiled Icarus image at run time.
-sequencer: build/demtra_sequencer.vvp
+# LOGIC FOR NGSPICE
+# d_cosim loads the compiled Icarus image at run time. The sequencer's fault builds through the
+# old target name.
+LOGIC_RTL := rtl/demtra_sequencer.sv rtl/demtra_sar.sv rtl/demtra_logic.sv
 
-build/demtra_sequencer.vvp: rtl/demtra_sequencer.sv
+logic: build/demtra_logic.vvp
+
+sequencer: logic
+
+build/demtra_logic.vvp: $(LOGIC_RTL)
 	mkdir -p build
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -s demtra_logic -o $@ $(LOGIC_RTL)
 
 # MODEL
 # OpenVAF compiles the Verilog-A model to an OSDI library that ngspice loads.
@@ -37,7 +42,7 @@ build/layout/%.gds: layout/%.tcl layout/common/drawing.tcl
 	cd build/layout && DEMTRA_ROOT=$(CURDIR) magic -dnull -noconsole -rcfile $(MAGICRC) < $(CURDIR)/$<
 	test -s $@
 
-# SEQUENCER THROUGH THE OPENROAD FLOW
+# LOGIC THROUGH THE OPENROAD FLOW
 flow:
 	flow/run.sh
 
