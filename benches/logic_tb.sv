@@ -236,9 +236,10 @@ module logic_tb;
         actual = {power_on, wake, sample, busy, axis, adc_on, track, top_track, latch_en,
                   vr_sel, gnd_sel, x_code, y_code, ready, dark};
         if (model_busy) begin
-            where = $sformatf("clock %0d of the %s%s frame from %0.1f us", model_count,
-                              model_convert ? "converting " : "", model_two ? "two-axis" : "x-only",
-                              frame_start/1000.0);
+            string kind;
+            kind = model_two ? "two-axis" : "x-only";
+            if (model_convert) kind = {"converting ", kind};
+            where = $sformatf("clock %0d of the %s frame from %0.1f us", model_count, kind, frame_start/1000.0);
         end else begin
             where = "idle";
         end

@@ -1,5 +1,5 @@
 Demtra sequencer through its logic subcircuit, driving the analog model and the host sampler
-.include ../cells/demtra.spice
+.include ../cells/demtra_control.spice
 .include include/stimulus.spice
 
 * SUPPLIES
@@ -70,8 +70,17 @@ xpd3 in3 vpd level3 photodiode
 xpd4 in4 vpd level4 photodiode
 
 * LOGIC AND MODEL
-xcontrol dvdd 0 en tick clk both power_on power_on_b wake wake_b axis_drive axis_drive_b sample busy axis
-+ demtra_control vlogic={vdd}
+* The converter is off throughout (adc, decision and dark_raw low), so every frame is analog-only.
+xcontrol dvdd 0 en tick clk both 0 0 0 power_on power_on_b wake wake_b axis_drive axis_drive_b
++ adc_on adc_on_b track track_b top_track top_track_b latch
++ vr_sel0 vr_sel_b0 gnd_sel0 vr_sel1 vr_sel_b1 gnd_sel1 vr_sel2 vr_sel_b2 gnd_sel2 vr_sel3
++ vr_sel_b3 gnd_sel3 vr_sel4 vr_sel_b4 gnd_sel4 vr_sel5 vr_sel_b5 gnd_sel5 vr_sel6 vr_sel_b6
++ gnd_sel6 vr_sel7 vr_sel_b7 gnd_sel7 vr_sel8 vr_sel_b8 gnd_sel8 vr_sel9 vr_sel_b9 gnd_sel9
++ vr_sel10 vr_sel_b10 gnd_sel10 vr_sel11 vr_sel_b11 gnd_sel11 vr_sel12 vr_sel_b12 gnd_sel12
++ vr_sel13 vr_sel_b13 gnd_sel13
++ sample busy axis ready dark x_code0 x_code1 x_code2 x_code3 x_code4 x_code5 x_code6 x_code7 x_code8
++ x_code9 x_code10 x_code11 y_code0 y_code1 y_code2 y_code3 y_code4 y_code5 y_code6 y_code7 y_code8
++ y_code9 y_code10 y_code11 demtra_control vlogic={vdd}
 ncore avdd 0 power_on axis_drive in1 in2 in3 in4 ref out core
 .model core demtra_model gain=0.45 gain_y=0.45
 

@@ -9,7 +9,7 @@ proc need {name} {demtra::deck::environment sequencer $name}
 set folder [need SIGNOFF_DIR]
 set header [need SIGNOFF_HEADER]
 set kit_cells [need SIGNOFF_NETLIST]
-foreach path [list $header $kit_cells [file join $root build demtra_sequencer.vvp] \
+foreach path [list $header $kit_cells [file join $root build demtra_logic.vvp] \
         [file join $root build demtra_model.osdi]] {
     if {![file readable $path]} {
         fail "$path is missing"
@@ -20,8 +20,11 @@ cd $folder
 
 # RESET TEST IN ICARUS
 file delete -force reset.vvp reset.log
-if {[catch {exec iverilog -g2012 -o reset.vvp [file join $root benches sequencer_reset.sv] \
-        [file join $root rtl demtra_sequencer.sv] >& reset_build.log} message]} {
+set sources [list [file join $root benches sequencer_reset.sv]]
+foreach name {demtra_sequencer demtra_sar demtra_logic} {
+    lappend sources [file join $root rtl $name.sv]
+}
+if {[catch {exec iverilog -g2012 -s sequencer_reset -o reset.vvp {*}$sources >& reset_build.log} message]} {
     fail "iverilog: $message (see $folder/reset_build.log)"
 }
 if {[catch {exec vvp -n reset.vvp > reset.log 2>@1} message]} {
@@ -51,11 +54,12 @@ if {[catch {
 }
 
 # CHECKS
-# The frame timing follows the AXIS_SETTLE of the RTL that the image was built from.
+# The frames are judged with the pinned AXIS_SETTLE, and an RTL that declares another is a failure of its own.
 if {[catch {
     set axis_settle [demtra::sequencer::rtl_parameter [file join $root rtl demtra_sequencer.sv] AXIS_SETTLE]
+    set failures [demtra::sequencer::axis_settle_failures $axis_settle]
     set waves [demtra::sequencer::read_waveforms sequencer.dat]
-    set result [demtra::sequencer::check $waves $axis_settle]
+    set result [demtra::sequencer::check $waves $demtra::sequencer::axis_settle_clocks]
 } message]} {
     fail $message
 }
@@ -63,7 +67,8 @@ puts "AXIS_SETTLE of the RTL: $axis_settle clocks"
 foreach entry [dict get $result held] {
     puts [demtra::sequencer::held_line $entry]
 }
-foreach line [dict get $result failures] {
+lappend failures {*}[dict get $result failures]
+foreach line $failures {
     puts "failed: $line"
 }
 
@@ -72,4 +77,4 @@ if {[llength [dict get $result held]] > 0} {
     set worst [demtra::sequencer::worst_held [dict get $result held]]
     puts [format "held_error_mv = %.4f" [expr {1e3*$worst}]]
 }
-puts "failures = [llength [dict get $result failures]]"
+puts "failures = [llength $failures]"

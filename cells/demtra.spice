@@ -1,38 +1,13 @@
-* LOGIC
-* Input buffers, the sequencer in Icarus through d_cosim, and the output drivers, all on dvdd.
-.subckt demtra_control dvdd dvss en tick clk both power_on power_on_b wake wake_b axis_drive axis_drive_b sample busy axis vlogic=1.8
-
-* INPUT BUFFERS
-xbuf_en en dvss dvss dvdd dvdd en_buf sky130_fd_sc_hd__buf_1
-xbuf_tick tick dvss dvss dvdd dvdd tick_buf sky130_fd_sc_hd__buf_1
-xbuf_clk clk dvss dvss dvdd dvdd clk_buf sky130_fd_sc_hd__buf_1
-xbuf_both both dvss dvss dvdd dvdd both_buf sky130_fd_sc_hd__buf_1
-
-* SEQUENCER
-* Both bridge thresholds sit at mid-supply, so an input caught mid-edge never reads as unknown.
-* The Verilog ports are matched by order: inputs clk, en, tick, both, outputs power_on, wake, sample,
-* busy, axis.
-.model to_logic adc_bridge(in_low={vlogic/2} in_high={vlogic/2})
-.model to_analog dac_bridge(out_low=0 out_high={vlogic})
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/demtra_sequencer.vvp"]
-ain [clk_buf en_buf tick_buf both_buf] [clk_d en_d tick_d both_d] to_logic
-aseq [clk_d en_d tick_d both_d] [power_on_d wake_d sample_d busy_d axis_d] sequencer
-aout [power_on_d wake_d sample_d busy_d axis_d] [power_on_seq wake_seq sample_seq busy_seq axis_seq] to_analog
-
-* OUTPUT DRIVERS
-xinv_on power_on_seq dvss dvss dvdd dvdd power_on_b sky130_fd_sc_hd__inv_1
-xinv_on_b power_on_b dvss dvss dvdd dvdd power_on sky130_fd_sc_hd__inv_1
-xinv_wake wake_seq dvss dvss dvdd dvdd wake_b sky130_fd_sc_hd__inv_1
-xinv_wake_b wake_b dvss dvss dvdd dvdd wake sky130_fd_sc_hd__inv_1
-xbuf_sample sample_seq dvss dvss dvdd dvdd sample sky130_fd_sc_hd__buf_2
-xinv_axis axis_seq dvss dvss dvdd dvdd axis_drive_b sky130_fd_sc_hd__inv_1
-xinv_axis_b axis_drive_b dvss dvss dvdd dvdd axis_drive sky130_fd_sc_hd__inv_1
-xbuf_busy busy_seq dvss dvss dvdd dvdd busy sky130_fd_sc_hd__buf_1
-xbuf_axis axis_seq dvss dvss dvdd dvdd axis sky130_fd_sc_hd__buf_1
-.ends demtra_control
-
 * WHOLE IP
 .subckt demtra avdd avss dvdd dvss en tick clk both in1 in2 in3 in4 ref out sample busy axis vlogic=1.8
 xcore avdd avss power_on power_on_b wake wake_b axis_drive axis_drive_b in1 in2 in3 in4 ref out demtra_core
-xcontrol dvdd dvss en tick clk both power_on power_on_b wake wake_b axis_drive axis_drive_b sample busy axis demtra_control vlogic={vlogic}
+xcontrol dvdd dvss en tick clk both dvss dvss dvss power_on power_on_b wake wake_b axis_drive
++ axis_drive_b adc_on adc_on_b track track_b top_track top_track_b latch vr_sel0 vr_sel_b0 gnd_sel0
++ vr_sel1 vr_sel_b1 gnd_sel1 vr_sel2 vr_sel_b2 gnd_sel2 vr_sel3 vr_sel_b3 gnd_sel3 vr_sel4 vr_sel_b4
++ gnd_sel4 vr_sel5 vr_sel_b5 gnd_sel5 vr_sel6 vr_sel_b6 gnd_sel6 vr_sel7 vr_sel_b7 gnd_sel7 vr_sel8
++ vr_sel_b8 gnd_sel8 vr_sel9 vr_sel_b9 gnd_sel9 vr_sel10 vr_sel_b10 gnd_sel10 vr_sel11 vr_sel_b11
++ gnd_sel11 vr_sel12 vr_sel_b12 gnd_sel12 vr_sel13 vr_sel_b13 gnd_sel13 sample busy axis ready dark
++ x_code0 x_code1 x_code2 x_code3 x_code4 x_code5 x_code6 x_code7 x_code8 x_code9 x_code10 x_code11
++ y_code0 y_code1 y_code2 y_code3 y_code4 y_code5 y_code6 y_code7 y_code8 y_code9 y_code10 y_code11
++ demtra_control vlogic={vlogic}
 .ends demtra

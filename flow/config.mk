@@ -1,11 +1,11 @@
 FLOW_FOLDER := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 
-export DESIGN_NAME = demtra_sequencer
+export DESIGN_NAME = demtra_logic
 export PLATFORM    = sky130hd
 
-export VERILOG_FILES      = $(FLOW_FOLDER)/../rtl/demtra_sequencer.sv
+export VERILOG_FILES      = $(addprefix $(FLOW_FOLDER)/../rtl/,demtra_sequencer.sv demtra_sar.sv demtra_logic.sv)
 export SYNTH_HDL_FRONTEND = slang
-export SDC_FILE           = $(FLOW_FOLDER)/demtra_sequencer.sdc
+export SDC_FILE           = $(FLOW_FOLDER)/demtra_logic.sdc
 
 # CORNERS
 # At 1.60 V these cells are slower cold than hot, so the slow view is the one at -40 C. The fast view
@@ -16,9 +16,8 @@ export SLOW_LIB_FILES = $(LIBERTY_FOLDER)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_FOLDER)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # FLOORPLAN
-# The core is sized for the power grid, not the cells, so that it holds two met4 and two met5 straps.
-export DIE_AREA  = 0 0 70 70
-export CORE_AREA = 10.12 10.88 59.8 59.84
+export DIE_AREA  = 0 0 140 140
+export CORE_AREA = 10.12 10.88 129.72 127.84
 
 # TIMING REPAIR
 # Repair waits until the tree is built and the constraints are read again, so that the output

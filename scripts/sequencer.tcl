@@ -2,7 +2,7 @@
 package provide demtra::sequencer 1.0
 
 namespace eval demtra::sequencer {
-    namespace export read_waveforms edges check reset_figure rtl_parameter held_line
+    namespace export read_waveforms edges check reset_figure rtl_parameter held_line axis_settle_failures
 
     variable required {
         time v(dvdd) v(en) v(tick) v(both) v(clk) v(power_on) v(wake) v(sample) v(busy) v(axis)
@@ -17,6 +17,9 @@ namespace eval demtra::sequencer {
     variable axis_clocks 1              ;# axis rise after the x sample falls
     variable power_off_clocks 1
     variable synchroniser_clocks {2 3}
+
+    # The axis settle row covers 11 clocks, so the RTL must declare exactly that many.
+    variable axis_settle_clocks 11
 
     # TOLERANCES
     variable period 1e-6
@@ -647,6 +650,19 @@ proc demtra::sequencer::rtl_parameter {path name} {
         error "$name in $path is '$value', not a whole number"
     }
     return [scan $value %d]
+}
+
+# PINNED AXIS SETTLE
+# A list with one failure when the RTL's AXIS_SETTLE differs from the pinned one, or empty.
+proc demtra::sequencer::axis_settle_failures {rtl_value} {
+    variable axis_settle_clocks
+    if {![string is digit -strict $rtl_value]} {
+        error "AXIS_SETTLE '$rtl_value' is not a whole number of clocks"
+    }
+    if {$rtl_value != $axis_settle_clocks} {
+        return [list "AXIS_SETTLE of the RTL is $rtl_value clocks, not the $axis_settle_clocks that the axis settle row covers"]
+    }
+    return {}
 }
 
 # RESET TEST OUTPUT

@@ -75,7 +75,8 @@ test flow-route-6 {a log cut off before routing completes fails} -body {
 } -returnCodes error -result {the route log ends before detailed routing completes}
 
 # CONSTRAINTS AGAINST THE RTL
-# Every input but the clock is asynchronous, and every output has its budget and load.
+# Every input but the clock is asynchronous, and every output has its budget and load. A bus is
+# constrained as NAME[*].
 set flow_root [file dirname [file dirname [file normalize [info script]]]]
 
 proc contents {path} {
@@ -86,9 +87,9 @@ proc contents {path} {
 }
 
 proc ports {direction} {
-    set pattern [format {^\s*%s\s+logic\s+(\w+)} $direction]
+    set pattern [format {^\s*%s\s+logic\s+(?:\[[^\]]*\]\s+)?(\w+)} $direction]
     set names {}
-    foreach {match name} [regexp -all -inline -line $pattern [contents rtl/demtra_sequencer.sv]] {
+    foreach {match name} [regexp -all -inline -line $pattern [contents rtl/demtra_logic.sv]] {
         lappend names $name
     }
     lsort $names
@@ -96,10 +97,10 @@ proc ports {direction} {
 
 proc constrained {name} {
     set pattern [format {^set %s \[get_ports \{([^\}]*)\}\]} $name]
-    if {![regexp -line $pattern [contents flow/demtra_sequencer.sdc] -> list]} {
+    if {![regexp -line $pattern [contents flow/demtra_logic.sdc] -> list]} {
         error "the constraints set no $name"
     }
-    lsort $list
+    lsort [string map {{[*]} {}} $list]
 }
 
 # Result: ports the constraints leave out, then names they hold that are no such port.
@@ -116,6 +117,6 @@ test flow-ports-2 {every output has an output budget} -body {
     difference [ports output] [constrained outputs]
 } -result {{} {}}
 
-test flow-ports-3 {the RTL's ports are found} -body {
-    list [expr {"both" in [ports input]}] [expr {"axis" in [ports output]}]
-} -result {1 1}
+test flow-ports-3 {the RTL's ports are found, buses among them} -body {
+    list [expr {"both" in [ports input]}] [expr {"axis" in [ports output]}] [expr {"vr_sel" in [ports output]}]
+} -result {1 1 1}

@@ -761,6 +761,19 @@ test sequencer-68 {a missing RTL file fails} -body {
     demtra::sequencer::rtl_parameter [file join $cases no_such_file.sv] AXIS_SETTLE
 } -returnCodes error -match glob -result {no RTL at *}
 
+# PINNED AXIS SETTLE
+test sequencer-73 {the RTL declares the pinned AXIS_SETTLE} -body {
+    demtra::sequencer::axis_settle_failures $axis_settle
+} -result {}
+
+test sequencer-74 {an AXIS_SETTLE of 8 in the RTL is a failure} -body {
+    demtra::sequencer::axis_settle_failures 8
+} -result {{AXIS_SETTLE of the RTL is 8 clocks, not the 11 that the axis settle row covers}}
+
+test sequencer-75 {an AXIS_SETTLE that is not a number fails} -body {
+    demtra::sequencer::axis_settle_failures eleven
+} -returnCodes error -result {AXIS_SETTLE 'eleven' is not a whole number of clocks}
+
 # RESET TEST OUTPUT
 test sequencer-69 {the reset count is read} -body {
     demtra::sequencer::reset_figure "unknown: axis is x once en is low, before any clock, at 51 ns\nunknown_outputs = 1\nreset test done\n"
