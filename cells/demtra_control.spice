@@ -62,7 +62,7 @@ xinv_adc_b adc_on_b dvss dvss dvdd dvdd adc_on sky130_fd_sc_hd__inv_1
 
 * TRACKING SWITCHES
 * track passes a buf_1 more than top_track, so the top plate is released before the input
-* switches open and its charge injection does not depend on the input.
+* switches open and its charge injection does not depend on the input (85 ps apart at tt).
 xinv_top top_track_logic dvss dvss dvdd dvdd top_track_b sky130_fd_sc_hd__inv_2
 xinv_top_b top_track_b dvss dvss dvdd dvdd top_track sky130_fd_sc_hd__inv_2
 xdelay_track track_logic dvss dvss dvdd dvdd track_delayed sky130_fd_sc_hd__buf_1
