@@ -1313,3 +1313,35 @@ Capacitor vias under the plates
    The first layout dropped each plate's connection to third metal 1 um below the plate,
    and KLayout and Magic both flagged it (capm.2b_a and capm.11, 1.2 and 1.34 um from the
    MIM to other third metal). The via3s are now 2 um below the plates.
+
+Comparator and reference buffer
+-------------------------------
+
+SR latch loading the dynamic latch
+   The first comparator fed out_n and out_p straight into the NAND gates of the SR latch.
+   Each NAND's input capacitance depended on the state it held, so the dynamic latch saw a
+   load difference that outweighed the 0.7 mV that the preamplifier makes of a half-LSB
+   step, and two of the first three decisions at tt went the wrong way. Each output now
+   drives an inverter of its own, and the SR latch is built of NOR gates behind them, so
+   both outputs see the same load at every edge. adc_on_b clears decision, because a latch
+   that powered up with both outputs near mid-supply drew some 35 uA.
+
+Time step through the regeneration
+   With ngspice's default tolerances the dynamic latch regenerates within one or two time
+   steps of about 0.15 ns, and the first decision at tt followed the step, not the input.
+   A run at 20 ps steps and one with method=gear, trtol=1 and reltol=1e-5 agree on every
+   decision, and the comparator deck uses the latter (seconds in place of minutes).
+
+Two PMOS gate drops under 1.62 V
+   pfet_01v8 needs about 0.97 V of V_SG at 1 uA in W/L = 8 at tt and 1.04 V at ss_cold, so
+   the reference buffer's class AB stack (an output replica under a floating-device replica)
+   left its sink with no headroom: at tt it ran at 43 nA in place of 210 nA, and the output
+   devices idled at 1.8 uA in place of 3 uA. The output PMOS, the floating PMOS, its stack
+   and the input mirror are now pfet_01v8_lvt (0.41 and 0.55 V in the same test).
+
+Ringing after the charge step
+   With plain Miller capacitors of 0.3 pF the buffer settled in about 730 ns with 3.8 pF on
+   vr. The step deck now keeps the load at the array's 2.5 pF (45 standing units and 51 that
+   join), and each Miller capacitor has a 50 kohm nulling resistor, which raised the phase
+   margin with 2.5 pF from 49 to 61 degrees at tt and brought the worst settling to 406 ns
+   (ss_cold).
