@@ -1340,8 +1340,9 @@ Two PMOS gate drops under 1.62 V
    and the input mirror are now pfet_01v8_lvt (0.41 and 0.55 V in the same test).
 
 Ringing after the charge step
-   With plain Miller capacitors of 0.3 pF the buffer settled in about 730 ns with 3.8 pF on
-   vr. The step deck now keeps the load at the array's 2.5 pF (45 standing units and 51 that
-   join), and each Miller capacitor has a 50 kohm nulling resistor, which raised the phase
-   margin with 2.5 pF from 49 to 61 degrees at tt and brought the worst settling to 406 ns
-   (ss_cold).
+   Plain Miller capacitors of 0.3 pF gave 64 degrees with 2.5 pF but a crossover of only
+   2.3 MHz, and vr rang for about 730 ns after a step with 3.8 pF on it. At 0.15 pF the
+   crossover rose to 4.1 MHz and the margin fell to 49.5 degrees. Each Miller capacitor is
+   now 0.17 pF with a 50 kohm nulling resistor (3.7 MHz and 61 degrees at tt), and the step
+   deck keeps the load at the array's 2.5 pF (45 standing units and 51 that join). The
+   worst settling is then 406 ns, at ss_cold.
