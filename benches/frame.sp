@@ -1,5 +1,6 @@
 Demtra with its sequencer over three frames into a switched host sampler
 .include ../cells/demtra_core.spice
+.include ../cells/demtra_control.spice
 .include ../cells/demtra.spice
 .include include/stimulus.spice
 

@@ -1,5 +1,6 @@
 Demtra analog supply charge over one sequenced window and the power-down that follows
 .include ../cells/demtra_core.spice
+.include ../cells/demtra_control.spice
 .include ../cells/demtra.spice
 .include include/stimulus.spice
 * two_axis = 1 sets both, so that the frame samples x and then y.

@@ -1,5 +1,6 @@
 Demtra with its sequencer over a lit frame, a dark frame and a lit frame again
 .include ../cells/demtra_core.spice
+.include ../cells/demtra_control.spice
 .include ../cells/demtra.spice
 .include ../benches/include/stimulus.spice
 
