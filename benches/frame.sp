@@ -1,5 +1,6 @@
-Demtra with its sequencer over three frames into a switched host sampler
+Demtra with its sequencer and converter over three frames, the first into a switched host sampler
 .include ../cells/demtra_core.spice
+.include ../cells/demtra_analog.spice
 .include ../cells/demtra_control.spice
 .include ../cells/demtra.spice
 .include include/stimulus.spice
@@ -11,56 +12,55 @@ vvpd vpd 0 {vdd}
 xref ref 0 reference
 
 * DIGITAL INPUTS
-* en is held low for the first microsecond, because the sequencer's flops start unknown
-* in Icarus and only the falling edge of en clears them.
+* en is held low for the first microsecond, because the flops start unknown in Icarus and only
+* the falling edge of en clears them. The first frame is analog only (adc low, x only) into the
+* host's capacitor. The second and third convert x and then y (adc and both high), and each
+* starts 99 us after the one before, so the analog is powered down for about 12 us between
+* them.
 ven en_source 0 pwl(0 0 1u 0 1.01u {vdd})
-* Ticks come 64 us apart, and 84 us after the two-axis frame, so that the third frame finds the
-* analog powered down for AXIS_SETTLE up to 16 clocks. The wakeup bench times the start from a
-* long power-down. both is high for the second frame alone.
 vtick tick_source 0 pwl(0 0 5.3u 0 5.31u {vdd} 15.3u {vdd} 15.31u 0
-+ 69.3u 0 69.31u {vdd} 79.3u {vdd} 79.31u 0 153.3u 0 153.31u {vdd} 163.3u {vdd} 163.31u 0)
-vboth both_source 0 pwl(0 0 65u 0 65.01u {vdd} 148u {vdd} 148.01u 0)
++ 69.3u 0 69.31u {vdd} 79.3u {vdd} 79.31u 0 168.3u 0 168.31u {vdd} 178.3u {vdd} 178.31u 0)
+vboth both_source 0 pwl(0 0 65u 0 65.01u {vdd})
+vadc adc_source 0 pwl(0 0 65u 0 65.01u {vdd})
 vclk clk_source 0 pulse(0 {vdd} 0 10n 10n 490n 1u)
 xen en_source dvdd 0 en en_b logic_input
 xtick tick_source dvdd 0 tick tick_b logic_input
 xboth both_source dvdd 0 both both_b logic_input
+xadc adc_source dvdd 0 adc adc_b logic_input
 xclk clk_source dvdd 0 clk clk_b logic_input
 
 * PHOTOCURRENTS
-* x = -0.8, then x = 0 and y = +0.667 with unequal pairs (19, 2, 5 and 16 uA), then x = +0.8.
-* The unequal pairs make a swapped gate within a pair show, as x would read 0.29.
-* The levels move at 64 and 148 us, while the analog is powered down.
-vlevel1 level1 0 pwl(0 2.1 64u 2.1 65u 19 148u 19 149u 18.9)
-vlevel2 level2 0 pwl(0 2.1 64u 2.1 65u 2 148u 2 149u 18.9)
-vlevel3 level3 0 pwl(0 18.9 64u 18.9 65u 5 148u 5 149u 2.1)
-vlevel4 level4 0 pwl(0 18.9 64u 18.9 65u 16 148u 16 149u 2.1)
+* x = -0.8, then x = 0 and y = +0.667 with unequal pairs (19, 2, 5 and 16 uA), then
+* (2, 2, 2, 20) uA, x = -0.692 and y = +0.692, so the y sample follows an x code near the far
+* end. The unequal pairs make a swapped gate within a pair show, as x would read 0.29. The
+* levels move at 64 and 160 us, while the analog is powered down.
+vlevel1 level1 0 pwl(0 2.1 64u 2.1 65u 19 160u 19 161u 2)
+vlevel2 level2 0 pwl(0 2.1 64u 2.1 65u 2 160u 2 161u 2)
+vlevel3 level3 0 pwl(0 18.9 64u 18.9 65u 5 160u 5 161u 2)
+vlevel4 level4 0 pwl(0 18.9 64u 18.9 65u 16 160u 16 161u 20)
 xpd1 in1 vpd level1 photodiode
 xpd2 in2 vpd level2 photodiode
 xpd3 in3 vpd level3 photodiode
 xpd4 in4 vpd level4 photodiode
 
-xdut avdd 0 dvdd 0 en tick clk both in1 in2 in3 in4 ref out sample busy axis demtra vlogic={vdd}
+xdut avdd 0 dvdd 0 en tick clk both adc in1 in2 in3 in4 ref out sample busy axis ready dark
++ x_code0 x_code1 x_code2 x_code3 x_code4 x_code5 x_code6 x_code7 x_code8 x_code9 x_code10 x_code11
++ y_code0 y_code1 y_code2 y_code3 y_code4 y_code5 y_code6 y_code7 y_code8 y_code9 y_code10 y_code11
++ demtra vlogic={vdd}
 
 * HOST SAMPLER
-* One 2 pF capacitor per axis, each behind a transmission gate of about 2 kohm that axis steers.
-* The host precharges each to the far end of the range some 10 us before its sample and then
-* lets it float, so out takes the full kick when sample rises, and the held value stays put
-* after sample falls.
-xaxis_inv axis 0 0 dvdd dvdd axis_b sky130_fd_sc_hd__inv_1
-xsample_x sample axis_b 0 0 dvdd dvdd sample_x sky130_fd_sc_hd__and2_1
-xsample_y sample axis 0 0 dvdd dvdd sample_y sky130_fd_sc_hd__and2_1
-xsample_x_inv sample_x 0 0 dvdd dvdd sample_x_b sky130_fd_sc_hd__inv_1
-xsample_y_inv sample_y 0 0 dvdd dvdd sample_y_b sky130_fd_sc_hd__inv_1
-xhost_x out sample_x sample_x_b hold_x precharge_x charge_x charge_x_b dvdd host_capacitor
-xhost_y out sample_y sample_y_b hold_y precharge_y charge_y charge_y_b dvdd host_capacitor
-
-vprecharge_x precharge_x 0 pwl(0 1.26 148u 1.26 149u 0.54)
-vprecharge_y precharge_y 0 0.54
-vcharge_x charge_x_source 0 pwl(0 0 15.3u 0 15.31u {vdd} 55.3u {vdd} 55.31u 0
-+ 79.3u 0 79.31u {vdd} 119.3u {vdd} 119.31u 0 163.3u 0 163.31u {vdd} 203.3u {vdd} 203.31u 0)
-vcharge_y charge_y_source 0 pwl(0 0 79.3u 0 79.31u {vdd} 131.3u {vdd} 131.31u 0)
+* A 2 pF capacitor behind a transmission gate of about 2 kohm, used in the first frame only
+* (host high). The host precharges it to the far end of the range some 10 us before the sample
+* and then lets it float, so out takes the full kick when sample rises, and the held value stays
+* put after sample falls.
+vhost host_source 0 pwl(0 {vdd} 64u {vdd} 64.01u 0)
+xhost_in host_source dvdd 0 host host_b logic_input
+xsample_host sample host 0 0 dvdd dvdd sample_host sky130_fd_sc_hd__and2_1
+xsample_inv sample_host 0 0 dvdd dvdd sample_host_b sky130_fd_sc_hd__inv_1
+xhost out sample_host sample_host_b hold_x precharge_x charge_x charge_x_b dvdd host_capacitor
+vprecharge_x precharge_x 0 1.26
+vcharge_x charge_x_source 0 pwl(0 0 15.3u 0 15.31u {vdd} 55.3u {vdd} 55.31u 0)
 xcharge_x charge_x_source dvdd 0 charge_x charge_x_b logic_input
-xcharge_y charge_y_source dvdd 0 charge_y charge_y_b logic_input
 
 .subckt host_capacitor out sample sample_b hold precharge charge charge_b dvdd
 xsample_n out sample hold 0 sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
@@ -72,8 +72,10 @@ chost hold 0 2p
 
 .control
 set num_threads=1
-save out hold_x hold_y sample axis charge_x dvdd xdut.power_on
-tran 50n 212u 0 50n
+save out hold_x sample axis ready dvdd xdut.power_on
++ x_code0 x_code1 x_code2 x_code3 x_code4 x_code5 x_code6 x_code7 x_code8 x_code9 x_code10 x_code11
++ y_code0 y_code1 y_code2 y_code3 y_code4 y_code5 y_code6 y_code7 y_code8 y_code9 y_code10 y_code11
+tran 50n 260u 0 50n
 
 * SEQUENCER TIMING
 let half = v(dvdd)[0]/2
@@ -89,21 +91,25 @@ else
 end
 
 * HELD SAMPLES
-* Four holds: x of the first frame, x and then y of the two-axis frame, x of the third. kick is
-* what the precharged capacitor leaves on out at the end of the sample, against out just
-* before sample rises. axis must be low at each x hold and high at the y hold.
-let expected = vector(4)
+* Five holds: x of the first frame on the host's capacitor, then x and y of each converting
+* frame, where the array is the sampler and out at the falling edge of sample is what it
+* holds. kick is what the sampler leaves on out at the end of the sample, against out just
+* before sample rises. axis must be low at each x hold and high at each y hold.
+let expected = vector(5)
 let expected[0] = 0.9 - 0.45*0.8
 let expected[1] = 0.9
 let expected[2] = 0.9 + 0.45*28/42
-let expected[3] = 0.9 + 0.45*0.8
-let axis_expected = 0*vector(4)
+let expected[3] = 0.9 - 0.45*18/26
+let expected[4] = 0.9 + 0.45*18/26
+let axis_expected = 0*vector(5)
 let axis_expected[2] = 1
+let axis_expected[4] = 1
+let held_values = 0*vector(5)
 let worst = 0
 let worst_kick = 0
 let found = 1
 let hold = 1
-while hold <= 4
+while hold <= 5
   let edge = -1
   let opening = -1
   meas tran edge when v(sample)=$&half fall=$&hold
@@ -116,10 +122,10 @@ while hold <= 4
     let hold_time = edge + 1u
     let before_time = opening - 20n
     let closing_time = edge - 20n
-    if axis_expected[hold - 1] = 1
-      meas tran held find v(hold_y) at=$&hold_time
-    else
+    if hold = 1
       meas tran held find v(hold_x) at=$&hold_time
+    else
+      meas tran held find v(out) at=$&edge
     end
     meas tran before find v(out) at=$&before_time
     meas tran closing find v(out) at=$&closing_time
@@ -133,6 +139,7 @@ while hold <= 4
       echo "frame: axis is not at its level for hold $&hold"
       let found = 0
     end
+    let held_values[hold - 1] = held
     let error = abs(held - expected[hold - 1])/0.9*100
     let kick = abs(closing - before)/0.9*100
     echo "held_v_hold$&hold = $&held"
@@ -152,6 +159,65 @@ if found = 1
   echo "kick_pct_fs = $&worst_kick"
 else
   echo "frame: error_pct_fs not given, a sample or the axis level was wrong"
+end
+
+* CODES
+* Each converting frame ends with one ready pulse, and the codes are read 1 us after it falls,
+* bit by bit against mid-supply. Each is judged against the ideal transfer of out at its hold,
+* code = 4096 (v - 0.45 V)/0.9 V, in LSB.
+let worst_code = 0
+let codes_found = 1
+let frame = 1
+while frame <= 2
+  let ready_fall = -1
+  meas tran ready_fall when v(ready)=$&half fall=$&frame
+  if ready_fall < 0
+    echo "frame: no ready pulse for converting frame $&frame"
+    let codes_found = 0
+  else
+    let read_time = ready_fall + 1u
+    let x_code = 0
+    let y_code = 0
+    let bit = 0
+    let weight = 1
+    while bit <= 11
+      let x_bit = -1
+      let y_bit = -1
+      meas tran x_bit find v(x_code$&bit) at=$&read_time
+      meas tran y_bit find v(y_code$&bit) at=$&read_time
+      if x_bit < 0 | y_bit < 0
+        let codes_found = 0
+      end
+      if x_bit > half
+        let x_code = x_code + weight
+      end
+      if y_bit > half
+        let y_code = y_code + weight
+      end
+      let weight = 2*weight
+      let bit = bit + 1
+    end
+    let x_ideal = 4096*(held_values[2*frame - 1] - 0.45)/0.9
+    let y_ideal = 4096*(held_values[2*frame] - 0.45)/0.9
+    let x_error = abs(x_code - x_ideal)
+    let y_error = abs(y_code - y_ideal)
+    echo "x_code_frame$&frame = $&x_code"
+    echo "x_ideal_frame$&frame = $&x_ideal"
+    echo "y_code_frame$&frame = $&y_code"
+    echo "y_ideal_frame$&frame = $&y_ideal"
+    if x_error > worst_code
+      let worst_code = x_error
+    end
+    if y_error > worst_code
+      let worst_code = y_error
+    end
+  end
+  let frame = frame + 1
+end
+if codes_found = 1 & found = 1
+  echo "code_error_lsb = $&worst_code"
+else
+  echo "frame: code_error_lsb not given, a code bit or a held value was not found"
 end
 .endc
 .end

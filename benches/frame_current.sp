@@ -1,10 +1,12 @@
 Demtra analog supply charge over one sequenced window and the power-down that follows
 .include ../cells/demtra_core.spice
+.include ../cells/demtra_analog.spice
 .include ../cells/demtra_control.spice
 .include ../cells/demtra.spice
 .include include/stimulus.spice
-* two_axis = 1 sets both, so that the frame samples x and then y.
+* two_axis = 1 sets both, so that the frame samples x and then y, and adc = 1 converts each sample.
 .param two_axis=0
+.param adc=0
 
 * SUPPLIES
 * avdd feeds the analog alone. The sequencer, the kit cells and the photocurrent have their own sources.
@@ -23,6 +25,8 @@ xen en_source dvdd 0 en en_b logic_input
 xtick tick_source dvdd 0 tick tick_b logic_input
 vboth both_source 0 {two_axis*vdd}
 xboth both_source dvdd 0 both both_b logic_input
+vadc adc_source 0 {adc*vdd}
+xadc adc_source dvdd 0 adc adc_b logic_input
 xclk clk_source dvdd 0 clk clk_b logic_input
 
 * INPUTS AT THE 42 UA SUM, X = 0
@@ -32,9 +36,12 @@ xpd2 in2 vpd level photodiode
 xpd3 in3 vpd level photodiode
 xpd4 in4 vpd level photodiode
 
-xdut avdd 0 dvdd 0 en tick clk both in1 in2 in3 in4 ref out sample busy axis demtra vlogic={vdd}
+xdut avdd 0 dvdd 0 en tick clk both adc in1 in2 in3 in4 ref out sample busy axis ready dark
++ x_code0 x_code1 x_code2 x_code3 x_code4 x_code5 x_code6 x_code7 x_code8 x_code9 x_code10 x_code11
++ y_code0 y_code1 y_code2 y_code3 y_code4 y_code5 y_code6 y_code7 y_code8 y_code9 y_code10 y_code11
++ demtra vlogic={vdd}
 cload out 0 2p
-.csparam stop_time={115u + 12u*two_axis}
+.csparam stop_time={115u + 15u*two_axis + 15u*adc}
 
 .control
 set num_threads=1

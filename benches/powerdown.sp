@@ -1,13 +1,16 @@
 Demtra analog supply current with the analog powered down after a frame
 .include ../cells/demtra_core.spice
+.include ../cells/demtra_analog.spice
 .include include/stimulus.spice
 
 * SUPPLIES AND CONTROLS
-* One frame's worth of power_on (54 us, wake for the first 10), then powered down for the
-* rest of a 2 ms frame at 500 Hz.
+* One converting two-axis frame's worth of power_on (84 us, wake for the first 10, adc_on for
+* the last 44), then powered down for the rest of a 2 ms frame at 500 Hz.
 vavdd avdd 0 {vdd}
 vvpd vpd 0 {vdd}
-von on_source 0 pwl(0 0 10u 0 10.01u {vdd} 64u {vdd} 64.01u 0)
+von on_source 0 pwl(0 0 10u 0 10.01u {vdd} 94u {vdd} 94.01u 0)
+vadc adc_source 0 pwl(0 0 50u 0 50.01u {vdd} 94u {vdd} 94.01u 0)
+xadc adc_source avdd 0 adc_on adc_on_b logic_input
 vwake wake_source 0 pwl(0 0 10u 0 10.01u {vdd} 20u {vdd} 20.01u 0)
 xon on_source avdd 0 power_on power_on_b logic_input
 xwake wake_source avdd 0 wake wake_b logic_input
@@ -24,8 +27,19 @@ xpd4 in4 vpd level photodiode
 
 * The drivers share avdd in this bench, so the analog current is read in its own ammeter.
 vsense avdd core 0
-xdut core 0 power_on power_on_b wake wake_b axis axis_b in1 in2 in3 in4 ref out demtra_core
+xdut core 0 power_on power_on_b wake wake_b axis axis_b in1 in2 in3 in4 ref out vcasn demtra_front
 cload out 0 2p
+
+* DARK FLAG AND CONVERTER
+* The array stays parked on vr and the latch low, as between frames.
+xtap_dark vcasn power_on ibias_dark 0 demtra_tap
+xdark core 0 power_on power_on_b ibias_dark in1 in2 in3 in4 dark_raw demtra_dark
+vhigh high 0 {vdd}
+vlow low 0 0
+xconverter core 0 vcasn adc_on adc_on_b out ref low high low high low
++ high low low high low low high low low high low low high low low high low low
++ high low low high low low high low low high low low high low low high low low
++ high low low high low low decision decision_b vr demtra_converter
 
 .control
 set num_threads=1

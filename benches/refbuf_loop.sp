@@ -1,5 +1,6 @@
 Demtra reference buffer loop gain with the array as its load, by a double-injection probe
 .include ../cells/demtra_refbuf.spice
+.include ../cells/demtra_cdac.spice
 .include include/stimulus.spice
 .include include/loop_gain.spice
 
@@ -10,22 +11,28 @@ xon on_source avdd 0 adc_on adc_on_b logic_input
 iib ibias 0 210n
 xref ref 0 reference
 
-* ARRAY STAND-IN
-* Until the array's own cell is in this bench: the top plate (96 units and its parasitic,
-* 1.7 pF) behind the top-plate switch, and the 96 bottom plates of 26 fF, each behind a
-* 2 kohm switch, lumped into one branch of the same time constant.
-.subckt array_load vr avss
-rtop vr top 2k
-ctop top avss 1.7p
-rplates vr plates {2k/96}
-cplates plates avss {96*26f}
-.ends array_load
+* ARRAY
+* The converter's array with its switches held by sources: tracking (track and top_track high,
+* every plate on vin, which is an AC ground) or parked (every plate on vr, the top plate left
+* floating as between conversions).
+vin vin 0 0.9
+vtrack track 0 0
+btrack_b track_b 0 v={vdd} - v(track)
+vselect select 0 0
+bselect_b select_b 0 v={vdd} - v(select)
+vground ground 0 0
+bground_offset ground_offset 0 v={vdd} - v(select)
+xarray avdd 0 vin vr top track track_b track track_b
++ select select_b ground select select_b ground select select_b ground select select_b ground
++ select select_b ground select select_b ground select select_b ground select select_b ground
++ select select_b ground select select_b ground select select_b ground select select_b ground
++ select select_b ground select select_b ground_offset demtra_cdac
+.csparam supply_level={vdd}
 
 * BUFFER WITH ITS LOOP OPENED
 vprobe sense vr 0 ac 0
 iprobe 0 vr 0 ac 0
-xdut avdd 0 adc_on adc_on_b ibias ref vr sense demtra_refbuf_loop
-xarray vr 0 array_load
+xdut avdd 0 adc_on adc_on_b ibias ref vr sense demtra_refbuf
 
 .save v(sense) i(vprobe)
 
@@ -34,19 +41,18 @@ set num_threads=1
 
 * CASES
 * none: no bottom plate on vr, the top plate on vr while tracking. every: every bottom
-* plate on vr, with the top plate at AC ground.
+* plate on vr, parked.
 * Every analysis opens a plot of its own, so the bookkeeping stays in the const plot.
-compose top_pf values 1.7 1e-6
-compose plates_pf values 1e-6 2.496
+compose tracking values 1 0
 let index = 0
 let worst = 1000
 let failed = 0
 foreach case none every
   setplot const
-  let top_capacitance = top_pf[index]*1p
-  let plates_capacitance = plates_pf[index]*1p
-  alter c.xarray.ctop = $&top_capacitance
-  alter c.xarray.cplates = $&plates_capacitance
+  let track_level = tracking[index]*supply_level
+  let select_level = (1 - tracking[index])*supply_level
+  alter vtrack = $&track_level
+  alter vselect = $&select_level
 
   alter @vprobe[acmag] = 1
   alter @iprobe[acmag] = 0

@@ -40,7 +40,7 @@ sreturn_join return vr return_join 0 charge_switch
 creturn return 0 1.333p
 
 * DEVICE UNDER TEST
-xdut supply 0 adc_on adc_on_b ibias ref vr demtra_refbuf
+xdut supply 0 adc_on adc_on_b ibias ref vr vr demtra_refbuf
 
 .control
 set num_threads=1

@@ -2,6 +2,7 @@ Demtra transimpedance loop gain and sa follower loop gain, by double-injection p
 .include ../cells/demtra_core.spice
 .include include/stimulus.spice
 .include include/loop_gain.spice
+.include ../cells/demtra_analog.spice
 
 * CORE WITH THE TWO LOOPS OPENED
 * A probe between sum and inn, and one between the follower's drain and gate.
@@ -38,6 +39,20 @@ xpd4 in4 vpd level4 photodiode
 xdut avdd 0 power_on power_on_b wake wake_b axis axis_b in1 in2 in3 in4 ref out core_probed
 cload out 0 2p
 
+* CONVERTER ARRAY
+* Tracking out in the array cases (track high, top plate on vr), and parked on vr in the rest,
+* where it loads out with its open input switches only.
+vvr vr 0 0.9
+vtrack track 0 0
+btrack_b track_b 0 v={vdd} - v(track)
+vparked parked 0 {vdd}
+vparked_b parked_b 0 0
+.csparam supply_level={vdd}
+xarray avdd 0 out vr top track track_b track track_b
++ parked parked_b 0 parked parked_b 0 parked parked_b 0 parked parked_b 0 parked parked_b 0
++ parked parked_b 0 parked parked_b 0 parked parked_b 0 parked parked_b 0 parked parked_b 0
++ parked parked_b 0 parked parked_b 0 parked parked_b 0 parked parked_b 0 demtra_cdac
+
 .save v(xdut.inn) i(v.xdut.vprobe) v(xdut.fgate) i(v.xdut.vfprobe)
 
 .control
@@ -45,21 +60,24 @@ set num_threads=1
 
 * CASES
 * n, z, p: the 42 uA sum at x = -0.8, 0 and +0.8 with the host's 2 pF. nr, pr: the same
-* extremes with the host's switch open (0.2 pF of switch and wire). l, h: 4 x 2 and
-* 4 x 20 uA, where the follower runs slowest and fastest. scripts/tia_loop.tcl reads the
-* loop gain of each case and needs exactly these cases.
+* extremes with the host's switch open (0.2 pF of switch and wire). an, az, ap: the three of
+* n, z and p with the converter's array tracking out as well as 2 pF of pin load. l, h:
+* 4 x 2 and 4 x 20 uA, where the follower runs slowest and fastest. scripts/tia_loop.tcl
+* reads the loop gain of each case and needs exactly these cases.
 * Every analysis opens a plot of its own, so the bookkeeping stays in the const plot.
-compose pair12 values 2.1 10.5 18.9 2.1 18.9 2 20
-compose pair34 values 18.9 10.5 2.1 18.9 2.1 2 20
-compose load values 2e-12 2e-12 2e-12 0.2e-12 0.2e-12 2e-12 2e-12
-compose amplifier values 1 1 1 1 1 0 0
-compose follower values 1 1 1 0 0 1 1
+compose pair12 values 2.1 10.5 18.9 2.1 18.9 2.1 10.5 18.9 2 20
+compose pair34 values 18.9 10.5 2.1 18.9 2.1 18.9 10.5 2.1 2 20
+compose load values 2e-12 2e-12 2e-12 0.2e-12 0.2e-12 2e-12 2e-12 2e-12 2e-12 2e-12
+compose tracking values 0 0 0 0 0 1 1 1 0 0
+compose amplifier values 1 1 1 1 1 1 1 1 0 0
+compose follower values 1 1 1 0 0 0 0 0 1 1
 let index = 0
-foreach case n z p nr pr l h
+foreach case n z p nr pr an az ap l h
   setplot const
   let level12 = pair12[index]
   let level34 = pair34[index]
   let capacitance = load[index]
+  let track_level = tracking[index]*supply_level
   let do_amplifier = amplifier[index]
   let do_follower = follower[index]
   alter vlevel1 = $&level12
@@ -67,6 +85,7 @@ foreach case n z p nr pr l h
   alter vlevel3 = $&level34
   alter vlevel4 = $&level34
   alter cload = $&capacitance
+  alter vtrack = $&track_level
 
   * TRANSIMPEDANCE LOOP
   if do_amplifier > 0

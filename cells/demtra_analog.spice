@@ -17,7 +17,9 @@ xswitch source enable avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.5
 + vr_sel8 vr_sel_b8 gnd_sel8 vr_sel9 vr_sel_b9 gnd_sel9 vr_sel10 vr_sel_b10 gnd_sel10 vr_sel11 vr_sel_b11 gnd_sel11
 + vr_sel12 vr_sel_b12 gnd_sel12 vr_sel13 vr_sel_b13 gnd_sel13 decision decision_b vr
 xtap_buffer vcasn adc_on ibias_buffer avss demtra_tap
-xbuffer avdd avss adc_on adc_on_b ibias_buffer ref vr demtra_refbuf
+* The buffer's feedback input (sense) comes out of its cell so that its loop can be opened
+* in a bench, and is closed on vr here.
+xbuffer avdd avss adc_on adc_on_b ibias_buffer ref vr vr demtra_refbuf
 xtap_comparator vcasn adc_on ibias_comparator avss demtra_tap
 xcomparator avdd avss adc_on adc_on_b ibias_comparator vr top latch decision decision_b demtra_comparator
 xarray avdd avss out vr top track track_b top_track top_track_b

@@ -1,6 +1,4 @@
-* The loop's own subcircuit has the feedback input as a port of its own, so the refbuf_loop
-* bench can break the loop between vr and sense.
-.subckt demtra_refbuf_loop avdd avss adc_on adc_on_b ibias ref vr sense
+.subckt demtra_refbuf avdd avss adc_on adc_on_b ibias ref vr sense
 
 * BIAS
 xpb ibias ibias avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode at the 210 nA sink
@@ -51,8 +49,4 @@ xd3 gate_p adc_on avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.
 xd4 gate_n adc_on_b avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd5 float_p adc_on avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd6 float_n adc_on_b avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends demtra_refbuf_loop
-
-.subckt demtra_refbuf avdd avss adc_on adc_on_b ibias ref vr
-xloop avdd avss adc_on adc_on_b ibias ref vr vr demtra_refbuf_loop
 .ends demtra_refbuf

@@ -1,5 +1,6 @@
 Demtra with its sequencer over a lit frame, a dark frame and a lit frame again
 .include ../cells/demtra_core.spice
+.include ../cells/demtra_analog.spice
 .include ../cells/demtra_control.spice
 .include ../cells/demtra.spice
 .include ../benches/include/stimulus.spice
@@ -21,6 +22,7 @@ xen en_source dvdd 0 en en_b logic_input
 xtick tick_source dvdd 0 tick tick_b logic_input
 vboth both_source 0 0
 xboth both_source dvdd 0 both both_b logic_input
+vadc adc 0 0
 xclk clk_source dvdd 0 clk clk_b logic_input
 
 * PHOTOCURRENTS
@@ -34,7 +36,10 @@ xpd2 in2 vpd level12 photodiode
 xpd3 in3 vpd level34 photodiode
 xpd4 in4 vpd level34 photodiode
 
-xdut avdd 0 dvdd 0 en tick clk both in1 in2 in3 in4 ref out sample busy axis demtra vlogic={vdd}
+xdut avdd 0 dvdd 0 en tick clk both adc in1 in2 in3 in4 ref out sample busy axis ready dark
++ x_code0 x_code1 x_code2 x_code3 x_code4 x_code5 x_code6 x_code7 x_code8 x_code9 x_code10 x_code11
++ y_code0 y_code1 y_code2 y_code3 y_code4 y_code5 y_code6 y_code7 y_code8 y_code9 y_code10 y_code11
++ demtra vlogic={vdd}
 
 * HOST SAMPLER
 * As in the frame bench, precharged to the far end of the range before each sample.

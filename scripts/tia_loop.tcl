@@ -2,9 +2,12 @@
 source [file join [file dirname [info script]] loop.tcl]
 
 # CASES
-# The deck's cases: the amplifier with the host's 2 pF (n, z, p) and with its switch open
-# (nr, pr), the follower at the 42 uA sum and at 4 x 2 and 4 x 20 uA (l, h).
+# The deck's cases: the amplifier with the host's 2 pF (n, z, p), with its switch open
+# (nr, pr) and with the converter's array tracking beside 2 pF (an, az, ap), the follower at the
+# 42 uA sum and at 4 x 2 and 4 x 20 uA (l, h). The array cases have a figure of their own and
+# stay out of the overall worst, whose row names the host's load alone.
 set amplifier_cases {n loaded z loaded p loaded nr released pr released}
+set array_cases {an az ap}
 set follower_cases {n z p l h}
 
 # Each case prints crossover and phase_at_crossover under the names that meas gave them when
@@ -26,6 +29,10 @@ foreach {case load} $amplifier_cases {
     lappend all $margin
     lappend $load $margin
 }
+set array {}
+foreach case $array_cases {
+    lappend array [case_margin loop_$case]
+}
 set follower {}
 foreach case $follower_cases {
     lappend follower [case_margin follower_$case]
@@ -34,4 +41,5 @@ foreach case $follower_cases {
 puts [format "phase_margin_deg = %g" [demtra::loop::worst $all]]
 puts [format "phase_margin_loaded_deg = %g" [demtra::loop::worst $loaded]]
 puts [format "phase_margin_released_deg = %g" [demtra::loop::worst $released]]
+puts [format "phase_margin_array_deg = %g" [demtra::loop::worst $array]]
 puts [format "follower_phase_margin_deg = %g" [demtra::loop::worst $follower]]

@@ -67,7 +67,7 @@ proc loop_run {tables} {
 
 proc loop_figures {output} {
     set values {}
-    foreach name {phase_margin_deg phase_margin_loaded_deg phase_margin_released_deg follower_phase_margin_deg} {
+    foreach name {phase_margin_deg phase_margin_loaded_deg phase_margin_released_deg phase_margin_array_deg follower_phase_margin_deg} {
         if {![regexp -line "^$name = (\\S+)\$" $output -> value]} {
             error "no $name in: $output"
         }
@@ -86,7 +86,7 @@ proc loop_cases {margins} {
 }
 
 set every_case {
-    loop_n 74 loop_z 80 loop_p 77 loop_nr 83 loop_pr 85
+    loop_n 74 loop_z 80 loop_p 77 loop_nr 83 loop_pr 85 loop_an 72 loop_az 76 loop_ap 70
     follower_n 79 follower_z 80 follower_p 81 follower_l 82 follower_h 78
 }
 
@@ -184,28 +184,37 @@ test loop-worst-2 {no margins fail} -body {
 # TIA_LOOP SCRIPT
 test tia_loop-1 {the worst of every group, from known tables} -body {
     loop_figures [loop_run [loop_cases $every_case]]
-} -result {74 74 83 78}
+} -result {74 74 83 70 78}
 
 test tia_loop-2 {the same worsts with every group in the other order} -body {
     loop_figures [loop_run [loop_cases {
-        loop_n 77 loop_z 80 loop_p 74 loop_nr 85 loop_pr 83
+        loop_n 77 loop_z 80 loop_p 74 loop_nr 85 loop_pr 83 loop_an 70 loop_az 76 loop_ap 72
         follower_n 81 follower_z 80 follower_p 79 follower_l 78 follower_h 82
     }]]
-} -result {74 74 83 78}
+} -result {74 74 83 70 78}
 
 test tia_loop-3 {a released case can set the overall worst} -body {
     loop_figures [loop_run [loop_cases [dict replace $every_case loop_pr 61.5]]]
-} -result {61.5 74 61.5 78}
+} -result {61.5 74 61.5 70 78}
 
 test tia_loop-4 {each case prints its own line} -body {
     set output [loop_run [loop_cases $every_case]]
     list [regexp -line {^loop_nr: gain 60 dB, crossover 1.5 MHz, phase margin 83 deg$} $output] \
         [llength [regexp -all -inline -line {^crossover = 1.500000e\+06$} $output]]
-} -result {1 10}
+} -result {1 13}
 
 test tia_loop-5 {a missing case fails} -body {
     loop_run [loop_cases [dict remove $every_case follower_h]]
 } -returnCodes error -match glob -result {*no table at*follower_h.dat*}
+
+# An array case below the host's cases sets its own figure and leaves the overall worst.
+test tia_loop-7 {an array case does not enter the overall worst} -body {
+    loop_figures [loop_run [loop_cases [dict replace $every_case loop_az 50]]]
+} -result {74 74 83 50 78}
+
+test tia_loop-8 {a missing array case fails} -body {
+    loop_run [loop_cases [dict remove $every_case loop_ap]]
+} -returnCodes error -match glob -result {*no table at*loop_ap.dat*}
 
 test tia_loop-6 {a case whose loop never crosses 0 dB fails} -body {
     set tables [loop_cases $every_case]
