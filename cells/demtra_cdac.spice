@@ -7,7 +7,7 @@
 * MSB ARRAY
 * Top plates (c0) face the comparator, bottom plates (c1) the switches. Every unit is an
 * instance of its own, so that each one draws its own mismatch.
-xunit11_1 top plate11 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ bit 11, 26 fF units at tt (3.4 um square), 2.8%/sqrt(area) gives 0.8% each
+xunit11_1 top plate11 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ bit 11, 25 fF units at tt and 30 fF at ss_cold (3.4 um drawn)
 xunit11_2 top plate11 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 xunit11_3 top plate11 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 xunit11_4 top plate11 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
@@ -186,12 +186,12 @@ xunit12_1 lsb_top plate12 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ terminating u
 * BRIDGE
 * Sized as (64 units + parasitic of lsb_top)/63 at tt, so that the LSB side's full scale is one
 * MSB unit. Its bottom plate is on top, where a substrate parasitic only scales the comparator input.
-xbridge lsb_top top sky130_fd_pr__cap_mim_m3_1 w=3.445 l=3.445 $ 1.03 units, for 17 fF on lsb_top (12 fF wire, 5 fF reset switch)
+xbridge lsb_top top sky130_fd_pr__cap_mim_m3_1 w=3.445 l=3.445 $ 1.03 units, for 16 fF on lsb_top (12 fF wire, the rest reset switch)
 
 * INPUT SWITCHES
 * Transmission gates, because vin spans 0.45 to 1.35 V and at 1.62 V neither device alone
 * conducts over the whole range. Widths follow the plate, 0.75 um of each device per unit.
-xin11n plate11 track vin avss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32 $ 32 units, 485 kohm um at 0.9 V and ss_cold gives 20 kohm, 19 ns with 0.95 pF
+xin11n plate11 track vin avss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32 $ 32 units, 10 kohm at 0.9 V and ss_cold, 9 ns on 0.95 pF
 xin11p plate11 track_b vin avdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
 xin10n plate10 track vin avss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ 16 units
 xin10p plate10 track_b vin avdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
@@ -251,7 +251,7 @@ xvr12n plate12 vr_sel12 vr avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 
 xvr12p plate12 vr_sel_b12 vr avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * AVSS SWITCHES
-xgnd11 plate11 gnd_sel11 avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ full gate drive, 0.4 kohm with 0.95 pF is under 1 ns
+xgnd11 plate11 gnd_sel11 avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ full gate drive, 0.45 kohm on 0.95 pF
 xgnd10 plate10 gnd_sel10 avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 units
 xgnd9 plate9 gnd_sel9 avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 units and under, 0.5 um is ample
 xgnd8 plate8 gnd_sel8 avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 4 units
@@ -267,10 +267,12 @@ xgnd0 plate0 gnd_sel0 avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.1
 xgnd12 plate12 gnd_sel12 avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 unit
 
 * TOP-PLATE SWITCHES
-xtopn top top_track vr avss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32 $ 20 kohm at ss_cold on about 2.9 pF, 60 ns against 3 us of tracking
+xtopn top top_track vr avss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32 $ 10 kohm at ss_cold on about 2.9 pF, 30 ns
 xtopp top top_track_b vr avdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
-xresetn lsb_top top_track vr avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small, its junctions load lsb_top; 120 kohm at ss_cold on 1.9 pF is 0.23 us
-xresetp lsb_top top_track_b vr avdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lsb_top falls to about -0.43 V in the MSB trials at vin = 1.35 V, because every LSB plate
+* leaves vin for avss. Its reset switch is therefore a PMOS alone, whose drain stays reverse
+* biased there. An NMOS drain would forward-bias and bleed the node's charge.
+xreset lsb_top top_track_b vr avdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 46 kohm at ss_cold, 90 ns on the 1.9 pF of lsb_top
 
 * WIRE ESTIMATES
 clsb_wire lsb_top avss 12f $ strap over the 8 x 8 LSB units to the bridge and reset switch
