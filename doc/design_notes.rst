@@ -1313,3 +1313,13 @@ Capacitor vias under the plates
    The first layout dropped each plate's connection to third metal 1 um below the plate,
    and KLayout and Magic both flagged it (capm.2b_a and capm.11, 1.2 and 1.34 um from the
    MIM to other third metal). The via3s are now 2 um below the plates.
+
+Converter array
+---------------
+
+LSB top node below avss
+   In the MSB trials every LSB plate goes from vin to avss, so at vin = 1.35 V the LSB top
+   node falls to -0.43 V (all three corners, schematic). The first cut reset it through a
+   transmission gate, whose NMOS drain then forward-biased to the substrate and bled the
+   node's charge while the top plate was meant to float. The reset switch is now a PMOS
+   alone, whose drain stays reverse biased there, and the bridge was resized for its junction.

@@ -31,6 +31,10 @@ proc demtra::weights::read {path} {
                 error "$path line $number: '$value' is not a number"
             }
         }
+        if {$plate != round($plate)} {
+            error "$path line $number: '$plate' is not a plate"
+        }
+        set plate [expr {round($plate)}]
         if {$plate != [llength $weights]} {
             error "$path line $number: plate $plate where plate [llength $weights] was due"
         }
@@ -95,7 +99,8 @@ proc demtra::weights::figures {weights} {
     set code 0
     foreach error $errors {
         incr code
-        if {abs($error) > $worst} {
+        # Repeated codes tie to rounding, so the lowest of them is named.
+        if {abs($error) > $worst + 1e-6} {
             set worst [expr {abs($error)}]
             set worst_code $code
         }
