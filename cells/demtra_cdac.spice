@@ -269,6 +269,7 @@ xgnd12 plate12 gnd_sel12 avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=
 * TOP-PLATE SWITCHES
 xtopn top top_track vr avss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32 $ 10 kohm at ss_cold on about 2.9 pF, 30 ns
 xtopp top top_track_b vr avdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
+
 * lsb_top falls to about -0.43 V in the MSB trials at vin = 1.35 V, because every LSB plate
 * leaves vin for avss. Its reset switch is therefore a PMOS alone, whose drain stays reverse
 * biased there. An NMOS drain would forward-bias and bleed the node's charge.
