@@ -1322,5 +1322,23 @@ LSB top node below avss
    node falls to -0.43 V (all three corners, schematic). The first cut reset it through a
    transmission gate, whose NMOS drain then forward-biased to the substrate and bled the
    node's charge while the top plate was meant to float (81 mV in 0.9 us at ff_hot). The
-   reset switch is now a PMOS alone, whose drain stays reverse biased there (12 uV in the same
-   case), and the bridge was resized for its junction.
+   reset switch became a PMOS alone, whose drain stays reverse biased there (12 uV in the same
+   case), and the bridge was resized for its junction. Since lsb_top floats while tracking
+   (below), it no longer goes below avss.
+
+LSB top node floating while tracking
+   With lsb_top held at vr while tracking, the LSB plates sampled against a fixed node, so out
+   was loaded by all 127 units instead of 64 (3.69, 4.25 and 3.19 pF at tt, ss_cold and ff_hot,
+   switches included). lsb_top is now reset only while the array is parked, by plate 12's vr
+   select, and floats while tracking and converting. The LSB side then loads out as about one
+   unit through the bridge. With a 3.1 um unit (21.1 fF at tt, 25.0 fF at ss_cold), input
+   switches at two thirds of the vr switches' width and LSB-side switches sized for their looser
+   accuracy, out sees 1.51, 1.76 and 1.29 pF. The MSB, bit-10 and bit-5 trials settle to 0.25
+   LSB within 73 ns at ss_cold with an ideal vr. In the MSB trials lsb_top now sits 8 to 18 mV
+   above avss, so the reset is a transmission gate again.
+
+   top floats in the park, at up to 1.48 V after a low code, and leaves a charge on lsb_top.
+   That charge stays on the floating node until the conversion ends and cancels out of top. A
+   deck that parked top at 1.47 V and at 0.90 V gave the same top voltage in every trial to
+   1 uV (0.007 LSB), with lsb_top 9 mV lower. In the bit-weight bench, plate 12 steps down
+   from vr after the park, because stepping it up to vr would close the reset.
