@@ -40,18 +40,18 @@ xdut avdd 0 power_on power_on_b wake wake_b axis axis_b in1 in2 in3 in4 ref out 
 cload out 0 2p
 
 * CONVERTER ARRAY
-* Tracking out in the array cases (track high, top plate on vr), and parked on vr in the rest,
-* where it loads out with its open input switches only.
+* Tracking out in the array cases (track and top_track high, the offset plate on avss), and
+* parked on vr in the rest, where it loads out with its open input switches only.
 vvr vr 0 0.9
 vtrack track 0 0
 btrack_b track_b 0 v={vdd} - v(track)
-vparked parked 0 {vdd}
-vparked_b parked_b 0 0
-.csparam supply_level={vdd}
+bparked parked 0 v={vdd} - v(track)
+bparked_b parked_b 0 v=v(track)
 xarray avdd 0 out vr top track track_b track track_b
 + parked parked_b 0 parked parked_b 0 parked parked_b 0 parked parked_b 0 parked parked_b 0
 + parked parked_b 0 parked parked_b 0 parked parked_b 0 parked parked_b 0 parked parked_b 0
-+ parked parked_b 0 parked parked_b 0 parked parked_b 0 parked parked_b 0 demtra_cdac
++ parked parked_b 0 parked parked_b 0 parked parked_b 0 parked parked_b track demtra_cdac
+.csparam supply_level={vdd}
 
 .save v(xdut.inn) i(v.xdut.vprobe) v(xdut.fgate) i(v.xdut.vfprobe)
 
