@@ -138,9 +138,9 @@ The loop device size and the compensation are variables at the top of the script
 Each device is drawn as two halves, so both finger counts must be even, and MA and MB must have
 the same finger width. A change of size must be made in the schematic too.
 
-Extracted wiring capacitance (``signoff extract``, capacitance only, device capacitance not
-included), read from the layout before the fold mirror devices grew to 8/4 um, so the parts
-to d12 and d34 may have moved a little:
+Extracted wiring capacitance (capacitance only, device capacitance not included), from
+``signoff extract signoff/demtra_normalizer.toml demtra_normalizer`` on the layout with the
+MB cascodes and pairing switches, run on 2026-12-23:
 
 .. list-table::
    :header-rows: 1
@@ -149,24 +149,33 @@ to d12 and d34 may have moved a little:
      - Total (fF)
      - Largest parts (fF)
    * - sa
-     - 1608
-     - 576 to avss, 229 to each of g1 to g4, 35 to itail
+     - 1625
+     - 578 to avss, 229 or 230 to each of g1 to g4, 36 to itail
    * - itail (sb)
-     - 879
-     - 336 to avss, 177 to d12, 172 to d34
+     - 939
+     - 367 to avss, 90 to 95 to each of mbc1 to mbc4, 36 to sa
    * - g1, g2, g3, g4
-     - 293, 313, 323, 320
-     - 229 to sa, 31 to itail, 27 to d12 or d34, up to 12 to zero
+     - 297, 320, 328, 324
+     - 229 or 230 to sa, 31 or 32 to itail, 27 or 28 to their own MB drain, up to 11 to zero
+   * - mbc1 to mbc4 (MB drains)
+     - 181, 183, 178, 175
+     - 90 to 95 to itail, 27 or 28 to its own gate node, 16 or 17 to each neighbouring MB drain
+   * - mbd1 to mbd4 (cascode drains)
+     - 80, 84, 81, 79
+     - 29 to each neighbouring cascode drain, 9 to 21 to avss
+   * - d12, d34
+     - 60, 65
+     - 20 to avss, 20 or 28 to the nodes under the fold cascodes (f1 and f2, or f3 and f4)
    * - follower_drain
-     - 183
-     - 97 to zero, 25 to vb, 17 to sa, 14 to avss
+     - 185
+     - 98 to zero, 26 to vb, 18 to sa, 16 to avss
    * - zero
-     - 201
-     - 97 to follower_drain, 25 to sa, 25 to avss
+     - 208
+     - 98 to follower_drain, 25 to sa, 20 to avss, 18 to itail
 
 Most of the capacitance of sa and itail to avss is the n-wells of the loop devices. The
 coupling from each gate node to sa comes from the 50 um metal 1 drain and source strips of
-MA, which lie side by side. The 97 fF from follower_drain to zero is the metal 4 bars over the
+MA, which lie side by side. The 98 fF from follower_drain to zero is the metal 4 bars over the
 bottom plates, in parallel with the MIM.
 
 Verification
