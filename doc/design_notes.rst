@@ -835,7 +835,10 @@ since 0.57 pF left under 5% to the 10 us row at ss_cold before extraction.
 
 Each MB now drains through a pfet_01v8_hvt cascode of 20/0.5 um (two fingers) with its gate
 on avss and its body on itail, so the MB drain sits one cascode V_SG above avss and does not
-follow d12 or d34. Operating points of the extracted axis_settle runs:
+follow d12 or d34. The headroom below is the DC operating point of the extracted core with
+axis high, at the four input cases of axis_settle, taken from a scratch deck built on
+``benches/axis_settle.sp`` (``signoff sim signoff/demtra.toml`` at each corner, 2026-12-23, not
+kept). itail sits about 20 mV higher in the diagonal and far cases than in the other two.
 
 .. list-table:: MB and cascode headroom, extracted
    :header-rows: 1
@@ -846,17 +849,17 @@ follow d12 or d34. Operating points of the extracted axis_settle runs:
      - least MB V_SD (V)
      - least cascode V_SD (V)
    * - tt
-     - 1.51
+     - 1.51 to 1.53
      - 0.90 to 1.00
      - 0.53
      - 0.42
    * - ss_cold
-     - 1.36
+     - 1.36 to 1.38
      - 0.94 to 1.03
      - 0.35
      - 0.42
    * - ff_hot
-     - 1.66
+     - 1.66 to 1.68
      - 0.87 to 0.98
      - 0.70
      - 0.42
