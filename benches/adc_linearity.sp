@@ -73,7 +73,6 @@ save level vr latch sample ready
 + y_code0 y_code1 y_code2 y_code3 y_code4 y_code5 y_code6 y_code7 y_code8 y_code9 y_code10 y_code11
 tran 20n 544u 0 50n
 set wr_singlescale
-set wr_vecnames
 option numdgt=9
 wrdata adc_linearity.dat v(level) v(vr) v(latch) v(sample) v(ready)
 + v(x_code0) v(x_code1) v(x_code2) v(x_code3) v(x_code4) v(x_code5) v(x_code6) v(x_code7)

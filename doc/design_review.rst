@@ -371,3 +371,108 @@ the row says otherwise.
      - The pin table states the window. The frame bench's host has one 2 pF capacitor per
        axis, steered by axis.
      - frame bench
+
+Converter plan and the second-axis landing
+------------------------------------------
+
+The plan for the on-chip converter and the dark flag was read against the specification and
+the kit before any converter circuit was drawn up (R34 to R38), and the landed second axis was
+read again with its CI results (R39 to R46). The fixes were built with the converter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R34
+     - Only the 63 units of the MSB array sampled out while the LSB side sat at avss, so
+       mid-scale converted to 1984 and code 4095 fell at 1.371 V.
+     - serious
+     - The LSB array and its terminating unit sample out as well. The LSB top node is reset
+       to vr while the array is parked and floats while tracking, so 64 units' worth of
+       charge is sampled while out sees about 64 units, not 127 (design notes, Converter
+       array).
+     - adc_linearity, adc_range_low, adc_range_high and code_error rows; adc_dnl
+   * - R35
+     - The MSB trial draws up to 1.25 pC from vr, which must be back within 55 uV some
+       480 ns later. A decoupling capacitor cannot hold that passively and would take more
+       current to settle actively than the budget has.
+     - serious
+     - vr has no decoupling capacitor. demtra_refbuf drives the array directly with at least
+       5 uA at tt, and its loop is shown with the array as its load.
+     - refbuf_phase_margin, refbuf_settle, refbuf_current and adc_vr_error rows;
+       frame_current_converting
+   * - R36
+     - A converter bench of 33 levels and converting frames at today's tick spacing would take
+       CI past 30 minutes, and the third tick of the frame bench would fall while busy.
+     - serious
+     - adc_linearity converts 12 levels placed about the major carries and near both ends.
+       The frame bench was re-timed to ticks 99 us apart after the converting frame.
+     - adc_linearity bench; CI wall time in the README
+   * - R37
+     - The y sample started on the clock that reads the last x bit, so the array still held
+       the x code and kicked out by up to 2.5 pC.
+     - minor
+     - One parking clock on vr before the y sample (y sample at clocks 67 to 70).
+     - host_kick row, which takes the converting frames and (2, 2, 2, 20) uA; logic bench
+   * - R38
+     - 64 units of 30 fF exceed 2 pF at ss_cold before switches, and two counts in the plan
+       were off.
+     - minor
+     - The unit is 21.1 fF at tt and 25.0 fF at ss_cold (3.1 um square), so 64 units with
+       their switches load out with 1.51 pF at tt and 1.76 pF at ss_cold.
+     - tia_phase_margin_array row; adc_weights rows
+   * - R39
+     - Without mismatch the y rows repeat the x rows, since the circuit is symmetric under the
+       pairing, so they can only catch wiring slips.
+     - serious
+     - The nominal y rows say that they check the wiring. The y gain is compared with the x
+       gain in each of the 30 gaze-plane samples at tt.
+     - y_gain_match_mismatch row
+   * - R40
+     - pair_balance reads 0.0993% of Ik at ss_cold against 0.1.
+     - serious
+     - Left for the converter's corners work, with the normalizer as it is.
+     - signoff/pending
+   * - R41
+     - The loop script never checked the phase at low frequency, so a loop probed with the
+       wrong sign would read a margin of about 260 degrees and pass.
+     - serious
+     - scripts/loop.tcl refuses a table whose lowest-frequency phase is more than 45 degrees
+       from 0.
+     - tests loop-margin-5 and loop-margin-6
+   * - R42
+     - Two locked texts did not name every case that their figures take.
+     - minor
+     - The lock now names every case, and the project's copy was taken again.
+     - ``signoff lock``
+   * - R43
+     - Several comments and pages no longer held: the amplifier's unit counts, the axis
+       settle time in a deck comment, the normalizer's wiring table, the blink figures and
+       a headroom table without its run.
+     - minor
+     - Each was restated with the run that made it.
+     - reading
+   * - R44
+     - The settling search had no test of a record that leaves the band after entering it,
+       and the sequencer bench took AXIS_SETTLE from the RTL, so a wrong value passed.
+     - minor
+     - A test with an overshoot of known last exit. The sequencer bench pins AXIS_SETTLE at
+       11 clocks and fails on a difference with the RTL.
+     - test fit-settle-overshoot; sequencer_bench row
+   * - R45
+     - The gaze-plane grid stopped at +-0.4 on each axis.
+     - minor
+     - The grid is the diamond abs(x) + abs(y) <= 0.8 in steps of 0.2 (41 points), so each
+       axis reaches +-0.8 and no input is under 2.1 uA.
+     - gaze_plane rows, x and y, nominal and 30 seeds
+   * - R46
+     - The largest step that the inputs allow, (2, 2, 2, 20) uA, was not an axis-settle case
+       and settles 0.1 us later than the slowest case that was.
+     - note
+     - The axis_settle bench takes (2, 2, 2, 20) uA as its fourth case.
+     - axis_settle row
