@@ -13,13 +13,25 @@ all: logic model layout
 # old target name.
 LOGIC_RTL := rtl/demtra_sequencer.sv rtl/demtra_sar.sv rtl/demtra_logic.sv
 
-logic: build/demtra_logic.vvp
+logic: build/demtra_logic.vvp build/demtra_control_short.spice
 
 sequencer: logic
 
 build/demtra_logic.vvp: $(LOGIC_RTL)
 	mkdir -p build
 	iverilog -g2012 -s demtra_logic -o $@ $(LOGIC_RTL)
+
+# SHORT FRAME FOR THE CONVERTER BENCH
+# The same logic with the analog's settling cut to 12 clocks and adc_on two clocks after
+# power_on, so that adc_linearity converts twice in 46 clocks instead of 84. Its control
+# netlist is demtra_control with this image in place of the full one.
+build/demtra_logic_short.vvp: $(LOGIC_RTL)
+	mkdir -p build
+	iverilog -g2012 -s demtra_logic -Pdemtra_logic.SETTLE_CYCLES=12 -Pdemtra_logic.ADC_WAKE=2 -o $@ $(LOGIC_RTL)
+
+build/demtra_control_short.spice: cells/demtra_control.spice build/demtra_logic_short.vvp
+	sed 's#build/demtra_logic.vvp#build/demtra_logic_short.vvp#' $< > $@
+	grep -q demtra_logic_short.vvp $@
 
 # MODEL
 # OpenVAF compiles the Verilog-A model to an OSDI library that ngspice loads.

@@ -1,6 +1,6 @@
 Demtra converter alone, converting held levels with its logic
 .include ../cells/demtra_analog.spice
-.include ../cells/demtra_control.spice
+.include ../build/demtra_control_short.spice
 .include include/stimulus.spice
 
 * SUPPLIES
@@ -9,9 +9,10 @@ vdvdd dvdd 0 {vdd}
 xref ref 0 reference
 
 * DIGITAL INPUTS
-* Six frames 90 us apart with adc and both high, each converting a level for x and one for y.
+* Six frames 52 us apart with adc and both high, each converting a level for x and one for y.
+* The logic is the short-frame image, whose x sample starts 12 clocks after the frame starts.
 ven en_source 0 pwl(0 0 1u 0 1.01u {vdd})
-vtick tick_source 0 pulse(0 {vdd} 5.3u 10n 10n 10u 90u)
+vtick tick_source 0 pulse(0 {vdd} 15.3u 10n 10n 10u 52u)
 vboth both_source 0 {vdd}
 vadc adc_source 0 {vdd}
 vclk clk_source 0 pulse(0 {vdd} 0 10n 10n 490n 1u)
@@ -24,13 +25,13 @@ xclk clk_source dvdd 0 clk clk_b logic_input
 * HELD LEVELS
 * Codes 20.5 and 4075.5, 1023.3 and 1024.7, 2047.4 and 2048.6, 3071.2 and 3072.8, 2751.6 and
 * 2752.4 (a 64-code boundary), 600.5 and 3500.5 on the ideal transfer, x then y in each frame.
-* Each level moves 60 and 76 us after its frame's tick, while the array is not tracking.
-vlevel level 0 pwl(0 0.4545044 65.3u 0.4545044 65.5u 1.3454956 81.3u 1.3454956
-+ 81.5u 0.6748462 155.3u 0.6748462 155.5u 0.6751538 171.3u 0.6751538
-+ 171.5u 0.8998682 245.3u 0.8998682 245.5u 0.9001318 261.3u 0.9001318
-+ 261.5u 1.1248242 335.3u 1.1248242 335.5u 1.1251758 351.3u 1.1251758
-+ 351.5u 1.0545996 425.3u 1.0545996 425.5u 1.0547754 441.3u 1.0547754
-+ 441.5u 0.5819458 515.3u 0.5819458 515.5u 1.2191528)
+* Each level moves 24 and 40 us after its frame's tick, while the array is not tracking.
+vlevel level 0 pwl(0 0.4545044 39.3u 0.4545044 39.5u 1.3454956 55.3u 1.3454956
++ 55.5u 0.6748462 91.3u 0.6748462 91.5u 0.6751538 107.3u 0.6751538
++ 107.5u 0.8998682 143.3u 0.8998682 143.5u 0.9001318 159.3u 0.9001318
++ 159.5u 1.1248242 195.3u 1.1248242 195.5u 1.1251758 211.3u 1.1251758
++ 211.5u 1.0545996 247.3u 1.0545996 247.5u 1.0547754 263.3u 1.0547754
++ 263.5u 0.5819458 299.3u 0.5819458 299.5u 1.2191528)
 
 * AMPLIFIER OUTPUT IMPEDANCE
 * The closed-loop output impedance of demtra_tia at tt, from an ac run of the amplifier alone:
@@ -40,9 +41,12 @@ lout level_l out 0.66m
 rout level_l out 7k
 
 * BIAS
-* The bias cell sets vcasn as in the whole IP. Its current outputs end in sources at mid-supply,
-* and 3.5 pF stands for the attenuators' cascode gates on vcasn.
-xbias avdd 0 power_on power_on_b itail inorm itia vcasn demtra_bias
+* The bias cell sets vcasn as in the whole IP, but runs throughout, since in a full frame it
+* has been on for 40 clocks when adc_on rises. Its current outputs end in sources at
+* mid-supply, and 3.5 pF stands for the attenuators' cascode gates on vcasn.
+vbias_on bias_on 0 {vdd}
+vbias_on_b bias_on_b 0 0
+xbias avdd 0 bias_on bias_on_b itail inorm itia vcasn demtra_bias
 vitail itail 0 0.9
 vinorm inorm 0 0.9
 vitia itia 0 0.9
@@ -71,7 +75,7 @@ set num_threads=1
 save level vr latch sample ready
 + x_code0 x_code1 x_code2 x_code3 x_code4 x_code5 x_code6 x_code7 x_code8 x_code9 x_code10 x_code11
 + y_code0 y_code1 y_code2 y_code3 y_code4 y_code5 y_code6 y_code7 y_code8 y_code9 y_code10 y_code11
-tran 20n 544u 0 50n
+tran 20n 326u 0 50n
 set wr_singlescale
 option numdgt=9
 wrdata adc_linearity.dat v(level) v(vr) v(latch) v(sample) v(ready)

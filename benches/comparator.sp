@@ -24,12 +24,14 @@ xlatch latch_source dvdd 0 latch latch_unused logic_input
 * inn sees 1.7 pF to a driven node, as the top plate sees the array's bottom plates. It is
 * held at the drive's level until 19.9 us, as the top-plate switch holds it while tracking,
 * because the preamplifier's turn-on pulls a floating inn by a few mV. pattern steps by
-* +-1 at each rising clock edge, and a positive pattern puts inn below inp.
+* +-1 at each rising clock edge, and a positive pattern puts inn below inp. The last four
+* trials put half an LSB of the other sign after 149 mV, as a late bit follows the MSB trial.
 vinp inp 0 dc 0.9 ac 1
 vamplitude amplitude 0 dc 74.5u
 voffset offset 0 dc 0
 vpattern pattern 0 pwl(0 0 20u 0 20.001u 1 21u 1 22u 1 23u 1 23.001u -1 24u -1 25u -1 26u -1 26.001u 1
-+ 27u 1 27.001u -1 28u -1 28.001u 1 29u 1 29.001u -1 30u -1 31u -1 31.001u 1)
++ 27u 1 27.001u -1 28u -1 28.001u 1 29u 1 29.001u -1 30u -1 31u -1 31.001u 1
++ 32u 1 32.001u 2000 33u 2000 33.001u -1 34u -1 34.001u -2000 35u -2000 35.001u 1)
 bdrive drive 0 v = 0.9 + v(offset) - v(amplitude)*v(pattern)
 ctop inn drive 1.7p
 vtrack top_track 0 pwl(0 1 19.9u 1 19.901u 0)
@@ -52,10 +54,10 @@ save i(vsense) v(latch) v(decision) v(inn) v(xdut.out_n) v(xdut.out_p) v(avdd)
 
 * DECISIONS
 * The loop stays in the transient's own plot.
-tran 2n 32u 0 5n
+tran 2n 36u 0 5n
 let half = v(avdd)[0]/2
 * 1 where inp is above inn, as pattern has it
-compose expected values 1 1 1 0 0 0 1 0 1 0 0 1
+compose expected values 1 1 1 0 0 0 1 0 1 0 0 1 1 0 0 1
 let trials = length(expected)
 let wrong = 0
 let failed = 0

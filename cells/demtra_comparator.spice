@@ -7,15 +7,16 @@ xnb nbias nbias avss avss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 p
 xnt tail nbias avss avss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ 4 units, 840 nA tail
 
 * PREAMPLIFIER
-* Each load is a diode with a cross-coupled device of three quarters of its width beside
-* it, which raises the gain about fourfold and keeps the output common mode on the diodes.
+* Each load is a diode with a cross-coupled device of half its width beside it, which doubles
+* the gain and keeps the output common mode on the diodes. After the MSB trial one output sits
+* near avdd, and it must slew back within the 500 ns before the next latch edge, so the
+* outputs carry no capacitor of their own.
 xm1 pre_n inp tail avss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ weak inversion for gm and low flicker noise
 xm2 pre_p inn tail avss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xm3 pre_n pre_n avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ wide, so the outputs sit near 0.9 V at tt and the latch inputs stay on at ss_cold
 xm4 pre_p pre_p avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
-xm5 pre_n pre_p avdd avdd sky130_fd_pr__pfet_01v8 w=3 l=1 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xm6 pre_p pre_n avdd avdd sky130_fd_pr__pfet_01v8 w=3 l=1 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xcb pre_p pre_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 0.1 pF, limits the noise bandwidth to a few MHz; the step still settles within the 500 ns before the latch fires
+xm5 pre_n pre_p avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ half the diode's width: twice the gain, and the slow pole of the positive feedback stays short
+xm6 pre_p pre_n avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
 * DYNAMIC LATCH
 xl0 ground latch avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

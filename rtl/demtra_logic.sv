@@ -1,7 +1,10 @@
 // Converter logic: the frame sequencer and the successive approximation register.
 `timescale 1ns / 1ps
 
-module demtra_logic (
+module demtra_logic #(
+    parameter int SETTLE_CYCLES = 50,
+    parameter int ADC_WAKE      = 40
+) (
     input  logic        clk,
     input  logic        en,
     input  logic        tick,
@@ -32,7 +35,10 @@ module demtra_logic (
     logic convert_y;
     logic convert_last;
 
-    demtra_sequencer sequencer (
+    demtra_sequencer #(
+        .SETTLE_CYCLES(SETTLE_CYCLES),
+        .ADC_WAKE(ADC_WAKE)
+    ) sequencer (
         .clk, .en, .tick, .both, .adc, .dark_raw,
         .power_on, .wake, .sample, .busy, .axis, .adc_on, .dark,
         .track_next, .hold_next, .convert_next, .convert_y, .convert_last

@@ -41,8 +41,10 @@ proc demtra::adc::code_at {times bit_columns time level} {
 # FIGURES
 # rows: time, level, vr, latch, sample, ready, x_code0 to x_code11, y_code0 to y_code11.
 # Each frame converts the level held at its first sample fall into x_code and the one at its
-# second into y_code, and both are read 1 us after ready falls. vr is judged at every rising
-# latch edge against its value at the sample fall that started the conversion.
+# second into y_code, and both are read 1 us after ready falls. vr is judged 5 ns before every
+# rising latch edge, against its value 200 ns before the sample fall that started the
+# conversion, while the top plate still tracked it. The top-plate switch kicks vr as it opens,
+# and the latch kicks both comparator inputs as it fires, so neither instant itself is used.
 proc demtra::adc::figures {rows vdd} {
     variable lsb
     variable conversions_per_frame
@@ -101,10 +103,11 @@ proc demtra::adc::figures {rows vdd} {
     set worst_vr 0.0
     set judged 0
     foreach hold $holds {
-        set reference [demtra::fit::value_at $times $vrs $hold]
+        set reference [demtra::fit::value_at $times $vrs [expr {$hold - 200e-9}]]
         foreach edge $edges {
             if {$edge <= $hold || $edge > $hold + 14e-6} continue
-            set worst_vr [expr {max($worst_vr, abs([demtra::fit::value_at $times $vrs $edge] - $reference)/$lsb)}]
+            set before [demtra::fit::value_at $times $vrs [expr {$edge - 5e-9}]]
+            set worst_vr [expr {max($worst_vr, abs($before - $reference)/$lsb)}]
             incr judged
         }
     }
