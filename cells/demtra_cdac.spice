@@ -272,8 +272,8 @@ xgnd0 plate0 gnd_sel0 avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.1
 xgnd12 plate12 gnd_sel12 avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 unit
 
 * TOP-PLATE SWITCHES
-xtopn top top_track vr avss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32 $ 22 kohm at 0.9 V and ss_cold, 55 ns on top
-xtopp top top_track_b vr avdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
+xtopn top top_track vr avss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 90 kohm at 0.9 V and ss_cold, 0.2 us on top; kept small for its charge, since at 24 um the low codes read 10 to 15 LSB high
+xtopp top top_track_b vr avdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * LSB TOP-NODE RESET
 * Plate 12 is on vr only while the array is parked, so its select resets lsb_top then and lsb_top

@@ -12,17 +12,34 @@ so the output does not depend on the total light:
 A sequencer wakes the analog once per frame, counts the settling time, strobes the sample
 and powers the analog down again. With the input both high, each frame samples x and then
 y: pairing switches on the normalizer's outputs swap two of the four currents between the
-fold mirrors, and the output moves to 0.9 V + 0.45 V y. It runs from 1.62 to 1.98 V and 0
+fold mirrors, and the output moves to 0.9 V + 0.45 V y. With the input adc high, an on-chip
+12-bit successive-approximation converter samples out in place of the host's capacitor and
+delivers x_code and y_code, with
+
+    code = 4096 (out - 0.45 V) / 0.9 V      (offset binary, 0 to 4095)
+
+A dark flag tells a blink (all four photocurrents summing to under about 4 uA) from a
+straight-ahead gaze, which otherwise reads the same 0.9 V. It runs from 1.62 to 1.98 V and 0
 to 50 C.
 
 ```
- in1..in4 --> demtra_mirror x4 --> demtra_normalizer --> demtra_tia --> out
-              (100:1, nfet_01v8)   (pfet_01v8_hvt loop)  (two-stage Miller, Rf)
-                      ^                    ^                   ^
-                      +----- demtra_bias (beta multiplier, start-up) ---+
- en, tick, clk, both --> demtra_sequencer --> power_on, wake, axis --> analog blocks
-                                          --> sample, busy, axis  --> host
+ in1..in4 --> demtra_mirror x4 --> demtra_normalizer --> demtra_tia --> out --+--> host
+              (100:1, nfet_01v8)   (pfet_01v8_hvt loop)  (two-stage Miller, Rf)  |
+                      ^                    ^                   ^                 v
+                      +----- demtra_bias (beta multiplier, start-up) ---+   demtra_cdac
+                                  | vcasn                                    | top
+                                  v                                          v
+ in1..in4 (gates) --> demtra_dark --> dark_raw      ref --> demtra_refbuf -> demtra_comparator
+                                                             (vr)               | decision
+ en, tick, clk, both, adc --> demtra_logic (demtra_sequencer, demtra_sar) <-----+
+      --> power_on, wake, axis, adc_on, plate selects, latch --> analog blocks
+      --> sample, busy, axis, ready, dark, x_code, y_code     --> host
 ```
+
+The converter and the dark flag are schematic only: their blocks are not drawn yet, and
+every row that simulates them is on the schematic. The datasheet's converter section, the
+model's converter records and the full converter sweep are not built yet either
+(signoff/pending lists each).
 
 ## Results
 
@@ -123,7 +140,7 @@ which CI prints, lists whatever is not met or not built yet, with its reason.
 |---|---|---|
 | in1..in4 | current input | photodiode anodes, 2 to 20 uA sunk to avss |
 | ref | input | 0.9 V mid-scale reference, gate load only |
-| out | output | 0.45 to 1.35 V into the host's 2 pF sampling capacitor |
+| out | output | 0.45 to 1.35 V into the host's 2 pF sampling capacitor, or into the converter's array while adc is high |
 | en | input | enable, active high; low clears the sequencer and powers the analog down at once, with no clock |
 | tick | input | frame start, rising edge, asynchronous to clk |
 | clk | input | 1 MHz clock |
@@ -131,6 +148,11 @@ which CI prints, lists whatever is not met or not built yet, with its reason.
 | busy | output | high from the synchronised tick until power-down |
 | both | input | high: each frame samples x, then y; low: x only; read at the synchronised tick, asynchronous to clk |
 | axis | output | low while x is on out, high while y is; the host holds x on the first falling edge of sample and y on the second |
+| adc | input | high: every sample is converted on chip; low: out only, as before; read at the synchronised tick like both |
+| x_code[11:0] | output | x, offset binary, 0 at 0.45 V and 4095 at 1.35 V; updated at the end of every frame with adc high |
+| y_code[11:0] | output | y, the same; updated in frames with both and adc high |
+| ready | output | high for one clock when the frame's codes are in their registers |
+| dark | output | high when the four photocurrents summed under the dark threshold at the x hold; updated in every frame |
 | avdd, avss | supply | analog, 1.62 to 1.98 V |
 | dvdd, dvss | supply | sequencer and drivers, same voltage as avdd |
 
@@ -139,6 +161,14 @@ that en cuts short (en falling before busy does) is void. In a two-axis frame ax
 clock after the x hold, and the y sample rises AXIS_SETTLE (11) clocks later, so a host with
 one sampling capacitor has 12 clocks to move x off it. both must be steady from one clock
 before tick rises until the frame starts; a change inside a frame acts from the next one.
+adc follows the same rule.
+
+With adc high the frame is longer. adc_on powers the reference buffer and the comparator from
+clock 40, the x sample is at clocks 50 to 53 and its conversion at 54 to 65, the array is
+parked on vr for clock 66, the y sample is at 67 to 70 and its conversion at 71 to 82, the
+codes load together with ready at 83, and everything powers down at 84. With both low a
+converting frame ends after the x conversion. With adc low the frame is exactly as before and
+adc_on never rises.
 
 ## Use
 
@@ -159,7 +189,8 @@ is on the pending list.
 | `make records` | the long records on the model, from the last `make signoff`: the full sweep in 5 mV steps and the gaze-error budget, written to doc/records.rst (not in CI) |
 | `make plots` | the datasheet plots from the last `make signoff`, written to doc/ by gnuplot (not in CI) |
 | `make layout` | the Magic Tcl scripts, writing build/layout/CELL.gds |
-| `make flow` | the sequencer through the OpenROAD flow on sky130hd into build/flow, printing the worst setup and hold slack and the routing violations |
+| `make flow` | demtra_logic (sequencer and converter logic) through the OpenROAD flow on sky130hd into build/flow, printing the worst setup and hold slack and the routing violations |
+| `make logic` | the Icarus images of demtra_logic that d_cosim runs: the full frame, and the short frame of the converter bench with its control netlist |
 | `make test` | the tcltest cases alone |
 | `make pair` | the translinear pair characterisation at three corners (a design record, not in CI) |
 | `make crossings` | the short benches at the crossings of the supply, temperature and passive ranges (a design record, not in CI) |
@@ -186,10 +217,10 @@ runs), while the wakeup and powerdown benches keep the long one.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit per block; demtra_core and demtra are the analog and whole-IP tops, and demtra_control (in demtra.spice) is the logic |
-| rtl/ | demtra_sequencer in SystemVerilog |
+| cells/ | one SPICE subcircuit per block; demtra_core (front end), demtra_analog (bias taps and the converter's level) and demtra (whole IP) are the levels above them, and demtra_control is the logic with its kit-cell drivers |
+| rtl/ | demtra_sequencer, demtra_sar and their top demtra_logic in SystemVerilog |
 | model/ | the Verilog-A model of the analog core and its two decks (transfer and wake-up) |
-| flow/ | the sequencer's OpenROAD flow: configuration, constraints, run script and final timing |
+| flow/ | demtra_logic's OpenROAD flow: configuration, constraints, run script and final timing |
 | benches/ | one ngspice deck per bench, with the shared stimulus in benches/include, and the sequencer bench's command and reset test |
 | layout/ | one Magic Tcl script per drawn cell (all four analog blocks) |
 | scripts/ | Tcl measurements that a deck cannot make itself (least-squares, cubic and plane fits, settling, loop crossover and margin, the model fit, the sequencer bench's checks, the gaze geometry), the records and plot scripts, and the layout picture script |
