@@ -1378,3 +1378,71 @@ LSB top node floating while tracking
    deck that parked top at 1.47 V and at 0.90 V gave the same top voltage in every trial to
    1 uV (0.007 LSB), with lsb_top 9 mV lower. In the bit-weight bench, plate 12 steps down
    from vr after the park, because stepping it up to vr would close the reset.
+
+Converter in the whole IP
+-------------------------
+
+The converter's level (demtra_converter in cells/demtra_analog.spice) holds the array, the
+comparator, the reference buffer and a bias tap for each of the two. A tap is a copy of the
+bias cell's cascode-gate device and its series switch, with its gate on vcasn, so it sinks
+the bias cell's 210 nA while its enable is high, and each block mirrors from there. The dark
+flag has a tap of its own on power_on. The only load the taps add to the drawn blocks is one
+9 um2 gate each on vcasn, and no drawn cell changed.
+
+Comparator recovery after the MSB trial
+   The first comparator loaded its preamplifier with diodes and cross-coupled devices of
+   three quarters of their width, with 0.1 pF across the outputs. After the MSB trial, which
+   puts some 140 mV on the top plate, one output sat near avdd and slewed back at about
+   1 V/us, so the bit-10 trial of a level at code 1024.7 latched the old sign 500 ns later
+   with the top plate 2 mV on the other side, and most codes came out 8 to 20 LSB off. The
+   half-LSB trials of the comparator bench never came after a large step, so they passed.
+   The cross-coupled devices are now half the diode's width and the capacitor is gone, and
+   the bench puts half an LSB of the other sign after 149 mV in both directions. The old
+   comparator fails those trials. The preamplifier's noise estimate rose from 96 to 350 uV
+   rms (1 kHz to 1 GHz, .noise at tt), about 1.6 LSB at the input.
+
+Latch decisions and the simulator's tolerances
+   With ngspice's default tolerances the dynamic latch regenerates within a step or two and
+   the step, not an input of a fraction of an LSB, picks its side. In the converter bench the
+   last bits scattered by up to 3 codes and the codes were not monotonic (0.075% FS after the
+   line at tt). The comparator bench needs method=gear, trtol=1 and reltol=1e-5 or 1e-4 for
+   its half-LSB trials, and the converter bench runs at gear, trtol=1 and reltol=1e-4. At
+   reltol=1e-5 the same bench gave 0.0128% FS and monotonic codes at tt, but took some
+   25 minutes. The frame bench keeps the default tolerances, since its code row allows
+   20 LSB.
+
+Where vr and the held value are read
+   The top-plate switch kicks vr as it opens, and the latch kicks both comparator inputs as
+   it fires. Read at those instants, vr was 10 mV above its settled value at every hold and
+   dipped by up to 6 LSB at each latch edge for a few nanoseconds. The converter bench
+   therefore judges vr 5 ns before each latch edge against vr 200 ns before the hold, while
+   the top plate still tracks it, and the frame bench takes the held value of a converting
+   frame 20 ns before sample falls. At the falling edge itself out carried the kick of the
+   array's own switches, which read as an offset of up to 25 mV.
+
+Top-plate switch charge
+   With a 24 um transmission gate on the top plate the low codes read 10 to 15 LSB high at
+   tt. The gate is now 6 um, about 90 kohm at ss_cold, which still settles the 1.7 pF top
+   plate many times over in the 3 us sample.
+
+Frame bench timing
+   The frame bench runs an analog-only x frame into the host's capacitor, a converting
+   two-axis frame at (2, 2, 2, 20) uA, so that the y sample follows an x code near the far
+   end, and a converting x-only frame with the unequal pairs. Each tick comes 3 us after the
+   frame before has powered down, so the record is 225 us, against 212 us before the
+   converter. The extracted core with the converter costs about 4 s of CPU per simulated
+   microsecond at tt (15.6 minutes for this record), twice the cost without it.
+
+Converter bench frame
+   The converter bench runs the same logic with the settle count cut to 12 clocks and adc_on
+   two clocks after power_on (build/demtra_logic_short.vvp), and the bias cell runs
+   throughout, so each frame converts its two levels in 46 clocks in place of 84. In the full
+   frame the bias cell has been on for 40 clocks when adc_on rises, and the reference buffer
+   and comparator get the same 10 clocks before the sample in both.
+
+Power-down with the new blocks
+   With the comparator, the reference buffer, the array and the dark flag in, the power-down
+   current at ff_hot rose from 0.158 to 66 nA (powerdown bench, schematic converter, this
+   session), against the specification's 100 nA. Most of it is leakage in the buffer's
+   low-threshold output devices and the comparator's short-channel latch, by the figures of
+   their own benches (37 nA together at ff_hot).
