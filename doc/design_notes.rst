@@ -1446,3 +1446,11 @@ Power-down with the new blocks
    session), against the specification's 100 nA. Most of it is leakage in the buffer's
    low-threshold output devices and the comparator's short-channel latch, by the figures of
    their own benches (37 nA together at ff_hot).
+
+Capacitor matching in the simulated models
+   The kit's MIM model that signoff simulates (libs.tech/combined, continuous) gives each
+   capacitor a mismatch of 0.47% over the square root of its area in um2
+   (sw_mm_cmim = 4.7e-3), not the 2.8% that the plan assumed, and 2.0 fF/um2 with no
+   perimeter term. The 30-sample bit-weight figures (INL 0.004 to 0.025% FS, DNL 0.23 to
+   1.68 LSB at tt) are therefore about six times better than the plan's estimate of 4 LSB at
+   mid-scale, and stand for this model only.
