@@ -48,8 +48,11 @@ Block diagram
 - demtra_bias: a weak-inversion beta multiplier (K = 8, res_high_po) with its start-up,
   giving the tail, the amplifier bias and the attenuators' cascode voltage. Rb and Rf are the
   same resistor type, so the gain follows UT and not the resistor corner.
-- demtra_sequencer: one SystemVerilog module on the 1 MHz clock, with kit standard cells
-  (sky130_fd_sc_hd) between it and the analog.
+- demtra_logic: the frame sequencer (demtra_sequencer) and the converter's successive
+  approximation register (demtra_sar) in SystemVerilog on the 1 MHz clock, with kit standard
+  cells (sky130_fd_sc_hd) between them and the analog. This page covers the analog-only frame
+  (adc low); the converter and the dark flag are described in the README until their own
+  section is written.
 
 Pins
 ----

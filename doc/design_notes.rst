@@ -445,7 +445,10 @@ stayed between 0.019 and 0.024% against 0.9%.
 Sequencer through the OpenROAD flow
 -----------------------------------
 
-We take demtra_sequencer through the stock OpenROAD flow on sky130hd with ``make flow``,
+The figures of this section are from the sequencer alone, before the converter logic. The flow
+now takes demtra_logic, the sequencer with the converter's register (533 cells after place
+and route on a 140 um die, setup slack 16.43 ns and hold slack 0.104 ns in a ``signoff sim``
+run of this session). We take demtra_sequencer through the stock OpenROAD flow on sky130hd with ``make flow``,
 and the flow bench of the sign-off runs the same script. Yosys reads the RTL through its
 slang front end and maps it to 57 cells, 13 of them dfrtp_1. The core is about 50 um square, a
 size set by the power straps rather than the cells. Timing is repaired and read at the slow
@@ -481,9 +484,9 @@ slack, worst of both corners, and no routing violations.
 Sequencer bench
 ---------------
 
-The logic of the whole IP is its own subcircuit, demtra_control in cells/demtra.spice: the
-kit input buffers, the XSPICE bridges, the sequencer in Icarus through d_cosim and the kit
-output drivers. demtra places it beside demtra_core, so the frame benches and the sequencer
+The logic of the whole IP is its own subcircuit, demtra_control in cells/demtra_control.spice:
+the kit input buffers, the XSPICE bridges, demtra_logic in Icarus through d_cosim and the kit
+output and switch drivers. demtra places it beside demtra_core, so the frame benches and the sequencer
 bench simulate the same logic netlist. The sequencer bench drives the Verilog-A model of the
 core (gain 0.45 V, every other parameter at its default) and the host sampler of the frame
 bench, with the same photodiode, reference and logic input stimulus. It is run with
