@@ -74,7 +74,7 @@ xcontrol dvdd 0 en tick clk both adc decision dark_raw power_on power_on_b wake
 set num_threads=1
 * With the default tolerances the comparator's latch regenerates within a step or two, and
 * the step rather than an input of a fraction of an LSB picks its side, so the last bits
-* scatter by a few codes. These are the comparator bench's settings.
+* scatter by a few codes. reltol=1e-5 gave the same codes at some 1.5 times the time.
 option method=gear trtol=1 reltol=1e-4
 save level vr latch sample ready
 + x_code0 x_code1 x_code2 x_code3 x_code4 x_code5 x_code6 x_code7 x_code8 x_code9 x_code10 x_code11
