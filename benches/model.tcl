@@ -30,16 +30,20 @@ file mkdir $folder
 cd $folder
 
 # TRANSISTOR RUNS
-# The linearity_y, wakeup and axis_settle benches as they are, on this corner's netlist, run
-# side by side because the wakeup run alone takes longer than the other two together. The x
-# sweep of linearity_y is the linearity bench's, and the axis_settle script times its record.
+# The linearity_y, wakeup and axis_settle benches as they are, on this corner's netlist. The
+# first two run side by side, because the wakeup run alone takes longer than the transfer,
+# and the axis run follows them. Its four cores and the wakeup run's three together took some
+# 7 GB for each corner, and with the converter's whole-IP benches beside them the machine ran
+# out of memory. The x sweep of linearity_y is the linearity bench's, and the axis_settle
+# script times its record.
 file delete -force linearity_x.dat linearity_y.dat axis_settle.dat
 if {[catch {
     set transistors [list $header $netlist]
     set logs [demtra::deck::run_together [list \
         transistor_transfer [demtra::deck::flatten [file join $root benches linearity_y.sp] $transistors $root] \
-        transistor_wakeup [demtra::deck::flatten [file join $root benches wakeup.sp] $transistors $root] \
-        transistor_axis [demtra::deck::flatten [file join $root benches axis_settle.sp] $transistors $root]]]
+        transistor_wakeup [demtra::deck::flatten [file join $root benches wakeup.sp] $transistors $root]]]
+    demtra::deck::run_together [list \
+        transistor_axis [demtra::deck::flatten [file join $root benches axis_settle.sp] $transistors $root]]
     set wakeup [demtra::deck::figures [dict get $logs transistor_wakeup]]
     set axis [demtra::deck::figures [exec tclsh [file join $root scripts axis_settle.tcl] 2>@1]]
     lassign [demtra::fit::transfer linearity_x.dat x] xs transistor_ys
