@@ -43,18 +43,21 @@ model's converter records and the full converter sweep are not built yet either
 
 ## Results
 
-The figures come from the clean-clone CI run of 2026-12-23 at 12:18 UTC on commit
-17a2f7b (`.ci/run`, which calls `signoff run` on each configuration, with the 30 mismatch
-samples and the planted faults), which ended in SIGNOFF PASS on all five configurations. All
-four analog blocks are drawn, and every bench simulates them as extracted by Magic
-(capacitance only). The kit cells of the drivers, the sequencer's buffers, the stimulus and
-the frame bench's host are extracted by signoff from the kit's own layout, so no row is
-marked "on the schematic" (signoff's figures file lists the netlist of every row as
-configured). The only wiring that is estimated is the two runs between blocks in demtra_core
-(100 fF on vcasn and 30 fF on sum), since the core's top level is not drawn. The model rows
-come from the Verilog-A model fitted in the same run. Corners: tt (1.8 V, 27 C), ss_cold
-(ss, 1.62 V, 0 C, high resistors and capacitors), ff_hot (ff, 1.98 V, 50 C, low resistors
-and capacitors). doc/datasheet.rst has the same figures and the plots.
+The figures come from the clean-clone CI run of 2026-12-23 at 18:59 UTC on commit 35c85bd
+(`.ci/run`, which calls `signoff run` on each configuration, with the 30 mismatch samples
+and the planted faults). It ended in SIGNOFF PASS on the four drawn cells' configurations
+and SIGNOFF OPEN on the models configuration, whose only failing item, the converter's code
+row at ss_cold, is on the pending list. All four analog blocks of the front end are drawn,
+and every bench simulates them as extracted by Magic (capacitance only). The converter's
+blocks (demtra_cdac, demtra_comparator, demtra_refbuf) and demtra_dark are not drawn, so every
+row whose bench holds them is met "on the schematic" of those blocks. The kit cells of the
+drivers, the logic's buffers, the stimulus and the frame bench's host are extracted by
+signoff from the kit's own layout. The only wiring that is estimated is the two runs between
+blocks in demtra_core (100 fF on vcasn and 30 fF on sum) and two straps in the array (12 fF
+on its LSB top node and 25 fF on its top plate). The model rows come from the Verilog-A model
+fitted in the same run. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors
+and capacitors), ff_hot (ff, 1.98 V, 50 C, low resistors and capacitors). doc/datasheet.rst
+has the front end's figures and the plots.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -63,41 +66,68 @@ and capacitors). doc/datasheet.rst has the same figures and the plots.
 | nonlinearity, stretch | linearity | at most 0.2% FS | 0.057 | | | met |
 | output change, sum from 14 to 56 uA | sum_scale | at most 0.5% FS | 0.280 | 0.361 | 0.237 | met |
 | wake-up to 0.1% | wakeup | at most 50 us | 41.2 | 37.4 | 44.0 | met |
-| average supply current at 500 Hz | frame_current | at most 3 uA | 0.351 | | | met |
-| power-down current after a frame | powerdown | at most 100 nA | 0.109 | 0.090 | 0.158 | met |
-| amplifier phase margin, host's 2 pF | tia_loop | at least 55 deg | 81.0 | 86.5 | 76.1 | met |
+| average supply current at 500 Hz | frame_current | at most 3 uA | 0.362 | | | met |
+| power-down current after a converting frame | powerdown | at most 100 nA | 1.82 | 0.216 | 66.3 | met, schematic converter |
+| amplifier phase margin, host's 2 pF and released | tia_loop | at least 55 deg | 80.8 | 86.3 | 75.9 | met |
 | sa follower phase margin, worst of 4 x 2 uA, 4 x 20 uA and x = -0.8, 0, +0.8 at 42 uA | tia_loop | at least 45 deg | 78.0 | 77.5 | 75.6 | met |
 | bias start-up | startup | at most 25 us | 8.84 | 10.86 | 7.56 | met |
-| whole IP over three frames (x, x and y, x), uncalibrated | frame | at most 10% FS (5 at tt) | 0.33 | 2.99 | 3.21 | met |
-| host capacitor kick left at the hold, all four holds (ours) | frame | at most 0.1% FS | 0.041 | 0.035 | 0.026 | met |
+| whole IP over three frames (x, converted x and y, converted x), uncalibrated | frame | at most 10% FS (5 at tt) | 0.33 | 2.99 | 3.21 | met, schematic converter |
+| kick left on out at the hold, all four holds (ours) | frame | at most 0.1% FS | 0.040 | 0.034 | 0.026 | met, schematic converter |
 | x = 0 with unequal pairs, 19, 2, 5, 16 uA (ours) | pairs | at most 0.1% FS | 0.042 | 0.025 | 0.059 | met |
-| gaze plane, error after x's own line (ours) | gaze_plane | at most 0.4% FS | 0.022 | 0.016 | 0.028 | met |
-| gaze plane, worst of 30 mismatch samples (ours) | gaze_plane | at most 0.8% FS | 0.289 | | | met |
+| gaze plane, error after x's own line (ours) | gaze_plane | at most 0.4% FS | 0.054 | 0.037 | 0.069 | met |
+| gaze plane, worst of 30 mismatch samples (ours) | gaze_plane | at most 0.8% FS | 0.497 | | | met |
 | model against transistors, nonlinearity | model | at most 0.1% FS | 0.0030 | 0.0024 | 0.0034 | met |
 | side balance, model's square term (ours) | model | at most 0.1% FS | 0.0003 | 0.0007 | 0.0001 | met |
-| y nonlinearity, y = -0.8 to +0.8 at 42 uA (ours) | linearity_y | at most 0.4% FS | 0.057 | 0.039 | 0.072 | met |
-| y gain against x gain (ours) | linearity_y | at most 1% | 0.000 | 0.000 | 0.000 | met |
-| axis edge to 0.1% FS of y (ours) | axis_settle | at most 10 us | 7.42 | 8.86 | 6.11 | met |
-| gaze plane in the y phase, error after y's own line (ours) | gaze_plane | at most 0.4% FS | 0.022 | 0.016 | 0.028 | met |
-| gaze plane in the y phase, worst of 30 mismatch samples (ours) | gaze_plane | at most 0.8% FS | 0.274 | | | met |
-| average supply current at 500 Hz, x and y (ours) | frame_current | at most 3 uA | 0.430 | | | met |
+| y nonlinearity, y = -0.8 to +0.8 at 42 uA, checks the wiring (ours) | linearity_y | at most 0.4% FS | 0.057 | 0.039 | 0.072 | met |
+| y gain against x gain, checks the wiring (ours) | linearity_y | at most 1% | 0.000 | 0.000 | 0.000 | met |
+| y gain against x gain, worst of 30 mismatch samples (ours) | gaze_plane | at most 1% | 0.014 | | | met |
+| axis edge to 0.1% FS of y, worst of four cases (ours) | axis_settle | at most 10 us | 7.42 | 8.99 | 6.11 | met |
+| gaze plane in the y phase, error after y's own line (ours) | gaze_plane | at most 0.4% FS | 0.054 | 0.037 | 0.069 | met |
+| gaze plane in the y phase, worst of 30 mismatch samples (ours) | gaze_plane | at most 0.8% FS | 0.521 | | | met |
+| average supply current at 500 Hz, x and y (ours) | frame_current | at most 3 uA | 0.443 | | | met |
 | model against transistors, y nonlinearity (ours) | model | at most 0.1% FS | 0.0030 | 0.0024 | 0.0034 | met |
 | sequencer bench, failed checks | sequencer | 0 | 0 | | | met |
 | sequencer reset test, unknown outputs | sequencer | 0 | 0 | | | met |
-| setup slack, slow and fast corners, 5% derate | flow | at least 0 ns | 19.248 | | | met |
-| hold slack, same | flow | at least 0 ns | 0.109 | | | met |
+| setup slack, slow and fast corners, 5% derate | flow | at least 0 ns | 16.429 | | | met |
+| hold slack, same | flow | at least 0 ns | 0.104 | | | met |
 | routing violations | flow | 0 | 0 | | | met |
 | output noise to 1 MHz, estimate from .noise | noise | none | 635 uV | 570 uV | 698 uV | estimate |
 
-The amplifier keeps 90.6 to 98.7 degrees with the host's capacitor released. The
+The converter and dark-flag rows are our own, all on the schematic of the new blocks:
+
+| Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| code error after a line, 12 levels about codes 1024, 2048, 2752, 3072 and both ends | adc_linearity | at most 0.05% FS | 0.0120 | 0.0128 | 0.0137 | met |
+| fitted level at code 0 against 0.45 V | adc_linearity | at most 1% FS | 0.003 | 0.096 | 0.045 | met |
+| fitted level at code 4096 against 1.35 V | adc_linearity | at most 1% FS | 0.33 | 0.49 | 0.29 | met |
+| vr before each latch edge | adc_linearity | at most 0.25 LSB | 0.004 | 0.064 | 0.003 | met |
+| DNL from the bit weights | adc_weights | at most 0.5 LSB | 0.012 | 0.065 | 0.058 | met |
+| INL from the bit weights, worst of 30 mismatch samples | adc_weights | at most 0.2% FS | 0.025 | | | met |
+| DNL from the bit weights, worst of 30 mismatch samples | adc_weights | printed | 1.68 | | | measured |
+| wrong decisions at +-0.5 LSB, also after 149 mV of the other sign | comparator | 0 | 0 | 0 | 0 | met |
+| latch edge to decision | comparator | at most 400 ns | 1.3 | 16.8 | 0.63 | met |
+| comparator offset (uV) and preamplifier noise estimate (uV rms, 1 kHz to 1 GHz) | comparator | printed | -8 / 350 | 6 / 328 | -17 / 369 | measured |
+| reference buffer phase margin, array as load | refbuf_loop | at least 55 deg | 65.0 | 86.0 | 69.7 | met |
+| vr 480 ns after a 1.2 pC step (uV) | refbuf_step | at most 55 uV | 7.1 | 15.9 | 2.1 | met |
+| reference buffer current while converting | refbuf_step | at least 5 uA | 5.47 | | | met |
+| amplifier phase margin with the array tracking and 2 pF | tia_loop | at least 55 deg | 71.9 | 80.7 | 67.8 | met |
+| each code against out at its hold, uncalibrated | frame | at most 20 LSB | 13.4 | 22.4 | 9.9 | pending at ss_cold |
+| average supply current at 500 Hz, converting x and y | frame_current | at most 1 uA | 0.680 | | | met |
+| dark threshold, sum of four equal inputs | dark | 2.5 to 6 uA | 4.15 | 3.45 | 5.15 | met |
+| dark flag wrong at 4 x 2 uA, or with every input dark | dark | 0 | 0 | 0 | 0 | met |
+| logic testbench, failed checks | logic | 0 | 0 | | | met |
+
+The amplifier keeps 90.3 to 98.5 degrees with the host's capacitor released. The
 uncalibrated frame error at ss_cold and ff_hot is the gain's temperature drift (the gain
-follows UT), which start-up calibration removes. ngspice has no periodic noise analysis, so
-the noise figure is a `.noise` estimate of the powered circuit at x = 0. The sequencer and
-flow rows have no corners: the sequencer bench runs the RTL around the model, and the flow
-times its own slow and fast corners. Without mismatch the y figures equal the x figures,
-since the circuit is symmetric. With mismatch the x and y offsets differ by up to 1.07% FS
-over the 30 samples (0.37% FS standard deviation), so the host calibrates each axis on its
-own.
+follows UT), which start-up calibration removes. The codes read low near the top of the
+range by up to 22 LSB at ss_cold, since vr sits a few mV above ref, which is a gain error of
+the same kind. ngspice has no periodic noise analysis, so the noise figures are `.noise`
+estimates. The sequencer, logic and flow rows have no corners: the sequencer bench runs the
+RTL around the model, the logic bench runs the RTL in Icarus, and the flow times its own slow
+and fast corners. Without mismatch the y figures equal the x figures, since the circuit is
+symmetric, so those rows check the wiring. The power-down current at ff_hot rose from 0.158
+to 66 nA with the converter's blocks, mostly leakage of the reference buffer's low-threshold
+output devices and the comparator's latch (design notes, Converter in the whole IP).
 
 Each drawn cell is also signed off on its own in a configuration of kind analog, in the same
 run, on its extracted layout:
@@ -113,23 +143,26 @@ run, on its extracted layout:
 The normalizer's pair balance rose from 0.035 (CI run of 2026-12-23 at 08:03 UTC, extracted)
 to 0.099% of Ik at ss_cold with the MB drain cascodes that the axis settle needs (design notes, Second axis), so it is met with little
 margin there. The layouts are drawn by the Magic Tcl scripts in layout/ and pictured in
-doc/CELL.png. The six planted faults are caught in the same run: wrong_gate (MB2 on MA1's
-node, schematic and layout script) by the pair_balance row, mb3_fingers (MB3 with 12
-fingers, schematic and layout script) by the side_balance row on the model, mb4_y_switch
-(MB4's y switch on the wrong fold mirror, schematic and layout script) by the y_gain_match
-row, sample_with_power_off (power_on falling with the last sample) by the sequencer bench,
-copy_on_main (the attenuator's output drain joined to its input drains) by LVS, and
-dummy_gate_on_inn (a dummy's gate of the amplifier's input pair on inn) by LVS.
+doc/CELL.png. The planted faults run in the same CI run: wrong_gate (MB2 on MA1's node,
+schematic and layout script) against the pair_balance row, mb3_fingers (MB3 with 12 fingers,
+schematic and layout script) against the side_balance row on the model, mb4_y_switch (MB4's
+y switch on the wrong fold mirror, schematic and layout script) against the y_gain_match row,
+sample_with_power_off (power_on falling with the last sample) against the sequencer bench,
+sar_keeps_bit6 (the successive approximation never clearing bit 6) against the logic bench,
+bridge_as_unit (the array's bridge drawn as a plain unit) against the adc_dnl row,
+copy_on_main (the attenuator's output drain joined to its input drains) against LVS, and
+dummy_gate_on_inn (a dummy's gate of the amplifier's input pair on inn) against LVS.
 
 With every input dark for a frame (a blink, only the photodiodes' shunt resistance), out
 reads 0.9008 V at the hold at tt and ss_cold and 0.9007 V at ff_hot, which is the value of a
 straight-ahead gaze, and the next lit frame reads the same as before the blink to within
 21 uV (the three runs of `make blink`, extracted, on commit 2c90218, 2026-12-23, before the
-second axis, the cascodes and the smaller Cf; not run again since). Demtra has no light flag
-yet, so the host must find blinks another way.
+second axis, the cascodes, the smaller Cf and the converter; not run again since). The dark
+flag now tells such a frame apart: it rises when the four photocurrents sum to under 3.45 to
+5.15 uA (dark bench, by corner), and is latched at every x hold.
 
-The long records on the model (`make records`, from the model parameters of the same run)
-are in doc/records.rst: the full sweep in 5 mV output steps stays within 0.072% FS over
+The long records on the model (`make records`, from the model parameters of the CI run of
+2026-12-23 at 12:18 UTC, not made again since, and without the converter) are in doc/records.rst: the full sweep in 5 mV output steps stays within 0.072% FS over
 x = -0.8 to +0.8 at every corner, and the gaze-error budget comes to 0.76 degrees with the
 worst cases added (0.44 degrees root sum of squares) over +-16 degrees. `signoff/pending`,
 which CI prints, lists whatever is not met or not built yet, with its reason.
@@ -199,19 +232,20 @@ is on the pending list.
 A layout picture is made with `$PYTHON_EXE scripts/layout_png.py build/layout/CELL.gds doc/CELL.png`.
 
 `.ci/run` installs what is missing and then calls `make check`. On a clean clone with 8 cores
-the CI run of 2026-12-23 at 12:18 UTC took 29.0 minutes (make check 1743 s: the models
-configuration's rows 1275 s and its planted faults 446 s) on this project's development
-machine. The run before it, at 10:41 UTC on commit c0a51dd with the same circuits, took
-30.1 minutes (rows 1225 s, faults 551 s) before the model bench ran its three transistor
-decks side by side. The last run, at 13:14 UTC on commit e52a119 (later commits change docs
-only), ended in SIGNOFF PASS on all five in 27.4 minutes (make check 1643 s), and the figures
-that were compared (axis settle, nonlinearity, kick, noise, two-axis current) were the same.
-The x-only design took 25.7 minutes on the same machine at 08:03 UTC,
-and 20.1 minutes on the machine this project had before, so a wall time holds for the
-machine that measured it. The transient benches of the whole IP (frame and frame_current)
-and the 30 gaze-plane samples in two phases set the length. The whole-IP benches simulate a
-shorter power-down between frames than a 500 Hz frame has (design notes, Shorter whole-IP
-runs), while the wakeup and powerdown benches keep the long one.
+and an empty home, the CI run of 2026-12-23 at 18:59 UTC on commit 35c85bd took 45.1 minutes
+(make check 2708 s: the models configuration's rows 1825 s and its planted faults 859 s) on
+this project's development machine, against our budget of 30 minutes, which it misses (see
+signoff/pending). The same machine took 27.4 minutes for the design before the converter. The
+longest benches of that run were frame (19.4 minutes at tt, 18.5 at ff_hot, 16.9 at
+ss_cold), adc_linearity (17.2 minutes at ss_cold, 16.4 at tt, 15.6 at ff_hot) and the
+converting frame_current run (11.4 minutes). With the converter in the netlist a whole-IP
+transient costs about 4 s of CPU per simulated microsecond, twice as much as before, and
+adc_linearity runs with the tighter tolerances that its comparator needs (design notes,
+Converter in the whole IP). The faults took longer too, because the model bench now runs its
+axis deck after the other two to stay within the machine's memory. A wall time holds for the
+machine that measured it. The whole-IP benches simulate a shorter power-down between frames
+than a 500 Hz frame has (design notes, Shorter whole-IP runs), while the wakeup and powerdown
+benches keep the long one.
 
 ## Layout of the repository
 
