@@ -143,15 +143,16 @@ run, on its extracted layout:
 The normalizer's pair balance rose from 0.035 (CI run of 2026-12-23 at 08:03 UTC, extracted)
 to 0.099% of Ik at ss_cold with the MB drain cascodes that the axis settle needs (design notes, Second axis), so it is met with little
 margin there. The layouts are drawn by the Magic Tcl scripts in layout/ and pictured in
-doc/CELL.png. The planted faults run in the same CI run: wrong_gate (MB2 on MA1's node,
-schematic and layout script) against the pair_balance row, mb3_fingers (MB3 with 12 fingers,
-schematic and layout script) against the side_balance row on the model, mb4_y_switch (MB4's
-y switch on the wrong fold mirror, schematic and layout script) against the y_gain_match row,
-sample_with_power_off (power_on falling with the last sample) against the sequencer bench,
-sar_keeps_bit6 (the successive approximation never clearing bit 6) against the logic bench,
-bridge_as_unit (the array's bridge drawn as a plain unit) against the adc_dnl row,
-copy_on_main (the attenuator's output drain joined to its input drains) against LVS, and
-dummy_gate_on_inn (a dummy's gate of the amplifier's input pair on inn) against LVS.
+doc/CELL.png. The planted faults are caught in the same CI run (six in the models
+configuration, the rest in the cells' own): wrong_gate (MB2 on MA1's node,
+schematic and layout script) by the pair_balance row, mb3_fingers (MB3 with 12 fingers,
+schematic and layout script) by the side_balance row on the model, mb4_y_switch (MB4's
+y switch on the wrong fold mirror, schematic and layout script) by the y_gain_match row,
+sample_with_power_off (power_on falling with the last sample) by the sequencer bench,
+sar_keeps_bit6 (the successive approximation never clearing bit 6) by the logic bench,
+bridge_as_unit (the array's bridge drawn as a plain unit) by the adc_dnl row,
+copy_on_main (the attenuator's output drain joined to its input drains) by LVS, and
+dummy_gate_on_inn (a dummy's gate of the amplifier's input pair on inn) by LVS.
 
 With every input dark for a frame (a blink, only the photodiodes' shunt resistance), out
 reads 0.9008 V at the hold at tt and ss_cold and 0.9007 V at ff_hot, which is the value of a
