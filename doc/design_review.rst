@@ -424,7 +424,8 @@ read again with its CI results (R39 to R46). The fixes were built with the conve
        were off.
      - minor
      - The unit is 21.1 fF at tt and 25.0 fF at ss_cold (3.1 um square), so 64 units with
-       their switches load out with 1.51 pF at tt and 1.76 pF at ss_cold.
+       their switches load out with 1.51 pF at tt and 1.76 pF at ss_cold (a deck of the
+       array alone on its schematic, 2026-12-23, not in CI).
      - tia_phase_margin_array row; adc_weights rows
    * - R39
      - Without mismatch the y rows repeat the x rows, since the circuit is symmetric under the

@@ -160,7 +160,8 @@ straight-ahead gaze, and the next lit frame reads the same as before the blink t
 21 uV (the three runs of `make blink`, extracted, on commit 2c90218, 2026-12-23, before the
 second axis, the cascodes, the smaller Cf and the converter; not run again since). The dark
 flag now tells such a frame apart: it rises when the four photocurrents sum to under 3.45 to
-5.15 uA (dark bench, by corner), and is latched at every x hold.
+5.15 uA (dark bench over the three corners, schematic dark flag, CI run of 18:59 UTC), and is
+latched at every x hold.
 
 The long records on the model (`make records`, from the model parameters of the CI run of
 2026-12-23 at 12:18 UTC, not made again since, and without the converter) are in doc/records.rst: the full sweep in 5 mV output steps stays within 0.072% FS over
