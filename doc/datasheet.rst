@@ -16,7 +16,9 @@ output after x:
 
 The output depends on the ratio of the currents and not on their sum, so a change of
 illumination or of lens placement does not move it. The host calibrates offset and gain at
-start-up, so every error figure below is taken after a straight-line fit.
+start-up, so every error figure below is taken after a straight-line fit. The gain follows
+UT, so it is proportional to absolute temperature, and a calibration holds at the
+temperature at which it was taken. The host calibrates again when the temperature moves.
 
 Demtra is duty-cycled. A sequencer wakes the analog once per frame tick, waits for it to
 settle, strobes the sample and powers it down again, so at a 500 Hz frame rate the analog
@@ -293,8 +295,9 @@ twice the fitted gain (0.9 V nominal).
      - noise
 
 The uncalibrated frame error at ss_cold and ff_hot is the gain's temperature drift (the gain
-follows UT), which the start-up calibration removes. The power-down current is the average
-over the last 0.5 ms of a 2 ms frame after one frame's worth of power_on.
+follows UT), which a calibration at the operating temperature removes. The power-down
+current is the average over the last 0.5 ms of a 2 ms frame after one frame's worth of
+power_on.
 
 The drawn cells on their own (configurations of kind analog in the same CI run, DRC clean
 in both decks and LVS matched):
@@ -588,7 +591,8 @@ Gaze-error budget
 doc/records.rst turns the error figures into degrees of gaze over +-16 degrees, with the
 geometry of "Smart Contact Lens Applied to Gaze Tracking" (Massin et al., IEEE Sensors
 Journal, 2021, Sections II-A to II-C) and the calibration of its Section II-E. Over that
-range x spans -0.42 to +0.42, so 1% FS of output error is about 0.76 degrees.
+range x spans -0.42 to +0.42, so 1% FS of output error is about 0.76 degrees. The budget
+assumes a calibration taken at the operating temperature.
 
 .. list-table:: From the CI run of 2026-12-23 at 12:18 UTC and the model
    :header-rows: 1

@@ -477,3 +477,10 @@ read again with its CI results (R39 to R46). The fixes were built with the conve
      - note
      - The axis_settle bench takes (2, 2, 2, 20) uA as its fourth case.
      - axis_settle row
+   * - R47
+     - The documents said that start-up calibration removes the gain's drift; the gain is
+       proportional to absolute temperature, so a calibration holds only at its own
+       temperature.
+     - minor
+     - The datasheet tells the host to calibrate again when the temperature moves.
+     - reading

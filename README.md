@@ -119,9 +119,9 @@ The converter and dark-flag rows are our own, all on the schematic of the new bl
 
 The amplifier keeps 90.3 to 98.5 degrees with the host's capacitor released. The
 uncalibrated frame error at ss_cold and ff_hot is the gain's temperature drift (the gain
-follows UT), which start-up calibration removes. The codes read low near the top of the
-range by up to 22 LSB at ss_cold, since vr sits a few mV above ref, which is a gain error of
-the same kind. ngspice has no periodic noise analysis, so the noise figures are `.noise`
+follows UT), which a calibration at the operating temperature removes. The codes read low
+near the top of the range by up to 22 LSB at ss_cold, since vr sits a few mV above ref,
+which is a gain error of the same kind. ngspice has no periodic noise analysis, so the noise figures are `.noise`
 estimates. The sequencer, logic and flow rows have no corners: the sequencer bench runs the
 RTL around the model, the logic bench runs the RTL in Icarus, and the flow times its own slow
 and fast corners. Without mismatch the y figures equal the x figures, since the circuit is
