@@ -237,8 +237,12 @@ A layout picture is made with `$PYTHON_EXE scripts/layout_png.py build/layout/CE
 and an empty home, the CI run of 2026-12-23 at 18:59 UTC on commit 35c85bd took 45.1 minutes
 (make check 2708 s: the models configuration's rows 1825 s and its planted faults 859 s) on
 this project's development machine, against our budget of 30 minutes, which it misses (see
-signoff/pending). The same machine took 27.4 minutes for the design before the converter. The
-longest benches of that run were frame (19.4 minutes at tt, 18.5 at ff_hot, 16.9 at
+signoff/pending). The same machine took 27.4 minutes for the design before the converter.
+Another 8-core machine took 99.4 minutes for a clean clone of aa31263 on 2026-12-24 from
+06:37 UTC (make check 5965 s: rows 4656 s, planted faults 1272 s), with frame runs of 38 to
+43 minutes and adc_linearity runs of 48 to 51, so these two benches and frame_current have
+90 minutes a run before signoff fails them as not finished. The longest benches of the run of
+2026-12-23 were frame (19.4 minutes at tt, 18.5 at ff_hot, 16.9 at
 ss_cold), adc_linearity (17.2 minutes at ss_cold, 16.4 at tt, 15.6 at ff_hot) and the
 converting frame_current run (11.4 minutes). With the converter in the netlist a whole-IP
 transient costs about 4 s of CPU per simulated microsecond, twice as much as before, and
