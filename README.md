@@ -121,8 +121,8 @@ The amplifier keeps 90.3 to 98.5 degrees with the host's capacitor released. The
 uncalibrated frame error at ss_cold and ff_hot is the gain's temperature drift (the gain
 follows UT), which a calibration at the operating temperature removes. The codes read low
 near the top of the range by up to 22 LSB at ss_cold, since vr sits a few mV above ref,
-which is a gain error of the same kind. ngspice has no periodic noise analysis, so the noise figures are `.noise`
-estimates. The sequencer, logic and flow rows have no corners: the sequencer bench runs the
+which is a gain error of the same kind. ngspice has no periodic noise analysis, so the noise
+figures are `.noise` estimates. The sequencer, logic and flow rows have no corners: the sequencer bench runs the
 RTL around the model, the logic bench runs the RTL in Icarus, and the flow times its own slow
 and fast corners. Without mismatch the y figures equal the x figures, since the circuit is
 symmetric, so those rows check the wiring. The power-down current at ff_hot rose from 0.158
@@ -238,11 +238,7 @@ and an empty home, the CI run of 2026-12-23 at 18:59 UTC on commit 35c85bd took 
 (make check 2708 s: the models configuration's rows 1825 s and its planted faults 859 s) on
 this project's development machine, against our budget of 30 minutes, which it misses (see
 signoff/pending). The same machine took 27.4 minutes for the design before the converter.
-Another 8-core machine took 99.4 minutes for a clean clone of aa31263 on 2026-12-24 from
-06:37 UTC (make check 5965 s: rows 4656 s, planted faults 1272 s), with frame runs of 38 to
-43 minutes and adc_linearity runs of 48 to 51, so these two benches and frame_current have
-90 minutes a run before signoff fails them as not finished. The longest benches of the run of
-2026-12-23 were frame (19.4 minutes at tt, 18.5 at ff_hot, 16.9 at
+The longest benches of that run were frame (19.4 minutes at tt, 18.5 at ff_hot, 16.9 at
 ss_cold), adc_linearity (17.2 minutes at ss_cold, 16.4 at tt, 15.6 at ff_hot) and the
 converting frame_current run (11.4 minutes). With the converter in the netlist a whole-IP
 transient costs about 4 s of CPU per simulated microsecond, twice as much as before, and
@@ -252,6 +248,13 @@ axis deck after the other two to stay within the machine's memory. A wall time h
 machine that measured it. The whole-IP benches simulate a shorter power-down between frames
 than a 500 Hz frame has (design notes, Shorter whole-IP runs), while the wakeup and powerdown
 benches keep the long one.
+
+A clean clone of aa31263 on an 8-core machine on 2026-12-24 from 06:37 UTC took 99.4 minutes
+(make check 5965 s: the models configuration's rows 4656 s and its planted faults 1272 s),
+with frame runs of 38 to 43 minutes and adc_linearity runs of 48 to 51. Whether that was
+another machine or the same one under another load was not checked. So that such a machine
+still finishes, the frame, adc_linearity and frame_current benches have 90 minutes a run
+before signoff fails them as not finished.
 
 ## Layout of the repository
 
